@@ -1,0 +1,200 @@
+Design review
+=============
+
+This table lists the findings R1 to R13 of the design review of the
+architecture (Design review of the architecture) with the failing case, its
+severity, the fix adopted and the test or sign-off run that covers it. A
+finding is rated high where it breaks DRC, LVS or the sign-off of the first
+cell, or makes a cell fail in operation, medium where it blocks a test, a
+build step or the CI time budget without harming a cell, and low where nothing
+fails.
+
+The tests named below are in ``tests/``. The sign-off run is
+``signoff run signoff/otkeep.toml``. Rows marked "later step" are covered by
+the step named in the row and stand on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - R1
+     - With the generator's defaults in the 2.72 um row, gate contacts land on
+       both rails, drain met1 overlaps the met1 rails and li1 comes within
+       0.13 um of the rail li1, so DRC and LVS fail on the first cell.
+     - high
+     - Each template row carries its gencell parameters, with no device gate
+       contacts or vias and li1 kept 0.17 um from the rail li1. The wiring
+       step places gate contacts in the channel, staggered or offset, because
+       contacts straight above two gates at the 0.44 um shared-diffusion pitch
+       break li.3.
+     - Sign-off run on th22_1, checks drc, abutment, lvs, pex, lef and
+       original.
+   * - R2
+     - th22_1 needs three horizontal tracks (the keeper makes the state node
+       and Z cross, and the node between the two reset devices must be
+       joined), while the channel holds one li1 wire.
+     - high
+     - hd272 lists its tracks, the channel li1 track and four met1 tracks on
+       the 0.34 um pitch, and the left-edge assigner counts li1 and met1
+       together. Cell met1 is written to the LEF as OBS. A cell that needs more
+       tracks than listed is refused.
+     - ``tests/tracks.test``, where a cell that needs one track more than
+       listed is refused with the cell, the template and the count in the
+       error. The th22_1 sign-off run.
+   * - R3
+     - The generator widens an nfet finger under 0.42 um to 0.42 um without a
+       warning, so a 0.74 um nfet in two fingers is drawn 0.84 um. Under the
+       marker such a finger extracts as ``special_nfet_01v8``, whose models
+       stop at L = 0.18 um.
+     - high
+     - Fingers of 0.42 um or more are preferred. A narrower nfet finger is
+       drawn with ``wmin 0.36``, named ``sky130_fd_pr__special_nfet_01v8`` in
+       the CDL, and refused when L is above 0.18 um. The w, l and nf of each
+       generated device are read back and compared with the request.
+     - ``tests/fold.test`` (0.74, 0.84 and 0.70 um, and the read-back). LVS of
+       a cell with a narrow finger comes with the first cell that has one,
+       because th22_1 has none.
+   * - R4
+     - Magic exits with status 0 after a Tcl error, so make goes on with a
+       missing or stale layout, and a fault copy whose re-emission fails keeps
+       the good layout and reports the fault as not caught.
+     - high
+     - The script body runs inside ``catch`` and exits 1 on any error. Each
+       cell and template gets its own Magic session, and old outputs are
+       deleted before emission.
+     - ``tests/errors.test``, where a garbled dict, a missing key and an
+       unfoldable width each give a non-zero exit from the Magic run and no
+       output file.
+   * - R5
+     - The invariant tests compared the two emissions only with each other. A
+       fault in the shared folder, such as the dropped finger, changes both
+       alike, and only LVS sees it.
+     - medium
+     - Each invariant takes the dict as its reference and compares each
+       emission with it, then the two emissions with each other.
+     - Later step, with the relaxed333 emission and the invariant tests. The
+       ``dropped_finger`` fault is then caught by the W invariant test in its
+       own ``[[fault]]`` entry.
+   * - R6
+     - The in-cell taps of relaxed333 join the wells to the rails, so the
+       source extracts each pfet bulk on VPWR and the target on VPB, and the
+       topology invariant fails on a good cell.
+     - medium
+     - Well pins are mapped onto supplies by the template's tap policy before
+       the graphs are compared. A separate test holds each target bulk on VPB
+       or VNB, both kept as pins.
+     - Later step, with the invariant tests on th22_1 and a case with a target
+       bulk on VPWR, which must fail.
+   * - R7
+     - A NULL-going stack of three 1.5 um hvt pfets (th23_1, th33_1) takes
+       1.14 ns at ss, 1.60 V, -40 C, and a stack of four (th24_1) does not
+       switch, against the 0.8 ns limit.
+     - high
+     - Each series device of a set or NULL-going stack is sized at about
+       0.75 um times the stack height. Each overpower row is run on the CDL
+       schematic before the first layout of its cell. The binding corner is ss
+       at 1.60 V and -40 C.
+     - Later step, with the overpower bench. The ``CELL_overpower/schematic``
+       items of the sign-off run come first, then the rows on the extracted
+       netlists.
+   * - R8
+     - One set and hold1 pair gives one output, while drlatr_1 has two rails
+       and ``ko`` and the domino cells need precharge and input legality, so
+       the Verilog, Liberty and hysteresis steps had no reference for them.
+     - medium
+     - ``function`` holds one entry per output over the inputs, the reset pin
+       and named state nodes, with ``legal`` and ``precharge`` as extra keys.
+       See also case 1 of the second review.
+     - Later step, with drlatr_1 and the domino cells ddand2_1 and ddor2_1
+       (their logic and hysteresis rows).
+   * - R9
+     - The block netlist used th33_1 and the later cells while CI routed it
+       after the central cells, so Yosys stopped on a missing cell.
+     - medium
+     - The block netlist and the cell list grow together. The first block uses
+       the central cells only, and each later cell joins it in the change that
+       adds the cell.
+     - Later step, with the routed block (the routed check of the sign-off run
+       at each landing).
+   * - R10
+     - The fault patches change the retargeter or a dict. Without a build short
+       of sign-off a fault copy keeps the good layout, and with ``make`` it
+       runs a nested sign-off.
+     - medium
+     - ``make cells`` re-emits the layouts, CDL, LEF and Verilog and nothing
+       else, and is the build of each fault.
+     - Later step, with the planted faults (the faults check of the sign-off
+       run, within the CI time).
+   * - R11
+     - With Liberty committed for eight corners, CI rebuilds all of them,
+       which takes about 65 minutes on two cores.
+     - medium
+     - Liberty is committed for tt and ss only. ``make corners`` writes the
+       other corners under ``build/lib/``.
+     - Later step, with the Liberty and Verilog views, and the CI stage times
+       measured in that run.
+   * - R12
+     - Verilog delays copied from a rebuilt Liberty move in the last digit and
+       break the exact comparison of views. Datasheets need sign-off figures
+       that no build step writes.
+     - medium
+     - The Verilog writer reads the committed tt Liberty. Datasheets are
+       written from the sign-off's ``report.json`` by a target of their own
+       and are not among the rebuilt views.
+     - Later step, with the Liberty and Verilog views (the rebuilt check of
+       the sign-off run).
+   * - R13
+     - Overpower was expected to miss at fs and -40 C. A schematic run of th22
+       gives 0.22 ns at fs and 0.30 ns at sf (-40 C, 1.80 V) against 0.43 ns
+       at ss and 1.60 V, so the finding does not hold.
+     - low
+     - None, because the case does not fail.
+     - None needed. ``make corners`` runs sf and fs at -40 C and 125 C once it
+       exists. See also case 2 of the second review.
+
+Second review
+-------------
+
+The two cases of the second review (Cases from a second review of the plan)
+hold on reading the plan. Neither part is built, so nothing has been simulated
+for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Status
+   * - 1
+     - drlatr_1's ``ko`` was the NOR of the keeper nodes. With pfet NULL-going
+       stacks those nodes are the inverted rails and are high at NULL, so ko is
+       0 at NULL and at DATA and the pipeline never starts. The Verilog, the
+       Liberty and the hysteresis bench read the same entry and would agree
+       with the faulty circuit.
+     - high
+     - ``state`` names the physical node that the keeper holds, which for a
+       pfet NULL-going stack is high at NULL, the inverse of the rail. ``ko``
+       is the NOR of the two rail outputs, not of the state nodes. The
+       hysteresis bench adds an absolute check that ko is 1 at NULL and 0 at
+       DATA.
+     - Open. drlatr_1 is not built yet, so the case stands on
+       ``signoff/pending`` as ``plan:review:ko_at_null``.
+   * - 2
+     - CI runs tt and ss only, and the ff, sf and fs corners run only under
+       ``make corners``, which no release step called. A change that breaks
+       hold, glitch or overpower at one of them leaves CI green and the
+       pending list empty, so a release could be cut outside the required
+       margins.
+     - high
+     - A release also needs a passing ``make corners`` run on the release
+       commit, as stated in the release section of the README.
+     - Open. ``make corners`` does not exist yet, so the case stands on
+       ``signoff/pending`` as ``plan:review:release_corners``.

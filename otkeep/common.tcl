@@ -1,0 +1,215 @@
+# cell and template dicts, read and checked
+#
+# Plain Tcl, so that tclsh (CDL writer, tests) and Magic load the same code.
+
+namespace eval otkeep {
+    variable types {
+        sky130_fd_pr__nfet_01v8     n
+        sky130_fd_pr__pfet_01v8_hvt p
+    }
+    variable roles {set reset keeper output reset_input foot precharge}
+    variable uses {signal power ground nwell pwell}
+    variable directions {input output inout}
+}
+
+proc otkeep::fail {message} {
+    return -code error -errorcode OTKEEP $message
+}
+
+# lengths in um are kept on the 5 nm grid and compared as integers of nm
+proc otkeep::nm {value} {
+    return [expr {int(round($value * 1000.0))}]
+}
+
+proc otkeep::on_grid {value} {
+    set nm [expr {$value * 1000.0}]
+    return [expr {abs($nm - round($nm)) < 1e-6 && int(round($nm)) % 5 == 0}]
+}
+
+proc otkeep::read_dict {path what} {
+    if {![file readable $path]} {
+        fail "$what $path: no such file"
+    }
+    if {[catch {uplevel #0 [list source $path]} value]} {
+        fail "$what $path: does not read as Tcl: $value"
+    }
+    if {[catch {dict size $value}]} {
+        fail "$what $path: does not return a dict"
+    }
+    return $value
+}
+
+proc otkeep::need_keys {value keys where} {
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            fail "$where: key '$key' missing"
+        }
+    }
+}
+
+proc otkeep::need_number {value where} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$where: '$value' is not a positive number"
+    }
+    if {![on_grid $value]} {
+        fail "$where: $value um is off the 5 nm grid"
+    }
+}
+
+proc otkeep::device_row {type} {
+    variable types
+    if {![dict exists $types $type]} {
+        fail "device type '$type' is not one of [dict keys $types]"
+    }
+    return [dict get $types $type]
+}
+
+proc otkeep::load_cell {path} {
+    variable roles
+    variable uses
+    variable directions
+
+    set cell [read_dict $path "cell"]
+    need_keys $cell {name pins state function devices columns} "cell $path"
+    set name [dict get $cell name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "cell $path: name '$name' is not a cell name"
+    }
+    if {[file rootname [file tail $path]] ne $name} {
+        fail "cell $path: name '$name' differs from the file name"
+    }
+
+    # pins
+    set pins [dict get $cell pins]
+    if {[catch {dict size $pins}] || [dict size $pins] == 0} {
+        fail "cell $name: pins is not a dict of pins"
+    }
+    dict for {pin info} $pins {
+        need_keys $info {direction use} "cell $name pin $pin"
+        if {[dict get $info direction] ni $directions} {
+            fail "cell $name pin $pin: direction '[dict get $info direction]' is not one of $directions"
+        }
+        if {[dict get $info use] ni $uses} {
+            fail "cell $name pin $pin: use '[dict get $info use]' is not one of $uses"
+        }
+    }
+    foreach use {power ground nwell pwell} {
+        if {[llength [pins_of_use $cell $use]] != 1} {
+            fail "cell $name: needs exactly one $use pin"
+        }
+    }
+
+    # devices
+    set devices [dict get $cell devices]
+    if {[catch {dict size $devices}] || [dict size $devices] == 0} {
+        fail "cell $name: devices is not a dict of devices"
+    }
+    set nets {}
+    dict for {device info} $devices {
+        set where "cell $name device $device"
+        need_keys $info {type d g s b w l nf role} $where
+        if {[catch {device_row [dict get $info type]} row]} {
+            fail "$where: $row"
+        }
+        need_number [dict get $info w] "$where w"
+        need_number [dict get $info l] "$where l"
+        set nf [dict get $info nf]
+        if {![string is integer -strict $nf] || $nf < 1} {
+            fail "$where: nf '$nf' is not a finger count"
+        }
+        if {[dict get $info role] ni $roles} {
+            fail "$where: role '[dict get $info role]' is not one of $roles"
+        }
+        set bulk [dict get $info b]
+        set wanted [expr {$row eq "n" ? "pwell" : "nwell"}]
+        if {$bulk ne [lindex [pins_of_use $cell $wanted] 0]} {
+            fail "$where: bulk '$bulk' is not the $wanted pin"
+        }
+        foreach terminal {d g s} {
+            dict set nets [dict get $info $terminal] 1
+        }
+    }
+
+    # every signal pin and every state node is wired to some device
+    dict for {pin info} $pins {
+        if {[dict get $info use] eq "signal" && ![dict exists $nets $pin]} {
+            fail "cell $name pin $pin: no device connects to it"
+        }
+    }
+    foreach node [dict get $cell state] {
+        if {![dict exists $nets $node]} {
+            fail "cell $name: state node '$node' is on no device"
+        }
+    }
+
+    # columns name each device once, in its own row
+    set columns [dict get $cell columns]
+    need_keys $columns {p n} "cell $name columns"
+    set placed {}
+    foreach row {p n} {
+        foreach device [dict get $columns $row] {
+            if {![dict exists $devices $device]} {
+                fail "cell $name columns $row: no device '$device'"
+            }
+            if {[device_row [dict get $devices $device type]] ne $row} {
+                fail "cell $name columns $row: device '$device' belongs to the other row"
+            }
+            if {[dict exists $placed $device]} {
+                fail "cell $name columns: device '$device' is listed twice"
+            }
+            dict set placed $device 1
+        }
+    }
+    dict for {device info} $devices {
+        if {![dict exists $placed $device]} {
+            fail "cell $name columns: device '$device' is in no column"
+        }
+    }
+
+    # function entries name outputs
+    dict for {output entry} [dict get $cell function] {
+        if {![dict exists $pins $output] && $output ni [dict get $cell state]} {
+            fail "cell $name function: '$output' is no pin"
+        }
+        need_keys $entry {set hold1} "cell $name function $output"
+    }
+    return $cell
+}
+
+proc otkeep::pins_of_use {cell use} {
+    set found {}
+    dict for {pin info} [dict get $cell pins] {
+        if {[dict get $info use] eq $use} {
+            lappend found $pin
+        }
+    }
+    return $found
+}
+
+proc otkeep::load_template {path} {
+    set template [read_dict $path "template"]
+    need_keys $template {name height site rails pins nwell pwell implants rows
+        channel marker taps edge tracks gencell} "template $path"
+    set name [dict get $template name]
+    need_number [dict get $template height] "template $name height"
+    need_keys [dict get $template site] {name width own} "template $name site"
+    need_keys [dict get $template rows] {n p} "template $name rows"
+    foreach row {n p} {
+        set info [dict get $template rows $row]
+        need_keys $info {y0 y1 finger_max finger_min finger_preferred align} \
+            "template $name rows $row"
+        foreach key {finger_max finger_min finger_preferred} {
+            need_number [dict get $info $key] "template $name rows $row $key"
+        }
+    }
+    if {[llength [dict get $template tracks]] == 0} {
+        fail "template $name: no tracks listed"
+    }
+    foreach track [dict get $template tracks] {
+        need_keys $track {name layer y reach} "template $name track"
+        if {[dict get $track layer] ni {li1 met1}} {
+            fail "template $name track [dict get $track name]: layer '[dict get $track layer]' is not li1 or met1"
+        }
+    }
+    return $template
+}

@@ -1,0 +1,923 @@
+# geometry of one cell in one template, in nm, before Magic draws it
+#
+# The plan is plain data: the fingers that gencell draws, the rectangles
+# painted around them, the labels and the cell size. Magic only carries it
+# out (otkeep/emit.tcl), so the planning runs and is tested in tclsh too.
+
+namespace eval otkeep {
+    # sky130 rules that the plan spaces against, in nm
+    variable rule {
+        diff_end      290
+        diff_space    270
+        gate_contact   60
+        contact       170
+        contact_li     80
+        li_space      170
+        poly_space    210
+        poly_diff      75
+        pad_half_x    135
+        pad_half_y    165
+        licon_half     85
+        poly_end      130
+        via_half_x    145
+        via_half_y    115
+        wire_half      70
+        met_space     140
+        wide_margin   195
+    }
+}
+
+proc otkeep::r {key} {
+    variable rule
+    return [dict get $rule $key]
+}
+
+proc otkeep::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+# template lengths converted once
+proc otkeep::frame {template} {
+    set f [dict create height [nm [dict get $template height]]]
+    foreach row {n p} {
+        set info [dict get $template rows $row]
+        dict set f $row y0 [nm [dict get $info y0]]
+        dict set f $row y1 [nm [dict get $info y1]]
+    }
+    set pad_y [nm [dict get $template channel pad_y]]
+    set li_half [nm [dict get $template rails li_half]]
+    dict set f pad_y $pad_y
+    dict set f pad0 [expr {$pad_y - [r pad_half_y]}]
+    dict set f pad1 [expr {$pad_y + [r pad_half_y]}]
+    # li1 windows of the diffusion contacts: clear of the rail li1 and of the pads
+    dict set f n win0 [expr {$li_half + [r li_space]}]
+    dict set f n win1 [expr {$pad_y - [r pad_half_y] - [r li_space]}]
+    dict set f p win0 [expr {$pad_y + [r pad_half_y] + [r li_space]}]
+    dict set f p win1 [expr {[dict get $f height] - $li_half - [r li_space]}]
+    dict set f edge [nm [dict get $template edge]]
+    dict set f site [nm [dict get $template site width]]
+    return $f
+}
+
+# finger order and orientation of one row
+proc otkeep::orient_row {cell folds row} {
+    set devices [dict get $cell devices]
+    set names [dict get $cell columns $row]
+    set power [concat [pins_of_use $cell power] [pins_of_use $cell ground]]
+    set fingers {}
+    set previous ""
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set device [lindex $names $i]
+        set info [dict get $devices $device]
+        set s [dict get $info s]
+        set d [dict get $info d]
+        set nf [dict get $folds $device nf]
+        set next {}
+        if {$i + 1 < [llength $names]} {
+            set other [dict get $devices [lindex $names [expr {$i + 1}]]]
+            set next [list [dict get $other s] [dict get $other d]]
+        }
+
+        # each option: left net of the first finger and right net of the last
+        set options {}
+        foreach first [list $s $d] {
+            set second [expr {$first eq $s ? $d : $s}]
+            set last [expr {$nf % 2 ? $second : $first}]
+            set score 0
+            if {$previous ne "" && $first eq $previous} {
+                incr score 100
+            }
+            if {$last in $next} {
+                incr score 10
+            }
+            if {$first in $power} {
+                incr score 1
+            }
+            if {$last in $power} {
+                incr score 1
+            }
+            lappend options [list $score $first $second]
+        }
+        set best [lindex [lsort -integer -decreasing -index 0 $options] 0]
+        lassign $best score left right
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend fingers [dict create id $device.$k device $device index $k row $row \
+                gate [dict get $info g] left $left right $right \
+                l [nm [dict get $info l]] w [nm [dict get $folds $device w]] \
+                model [dict get $folds $device model]]
+            lassign [list $right $left] left right
+        }
+        set previous [dict get [lindex $fingers end] right]
+    }
+    return $fingers
+}
+
+# left edges of every gate, both rows swept together
+proc otkeep::sweep {sequences extra frame} {
+    set gx {}
+    set pairs {}
+    set index {p 0 n 0}
+    set edge [dict get $frame edge]
+    while 1 {
+        set next {}
+        foreach row {p n} {
+            set k [dict get $index $row]
+            set sequence [dict get $sequences $row]
+            if {$k >= [llength $sequence]} {
+                continue
+            }
+            set finger [lindex $sequence $k]
+            set id [dict get $finger id]
+            if {$k == 0} {
+                set x [expr {$edge + [r diff_end]}]
+            } else {
+                set before [lindex $sequence [expr {$k - 1}]]
+                set x [expr {[dict get $gx [dict get $before id]] + [dict get $before l] + [r diff_end]}]
+                if {[dict get $before right] ne [dict get $finger left]} {
+                    incr x [expr {[r diff_space] + [r diff_end]}]
+                } elseif {[dict get $before w] != [dict get $finger w]} {
+                    # the wider end diffusion must clear the narrower gate's poly
+                    incr x [r poly_diff]
+                }
+            }
+            if {[dict exists $extra $id]} {
+                incr x [dict get $extra $id]
+            }
+            dict set next $row [list $finger $x]
+        }
+        if {[dict size $next] == 0} {
+            break
+        }
+        if {[dict size $next] == 2} {
+            lassign [dict get $next p] fp xp
+            lassign [dict get $next n] fn xn
+            if {[dict get $fp gate] eq [dict get $fn gate] && [dict get $fp l] == [dict get $fn l]} {
+                set x [expr {max($xp, $xn)}]
+                dict set gx [dict get $fp id] $x
+                dict set gx [dict get $fn id] $x
+                lappend pairs [list [dict get $fp id] [dict get $fn id]]
+                dict incr index p
+                dict incr index n
+                continue
+            }
+            set row [expr {$xp <= $xn ? "p" : "n"}]
+        } else {
+            set row [lindex [dict keys $next] 0]
+        }
+        lassign [dict get $next $row] finger x
+        dict set gx [dict get $finger id] $x
+        dict incr index $row
+    }
+    return [list $gx $pairs]
+}
+
+# diffusion contact height of a finger, kept inside the li1 window of its row
+proc otkeep::contact_height {w row frame} {
+    set yc [finger_yc $w $row $frame]
+    set room [expr {2 * min($yc - [dict get $frame $row win0], [dict get $frame $row win1] - $yc) - 2 * [r contact_li]}]
+    set full [expr {$w - 2 * [r gate_contact]}]
+    set height [expr {min($room, $full)}]
+    set height [expr {$height - $height % 10}]
+    if {$height < [r contact]} {
+        fail "a $w nm finger leaves no room for a contact in the $row row"
+    }
+    return $height
+}
+
+# One contact height for every finger of a run of shared diffusion, so that
+# the contacts of two fingers that meet merge into one rectangle. Magic cuts
+# no licon into a contact area of any other shape.
+proc otkeep::chain_heights {sequences frame} {
+    set heights {}
+    foreach row {p n} {
+        set chain {}
+        set previous ""
+        foreach finger [concat [dict get $sequences $row] [list {}]] {
+            if {$finger eq "" || ($previous ne "" && [dict get $previous right] ne [dict get $finger left])} {
+                set least [tcl::mathfunc::min {*}[lmap member $chain {
+                    contact_height [dict get $member w] $row $frame
+                }]]
+                foreach member $chain {
+                    dict set heights [dict get $member id] $least
+                }
+                set chain {}
+            }
+            if {$finger ne ""} {
+                lappend chain $finger
+            }
+            set previous $finger
+        }
+    }
+    return $heights
+}
+
+proc otkeep::finger_yc {w row frame} {
+    return [expr {([dict get $frame $row y0] + [dict get $frame $row y1]) / 2}]
+}
+
+# source and drain regions of one row after placement
+#
+# Each region lists the end diffusions that gencell draws for its fingers
+# (diffs) and their contacts (strips). A region stretched past them is
+# completed by the fill step, never by painting over a contact, because
+# Magic turns contact painted over with diffusion back into diffusion.
+proc otkeep::regions {sequence gx frame} {
+    set regions {}
+    set count [llength $sequence]
+    for {set k 0} {$k < $count} {incr k} {
+        set finger [lindex $sequence $k]
+        set id [dict get $finger id]
+        set x [dict get $gx $id]
+        set l [dict get $finger l]
+        set row [dict get $finger row]
+        set w [dict get $finger w]
+        set diff [list [expr {$x - [r diff_end]}] $x]
+        set strip [list [expr {$x - [r diff_end] + [r gate_contact]}] [expr {$x - [r gate_contact]}]]
+
+        set shared 0
+        if {$k > 0} {
+            set before [lindex $sequence [expr {$k - 1}]]
+            set shared [expr {[dict get $before right] eq [dict get $finger left]}]
+        }
+        if {!$shared} {
+            # the first region of a row reaches back to the cell edge
+            set x0 [lindex $diff 0]
+            if {$k == 0} {
+                set x0 [dict get $frame edge]
+            }
+            lappend regions [dict create row $row net [dict get $finger left] \
+                x0 $x0 x1 $x w $w fingers [list $id] diffs [list $diff] strips [list $strip]]
+        } else {
+            set previous [lindex $regions end]
+            dict set previous x1 $x
+            dict set previous w [expr {min([dict get $previous w], $w)}]
+            dict lappend previous fingers $id
+            dict lappend previous diffs $diff
+            dict lappend previous strips $strip
+            lset regions end $previous
+        }
+
+        # right end, closed here and reopened by a shared neighbour
+        set right [expr {$x + $l}]
+        lappend regions [dict create row $row net [dict get $finger right] \
+            x0 $right x1 [expr {$right + [r diff_end]}] w $w fingers [list $id] \
+            diffs [list [list $right [expr {$right + [r diff_end]}]]] \
+            strips [list [list [expr {$right + [r gate_contact]}] [expr {$right + [r gate_contact] + [r contact]}]]]]
+    }
+
+    # contacts the fill adds: across diffusion stretched to the cell edge, and
+    # across any gap narrower than the contact spacing
+    set completed {}
+    foreach region $regions {
+        set covered [lsort -integer -index 0 [dict get $region diffs]]
+        set fill {}
+        set at [dict get $region x0]
+        foreach span $covered {
+            if {[lindex $span 0] > $at} {
+                lappend fill [list $at [lindex $span 0]]
+            }
+            set at [expr {max($at, [lindex $span 1])}]
+        }
+        if {$at < [dict get $region x1]} {
+            lappend fill [list $at [dict get $region x1]]
+        }
+        set strips [dict get $region strips]
+        set added {}
+        if {[llength $fill] > 0 && [lindex $fill 0 0] == [dict get $region x0]} {
+            set first [expr {[dict get $region x0] + [r gate_contact]}]
+            lappend added [list $first [lindex [lsort -integer -index 0 $strips] 0 0]]
+        }
+        set strips [lsort -integer -index 0 [concat $strips $added]]
+        set merged [list [lindex $strips 0]]
+        foreach strip [lrange $strips 1 end] {
+            lassign [lindex $merged end] a0 a1
+            lassign $strip b0 b1
+            if {$b0 - $a1 < [r li_space]} {
+                if {$b0 > $a1} {
+                    lappend added [list $a1 $b0]
+                }
+                lset merged end [list $a0 [expr {max($a1, $b1)}]]
+            } else {
+                lappend merged $strip
+            }
+        }
+        dict set region fill $fill
+        dict set region added $added
+        dict set region strips $merged
+        dict set region c0 [lindex $merged 0 0]
+        dict set region c1 [lindex $merged end 1]
+        lappend completed $region
+    }
+    return $completed
+}
+
+# fingers joined in poly: the fingers of one device, and an n and a p gate swept into one column
+proc otkeep::gate_groups {sequences pairs gx} {
+    set parent {}
+    set all {}
+    foreach row {p n} {
+        foreach finger [dict get $sequences $row] {
+            set id [dict get $finger id]
+            dict set parent $id $id
+            dict set all $id $finger
+        }
+    }
+    set find {{parent id} {
+        while {[dict get $parent $id] ne $id} {
+            set id [dict get $parent $id]
+        }
+        return $id
+    }}
+    set joins $pairs
+    dict for {id finger} $all {
+        if {[dict get $finger index] > 0} {
+            lappend joins [list [dict get $finger device].0 $id]
+        }
+    }
+    foreach join $joins {
+        set a [apply $find $parent [lindex $join 0]]
+        set b [apply $find $parent [lindex $join 1]]
+        if {$a ne $b} {
+            dict set parent $b $a
+        }
+    }
+
+    set groups {}
+    dict for {id finger} $all {
+        set root [apply $find $parent $id]
+        set x0 [dict get $gx $id]
+        set x1 [expr {$x0 + [dict get $finger l]}]
+        if {![dict exists $groups $root]} {
+            dict set groups $root [dict create id $root net [dict get $finger gate] \
+                fingers {} x0 $x0 x1 $x1 columns {} wide {} first $id]
+        }
+        set group [dict get $groups $root]
+        dict lappend group fingers $id
+        if {$x0 < [dict get $group x0]} {
+            dict set group first $id
+        }
+        dict set group x0 [expr {min([dict get $group x0], $x0)}]
+        dict set group x1 [expr {max([dict get $group x1], $x1)}]
+        if {$x0 ni [dict get $group columns]} {
+            dict lappend group columns $x0
+        }
+        # a long p gate lets li1 climb from the pad over it to the p tracks
+        if {[dict get $finger row] eq "p" && [dict get $finger l] >= 2 * [r wide_margin] + [r contact]} {
+            dict lappend group wide [list [expr {$x0 + [r wide_margin] + [r licon_half]}] \
+                [expr {$x1 - [r wide_margin] - [r licon_half]}]]
+        }
+        dict set groups $root $group
+    }
+    return [lsort -command {apply {{a b} {
+        expr {[dict get $a x0] - [dict get $b x0]}
+    }}} [dict values $groups]]
+}
+
+# a li1 strap through the channel where an n and a p region of one net meet
+proc otkeep::crossings {regions rails} {
+    set crossings {}
+    foreach rn [dict get $regions n] {
+        set net [dict get $rn net]
+        if {$net in $rails || [dict exists $crossings $net]} {
+            continue
+        }
+        foreach rp [dict get $regions p] {
+            if {[dict get $rp net] ne $net || [dict exists $crossings $net]} {
+                continue
+            }
+            foreach sn [dict get $rn strips] {
+                foreach sp [dict get $rp strips] {
+                    set x0 [expr {max([lindex $sn 0], [lindex $sp 0])}]
+                    set x1 [expr {min([lindex $sn 1], [lindex $sp 1])}]
+                    if {$x1 - $x0 >= [r contact] && ![dict exists $crossings $net]} {
+                        dict set crossings $net [dict create net $net x0 $x0 \
+                            x1 [expr {$x0 + [r contact]}] n $rn p $rp]
+                    }
+                }
+            }
+        }
+    }
+    return $crossings
+}
+
+# Places one pad per gate group in the channel. Returns {ok PADS} or, where
+# a pad has no room, {push FINGER NM}: the sweep then moves that finger right.
+proc otkeep::place_pads {groups crossings pins frame} {
+    set pads {}
+    set ng [llength $groups]
+    for {set i 0} {$i < $ng} {incr i} {
+        set group [lindex $groups $i]
+        set net [dict get $group net]
+        set x0 [dict get $group x0]
+        set x1 [dict get $group x1]
+
+        # poly of other groups shares the channel height with every pad
+        for {set j [expr {$i + 1}]} {$j < $ng} {incr j} {
+            set other [lindex $groups $j]
+            set gap [expr {[dict get $other x0] - $x1}]
+            if {$gap < [r poly_space]} {
+                return [list push [leftmost $other] [expr {[r poly_space] - $gap}]]
+            }
+        }
+
+        if {$x1 - $x0 >= 2 * [r pad_half_x]} {
+            set lo [expr {$x0 + [r pad_half_x]}]
+            set hi [expr {$x1 - [r pad_half_x]}]
+        } else {
+            set lo [expr {$x1 - [r pad_half_x]}]
+            set hi [expr {$x0 + [r pad_half_x]}]
+        }
+        set wide [dict get $group wide]
+        if {[llength $wide] > 0} {
+            lassign [lindex $wide 0] lo hi
+        }
+        set preferred [expr {($lo + $hi) / 2 / 5 * 5}]
+
+        # forbidden open intervals of the pad centre, each with its owner's side
+        set forbidden {}
+        foreach other $groups {
+            if {[dict get $other id] eq [dict get $group id]} {
+                continue
+            }
+            set clear [expr {[r poly_space] + [r pad_half_x]}]
+            lappend forbidden [list [expr {[dict get $other x0] - $clear}] \
+                [expr {[dict get $other x1] + $clear}] [dict get $other x0]]
+        }
+        dict for {cnet crossing} $crossings {
+            if {$cnet eq $net} {
+                continue
+            }
+            set clear [expr {[r li_space] + [r licon_half]}]
+            lappend forbidden [list [expr {[dict get $crossing x0] - $clear}] \
+                [expr {[dict get $crossing x1] + $clear}] [dict get $crossing x0]]
+        }
+        foreach pad $pads {
+            set clear [expr {2 * [r pad_half_x] + [r poly_space]}]
+            set cx [dict get $pad cx]
+            lappend forbidden [list [expr {$cx - $clear}] [expr {$cx + $clear}] $cx]
+        }
+
+        set candidates [list $preferred $lo $hi]
+        foreach interval $forbidden {
+            lappend candidates [lindex $interval 0] [lindex $interval 1]
+        }
+        set best ""
+        foreach candidate $candidates {
+            if {$candidate < $lo || $candidate > $hi} {
+                continue
+            }
+            set free 1
+            foreach interval $forbidden {
+                if {$candidate > [lindex $interval 0] && $candidate < [lindex $interval 1]} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free && ($best eq "" || abs($candidate - $preferred) < abs($best - $preferred))} {
+                set best $candidate
+            }
+        }
+        if {$best eq ""} {
+            # move this group just clear of the furthest blocker on its left
+            set push 0
+            foreach interval $forbidden {
+                lassign $interval a b owner
+                if {$owner < $x0 && $b > $hi} {
+                    set push [expr {max($push, $b - $hi)}]
+                }
+            }
+            set push [expr {max(5, ($push + 4) / 5 * 5)}]
+            return [list push [leftmost $group] $push]
+        }
+        lappend pads [dict create group [dict get $group id] net $net cx $best \
+            wide [expr {[llength $wide] > 0}] fingers [dict get $group fingers]]
+    }
+    return [list ok $pads]
+}
+
+proc otkeep::leftmost {group} {
+    return [dict get $group first]
+}
+
+proc otkeep::rect {layer x0 y0 x1 y1} {
+    if {$x0 >= $x1 || $y0 >= $y1} {
+        fail "empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    foreach value [list $x0 $y0 $x1 $y1] {
+        if {$value % 5 != 0} {
+            fail "$layer rectangle $x0 $y0 $x1 $y1 is off the 5 nm grid"
+        }
+    }
+    return [list $layer $x0 $y0 $x1 $y1]
+}
+
+proc otkeep::diff_layer {row} {
+    return [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+}
+
+# li1 span of a finger's contact
+proc otkeep::contact_span {w row frame height} {
+    set yc [finger_yc $w $row $frame]
+    set half [expr {$height / 2}]
+    return [list [expr {$yc - $half}] [expr {$yc + $half}]]
+}
+
+proc otkeep::plan {cell template} {
+    set frame [frame $template]
+    set name [dict get $cell name]
+    set height [dict get $frame height]
+    set rails [concat [pins_of_use $cell power] [pins_of_use $cell ground]]
+    set power [lindex [pins_of_use $cell power] 0]
+    set ground [lindex [pins_of_use $cell ground] 0]
+
+    set folds {}
+    dict for {device info} [dict get $cell devices] {
+        dict set folds $device [fold $cell $device $template]
+    }
+    set sequences {}
+    foreach row {p n} {
+        dict set sequences $row [orient_row $cell $folds $row]
+    }
+
+    # sweep, then make room wherever a pad does not fit
+    set extra {}
+    for {set attempt 0} {$attempt < 200} {incr attempt} {
+        lassign [sweep $sequences $extra $frame] gx pairs
+        set regions {}
+        foreach row {p n} {
+            dict set regions $row [regions [dict get $sequences $row] $gx $frame]
+        }
+        set groups [gate_groups $sequences $pairs $gx]
+        set crossings [crossings $regions $rails]
+        lassign [place_pads $groups $crossings [dict get $cell pins] $frame] verdict a b
+        if {$verdict eq "ok"} {
+            set pads $a
+            break
+        }
+        dict incr extra $a $b
+    }
+    if {$verdict ne "ok"} {
+        fail "cell $name: no room for the gate contacts in the [dict get $template name] channel"
+    }
+
+    # cell width on the site grid
+    set right 0
+    foreach row {p n} {
+        foreach region [dict get $regions $row] {
+            set right [expr {max($right, [dict get $region x1])}]
+        }
+    }
+    set site [dict get $frame site]
+    set width [expr {(($right + [dict get $frame edge]) + $site - 1) / $site * $site}]
+
+    set heights [chain_heights $sequences $frame]
+    set shapes {}
+    set fingers {}
+    set pad0 [dict get $frame pad0]
+    set pad1 [dict get $frame pad1]
+
+    # fingers for gencell, and their poly into the channel
+    set padded {}
+    foreach pad $pads {
+        foreach id [dict get $pad fingers] {
+            dict set padded $id 1
+        }
+    }
+    foreach row {p n} {
+        foreach finger [dict get $sequences $row] {
+            set id [dict get $finger id]
+            set w [dict get $finger w]
+            set l [dict get $finger l]
+            set x [dict get $gx $id]
+            set yc [finger_yc $w $row $frame]
+            set ch [dict get $heights $id]
+            set full [expr {$w - 2 * [r gate_contact]}]
+            dict set finger gx $x
+            dict set finger yc $yc
+            dict set finger diffcov [format %.6f [expr {100.0 * $ch / $full}]]
+            lappend fingers $finger
+            if {$row eq "n"} {
+                lappend shapes [rect poly $x [expr {$yc + $w / 2}] [expr {$x + $l}] $pad1]
+            } else {
+                lappend shapes [rect poly $x $pad0 [expr {$x + $l}] [expr {$yc - $w / 2}]]
+            }
+        }
+    }
+
+    # pads, and a bar where a group spans several columns
+    foreach group $groups {
+        if {[llength [dict get $group columns]] > 1} {
+            lappend shapes [rect poly [dict get $group x0] $pad0 [dict get $group x1] $pad1]
+        }
+    }
+    set pad_y [dict get $frame pad_y]
+    foreach pad $pads {
+        set cx [dict get $pad cx]
+        lappend shapes [rect poly [expr {$cx - [r pad_half_x]}] $pad0 [expr {$cx + [r pad_half_x]}] $pad1]
+        lappend shapes [rect polycont [expr {$cx - [r licon_half]}] [expr {$pad_y - [r licon_half]}] \
+            [expr {$cx + [r licon_half]}] [expr {$pad_y + [r licon_half]}]]
+        lappend shapes [rect locali [expr {$cx - [r licon_half]}] $pad0 [expr {$cx + [r licon_half]}] $pad1]
+    }
+
+    # regions: filled where stretched, strapped to the rails
+    foreach row {p n} {
+        set list {}
+        foreach region [dict get $regions $row] {
+            set w [dict get $region w]
+            set yc [finger_yc $w $row $frame]
+            set ch [dict get $heights [lindex [dict get $region fingers] 0]]
+            lassign [contact_span $w $row $frame $ch] cy0 cy1
+            set ly0 [expr {$cy0 - [r contact_li]}]
+            set ly1 [expr {$cy1 + [r contact_li]}]
+            set c0 [dict get $region c0]
+            set c1 [dict get $region c1]
+            dict set region ly0 $ly0
+            dict set region ly1 $ly1
+            foreach span [dict get $region fill] {
+                lappend shapes [rect [diff_layer $row] [lindex $span 0] [expr {$yc - $w / 2}] \
+                    [lindex $span 1] [expr {$yc + $w / 2}]]
+            }
+            foreach span [dict get $region added] {
+                lassign $span a b
+                lappend shapes [rect [diff_layer $row]c $a $cy0 $b $cy1]
+                lappend shapes [rect locali $a $ly0 $b $ly1]
+            }
+            set net [dict get $region net]
+            if {$net eq $ground} {
+                if {$row ne "n"} {
+                    fail "cell $name: $ground reaches a p diffusion"
+                }
+                lappend shapes [rect locali $c0 0 $c1 $ly1]
+            } elseif {$net eq $power} {
+                if {$row ne "p"} {
+                    fail "cell $name: $power reaches an n diffusion"
+                }
+                lappend shapes [rect locali $c0 $ly0 $c1 $height]
+            }
+            lappend list $region
+        }
+        dict set regions $row $list
+    }
+
+    # crossings through the channel
+    dict for {net crossing} $crossings {
+        set rn [dict get $crossing n]
+        set rp [dict get $crossing p]
+        lassign [contact_span [dict get $rn w] n $frame [dict get $heights [lindex [dict get $rn fingers] 0]]] ny0
+        lassign [contact_span [dict get $rp w] p $frame [dict get $heights [lindex [dict get $rp fingers] 0]]] - py1
+        set y0 [expr {$ny0 - [r contact_li]}]
+        set y1 [expr {$py1 + [r contact_li]}]
+        dict set crossings $net y0 $y0
+        dict set crossings $net y1 $y1
+        lappend shapes [rect locali [dict get $crossing x0] $y0 [dict get $crossing x1] $y1]
+    }
+
+    # what each net must join, and which tracks reach each part
+    set segments {}
+    set nets {}
+    foreach pad $pads {
+        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] \
+            reach [expr {[dict get $pad wide] ? {pad wide} : {pad}}] pad $pad]
+    }
+    dict for {net crossing} $crossings {
+        dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \
+            reach {cross} crossing $crossing]
+    }
+    foreach row {p n} {
+        foreach region [dict get $regions $row] {
+            set net [dict get $region net]
+            if {$net in $rails} {
+                continue
+            }
+            if {[dict exists $crossings $net]} {
+                set crossing [dict get $crossings $net]
+                if {[dict get $crossing $row x0] == [dict get $region x0]} {
+                    continue
+                }
+            }
+            dict lappend nets $net [dict create kind region x [expr {[dict get $region c0] + [r licon_half]}] \
+                reach [list $row] region $region row $row]
+        }
+    }
+    set tracks [dict get $template tracks]
+    dict for {net parts} $nets {
+        if {[llength $parts] < 2} {
+            continue
+        }
+        set reach [lmap part $parts {dict get $part reach}]
+        set single 0
+        foreach track $tracks {
+            if {[track_reaches $track $reach]} {
+                set single 1
+            }
+        }
+        if {$single} {
+            lappend segments [segment $net [llength $segments] $parts]
+            continue
+        }
+        set hub ""
+        foreach part $parts {
+            if {[dict get $part kind] eq "cross"} {
+                set hub $part
+            }
+        }
+        if {$hub eq ""} {
+            fail "cell $name: net $net has n and p diffusions but no column where they meet"
+        }
+        foreach part $parts {
+            if {$part ne $hub} {
+                lappend segments [segment $net [llength $segments] [list $hub $part]]
+            }
+        }
+    }
+
+    # li1 in the channel blocks the li1 track for other nets
+    set blocked {}
+    foreach track $tracks {
+        if {[dict get $track layer] ne "li1"} {
+            continue
+        }
+        set taken {}
+        foreach pad $pads {
+            set cx [dict get $pad cx]
+            lappend taken [list [expr {$cx - [r licon_half]}] [expr {$cx + [r licon_half]}] [dict get $pad net]]
+        }
+        dict for {net crossing} $crossings {
+            lappend taken [list [dict get $crossing x0] [dict get $crossing x1] $net]
+        }
+        dict set blocked [dict get $track name] $taken
+    }
+    set assigned [assign_tracks $name $template $segments $blocked]
+
+    set vias {}
+    foreach segment $segments {
+        set track ""
+        foreach candidate $tracks {
+            if {[dict get $candidate name] eq [dict get $assigned [dict get $segment id]]} {
+                set track $candidate
+            }
+        }
+        set y [nm [dict get $track y]]
+        set xs [lmap part [dict get $segment parts] {dict get $part x}]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {[dict get $track layer] eq "li1"} {
+            lappend shapes [rect locali [expr {$x0 - [r licon_half]}] $pad0 [expr {$x1 + [r licon_half]}] $pad1]
+            continue
+        }
+        lappend shapes [rect metal1 [expr {$x0 - [r via_half_x]}] [expr {$y - [r wire_half]}] \
+            [expr {$x1 + [r via_half_x]}] [expr {$y + [r wire_half]}]]
+        foreach part [dict get $segment parts] {
+            set x [dict get $part x]
+            lappend vias [list $y $x [dict get $segment net]]
+            lappend shapes [rect viali [expr {$x - [r licon_half]}] [expr {$y - [r licon_half]}] \
+                [expr {$x + [r licon_half]}] [expr {$y + [r licon_half]}]]
+            lappend shapes [rect metal1 [expr {$x - [r via_half_x]}] [expr {$y - [r via_half_y]}] \
+                [expr {$x + [r via_half_x]}] [expr {$y + [r via_half_y]}]]
+            set vy0 [expr {$y - [r licon_half]}]
+            set vy1 [expr {$y + [r licon_half]}]
+            switch [dict get $part kind] {
+                pad {
+                    if {$vy0 < $pad0 || $vy1 > $pad1} {
+                        # climb over the long gate to the track
+                        lappend shapes [rect locali [expr {$x - [r licon_half]}] $pad0 \
+                            [expr {$x + [r licon_half]}] [expr {max($pad1, $vy1)}]]
+                    }
+                }
+                cross {
+                    set crossing [dict get $part crossing]
+                    if {$vy0 < [dict get $crossing y0] || $vy1 > [dict get $crossing y1]} {
+                        lappend shapes [rect locali [dict get $crossing x0] [expr {min($vy0, [dict get $crossing y0])}] \
+                            [dict get $crossing x1] [expr {max($vy1, [dict get $crossing y1])}]]
+                    }
+                }
+                region {
+                    set region [dict get $part region]
+                    set row [dict get $part row]
+                    set y0 [expr {min($vy0, [dict get $region ly0])}]
+                    set y1 [expr {max($vy1, [dict get $region ly1])}]
+                    if {$y0 < [dict get $frame $row win0] || $y1 > [dict get $frame $row win1]} {
+                        fail "cell $name: track [dict get $track name] lies outside the li1 reach of a $row diffusion of $net"
+                    }
+                    set c0 [dict get $region c0]
+                    lappend shapes [rect locali $c0 $y0 [expr {$c0 + [r contact]}] $y1]
+                }
+            }
+        }
+    }
+
+    # via pads of neighbouring tracks must not meet
+    foreach first $vias {
+        foreach second $vias {
+            lassign $first y1 x1 n1
+            lassign $second y2 x2 n2
+            if {$n1 eq $n2 || $y1 >= $y2} {
+                continue
+            }
+            if {$y2 - $y1 < 2 * [r via_half_y] + [r met_space] && abs($x2 - $x1) < 2 * [r via_half_x] + [r met_space]} {
+                fail "cell $name: vias of $n1 and $n2 at x [um $x1] and [um $x2] um crowd each other on neighbouring tracks"
+            }
+        }
+    }
+
+    # rails
+    set rail_half [expr {[nm [dict get $template rails width]] / 2}]
+    set li_half [nm [dict get $template rails li_half]]
+    set pitch [nm [dict get $template rails mcon_pitch]]
+    set offset [nm [dict get $template rails mcon_offset]]
+    foreach y [list 0 $height] {
+        lappend shapes [rect metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]]
+        lappend shapes [rect locali 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]]
+        for {set x $offset} {$x + [r licon_half] <= $width} {incr x $pitch} {
+            lappend shapes [rect viali [expr {$x - [r licon_half]}] [expr {$y - [r licon_half]}] \
+                [expr {$x + [r licon_half]}] [expr {$y + [r licon_half]}]]
+        }
+    }
+
+    # wells
+    set overhang [nm [dict get $template nwell overhang]]
+    lappend shapes [rect nwell [expr {-$overhang}] [nm [dict get $template nwell y0]] \
+        [expr {$width + $overhang}] [nm [dict get $template nwell y1]]]
+    lappend shapes [rect pwell 0 [nm [dict get $template pwell y0]] $width [nm [dict get $template pwell y1]]]
+
+    # mask hints for implants and the marker, over the whole width
+    set hints {}
+    foreach {implant span} [dict get $template implants] {
+        lassign $span y0 y1
+        dict set hints [string toupper $implant] [list 0 [nm $y0] $width [nm $y1]]
+    }
+    if {[dict size [dict get $template marker]] > 0} {
+        dict set hints STDCELL [list 0 0 $width $height]
+    }
+
+    # labels: ports in the kit's alphabetical order, then the state nodes
+    set labels {}
+    set pins [dict get $cell pins]
+    set index 0
+    foreach pin [lsort [dict keys $pins]] {
+        incr index
+        set info [dict get $pins $pin]
+        set use [dict get $info use]
+        switch $use {
+            power {
+                set box [list metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]]
+            }
+            ground {
+                set box [list metal1 0 [expr {-$rail_half}] $width $rail_half]
+            }
+            nwell {
+                set box [list nwell $offset [expr {$height - $li_half}] [expr {$offset + 2 * [r licon_half]}] [expr {$height + $li_half}]]
+            }
+            pwell {
+                set box [list pwell $offset [expr {-$li_half}] [expr {$offset + 2 * [r licon_half]}] $li_half]
+            }
+            default {
+                set box [net_li_box $pin $pads $crossings $regions $frame]
+            }
+        }
+        lappend labels [dict create text $pin box $box port $index \
+            direction [dict get $info direction] use $use]
+    }
+    foreach node [dict get $cell state] {
+        lappend labels [dict create text $node box [net_li_box $node $pads $crossings $regions $frame] port 0]
+    }
+
+    set well_cut [list [expr {-2 * $overhang}] [expr {-$height}] [expr {$width + 2 * $overhang}] \
+        [nm [dict get $template nwell y0]]]
+    return [dict create name $name template [dict get $template name] width $width height $height \
+        well_cut $well_cut \
+        fingers $fingers shapes $shapes labels $labels hints $hints \
+        gencell [dict get $template gencell] site [dict get $template site name]]
+}
+
+proc otkeep::segment {net count parts} {
+    set xs [lmap part $parts {dict get $part x}]
+    return [dict create id $net.$count net $net parts $parts \
+        x0 [expr {[tcl::mathfunc::min {*}$xs] - [r via_half_x]}] \
+        x1 [expr {[tcl::mathfunc::max {*}$xs] + [r via_half_x]}] \
+        reach [lmap part $parts {dict get $part reach}]]
+}
+
+# a li1 rectangle on a net, for its label
+proc otkeep::net_li_box {net pads crossings regions frame} {
+    if {[dict exists $crossings $net]} {
+        set crossing [dict get $crossings $net]
+        return [list locali [dict get $crossing x0] [dict get $crossing y0] [dict get $crossing x1] [dict get $crossing y1]]
+    }
+    foreach pad $pads {
+        if {[dict get $pad net] eq $net} {
+            set cx [dict get $pad cx]
+            return [list locali [expr {$cx - [r licon_half]}] [dict get $frame pad0] \
+                [expr {$cx + [r licon_half]}] [dict get $frame pad1]]
+        }
+    }
+    foreach row {p n} {
+        foreach region [dict get $regions $row] {
+            if {[dict get $region net] eq $net} {
+                return [list locali [dict get $region c0] [dict get $region ly0] \
+                    [dict get $region c1] [dict get $region ly1]]
+            }
+        }
+    }
+    fail "net $net has no li1 to carry its label"
+}

@@ -1,0 +1,76 @@
+# otkeep
+
+otkeep is a library of NCL threshold gates and dual-rail domino cells for SKY130 whose state is held by weak keepers. The cells are drawn in the 2.72 um row of sky130_fd_sc_hd, so they abut the kit's cells, sit between the kit's tap cells and can be routed in an OpenROAD block with them.
+
+Each cell is described once, as a Tcl dict of its devices, nets, column order, pins and function, and each row is described as a template dict. A retargeter running in Magic 8.3 rebuilds each device with Magic's gencell generators, wires the devices on the template's tracks and writes the layout and LEF. The CDL is written from the dict, and the Liberty and Verilog views will be written from the extracted netlist and the dict, so no view is typed by hand. The conventions of a cell dict are given in the library manual, section Cell descriptions.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the sky130A tech file in `$PDK_ROOT` | retargeter, GDS and LEF, extraction for `signoff` |
+| netgen | LVS, run by `signoff` |
+| ngspice 45 | benches and characterisation |
+| KLayout | DRC with the kit's deck, run by `signoff` |
+| Tcl 8.6 with tcllib | CDL writer and unit tests |
+| GNU make | build targets |
+| `signoff` | sign-off of the library |
+
+`PDK_ROOT` must point at the folder that holds `sky130A`. The routed block of a later step also needs Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`.
+
+`signoff` is the sign-off command installed on the build machines, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, which is not a sign-off.
+
+## Building and testing
+
+On a fresh checkout these two commands do all the set-up:
+
+```
+make         # build the library and sign it off with signoff run signoff/otkeep.toml
+make test    # unit tests in tests/, then the sign-off run
+```
+
+`make cells` writes the layouts, CDL and LEF under `build/` and runs no sign-off. It is also the build of each planted fault. `make views` copies the rebuilt CDL and LEF over the committed views in `cdl/` and `lef/`, which must equal a fresh build.
+
+CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+
+## Layout
+
+| folder | content |
+|---|---|
+| `cells/` | one dict per cell |
+| `templates/` | one dict per row template (`relaxed333`, `hd272`) |
+| `otkeep/` | retargeter procedures for Magic, CDL writer |
+| `signoff/` | sign-off configurations, locked limits and specification, pending list |
+| `cdl/` | committed CDL netlists |
+| `lef/` | committed LEF views |
+| `lib/` | committed Liberty for tt and ss (with the Liberty step) |
+| `verilog/` | committed Verilog models (with the Verilog step) |
+| `doc/` | library manual and design review table |
+| `tests/` | unit tests, with `cases/` written for the project, `fixtures/` taken from elsewhere and `faults/` holding the fault patches |
+| `build/` | everything built, not committed |
+
+The characteriser (`char/`), the benches (`benches/`) and the routed block (`block/`) are added in later steps.
+
+## Open items
+
+`signoff/pending` is the one list of what the library does not meet yet. It holds each figure not met and each cell, specification row and planted fault of the plan that is not built. A row is a key followed by its reason in plain words, for example:
+
+```
+otkeep:spec:th22_1_hold    the hold bench is not written yet
+```
+
+The key is `otkeep:CHECK` or `otkeep:CHECK:ITEM` for an item that `signoff` judges. Rows with other keys are the project's own, such as the `plan:` rows for the cells, faults and review cases of the plan that are not built yet. A row under which nothing fails any more must be removed. No release is cut while the list holds a row.
+
+## Release
+
+A release needs all of the following on the release commit:
+
+- an empty `signoff/pending`,
+- a passing `signoff run signoff/otkeep.toml --release`,
+- a passing `make corners`, which runs ff, sf and fs at -40 C and 125 C.
+
+Because CI runs tt and ss only, the last condition is what keeps the hold, glitch and overpower margins at the other corners. `make corners` does not exist yet, so no release can be cut until it does.
+
+## Figures
+
+Figures are given here with the run that made them, and none has been recorded yet.
