@@ -2,7 +2,7 @@
 #
 # The reset pfets are 1.5 um each against a 0.42/2.0 keeper. In the
 # specification calibration runs this pair switched in 0.40 ns (set) and
-# 0.43 ns (reset) at ss, 1.60 V, -40 C, half the 0.8 ns limit, which leaves
+# 0.43 ns (reset) at ss, 1.60 V, -40 C, about half the 0.8 ns limit, which leaves
 # room for the layout parasitics.
 return {
     name th22_1

@@ -10,8 +10,8 @@ build step or the CI time budget without harming a cell, and low where nothing
 fails.
 
 The tests named below are in ``tests/``. The sign-off run is
-``signoff run signoff/otkeep.toml``. Rows marked "later step" are covered by
-the step named in the row and stand on ``signoff/pending`` until then.
+``signoff run signoff/otkeep.toml``. Rows marked "later step" name the step
+that will cover them.
 
 .. list-table::
    :header-rows: 1

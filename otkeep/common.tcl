@@ -194,6 +194,12 @@ proc otkeep::load_template {path} {
     need_number [dict get $template height] "template $name height"
     need_keys [dict get $template site] {name width own} "template $name site"
     need_keys [dict get $template rows] {n p} "template $name rows"
+    need_keys [dict get $template rails] {layer width li_half mcon_pitch mcon_offset} "template $name rails"
+    need_keys [dict get $template pins] {layer pitch offset} "template $name pins"
+    need_keys [dict get $template nwell] {y0 y1 overhang} "template $name nwell"
+    need_keys [dict get $template pwell] {y0 y1} "template $name pwell"
+    need_keys [dict get $template channel] {pad_y} "template $name channel"
+    need_keys [dict get $template gencell] {n p li_rail_space} "template $name gencell"
     foreach row {n p} {
         set info [dict get $template rows $row]
         need_keys $info {y0 y1 finger_max finger_min finger_preferred align} \

@@ -50,11 +50,14 @@ proc otkeep::frame {template} {
     dict set f pad0 [expr {$pad_y - [r pad_half_y]}]
     dict set f pad1 [expr {$pad_y + [r pad_half_y]}]
     # li1 windows of the diffusion contacts: clear of the rail li1 and of the pads
-    dict set f n win0 [expr {$li_half + [r li_space]}]
+    set rail_space [nm [dict get $template gencell li_rail_space]]
+    dict set f n win0 [expr {$li_half + $rail_space}]
     dict set f n win1 [expr {$pad_y - [r pad_half_y] - [r li_space]}]
     dict set f p win0 [expr {$pad_y + [r pad_half_y] + [r li_space]}]
-    dict set f p win1 [expr {[dict get $f height] - $li_half - [r li_space]}]
+    dict set f p win1 [expr {[dict get $f height] - $li_half - $rail_space}]
     dict set f edge [nm [dict get $template edge]]
+    dict set f pin_pitch [nm [dict get $template pins pitch]]
+    dict set f pin_offset [nm [dict get $template pins offset]]
     dict set f site [nm [dict get $template site width]]
     return $f
 }
@@ -193,7 +196,8 @@ proc otkeep::chain_heights {sequences frame} {
         set chain {}
         set previous ""
         foreach finger [concat [dict get $sequences $row] [list {}]] {
-            if {$finger eq "" || ($previous ne "" && [dict get $previous right] ne [dict get $finger left])} {
+            set ends [expr {$finger eq "" || ($previous ne "" && [dict get $previous right] ne [dict get $finger left])}]
+            if {$ends && [llength $chain] > 0} {
                 set least [tcl::mathfunc::min {*}[lmap member $chain {
                     contact_height [dict get $member w] $row $frame
                 }]]
@@ -432,6 +436,17 @@ proc otkeep::place_pads {groups crossings pins frame} {
             lassign [lindex $wide 0] lo hi
         }
         set preferred [expr {($lo + $hi) / 2 / 5 * 5}]
+
+        # a pin's pad goes on the site grid where its range allows
+        if {[dict exists $pins $net]} {
+            set pitch [dict get $frame pin_pitch]
+            set offset [dict get $frame pin_offset]
+            set k [expr {round(double($preferred - $offset) / $pitch)}]
+            set grid [expr {$offset + $k * $pitch}]
+            if {$grid >= $lo && $grid <= $hi} {
+                set preferred $grid
+            }
+        }
 
         # forbidden open intervals of the pad centre, each with its owner's side
         set forbidden {}

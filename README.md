@@ -2,7 +2,7 @@
 
 otkeep is a library of NCL threshold gates and dual-rail domino cells for SKY130 whose state is held by weak keepers. The cells are drawn in the 2.72 um row of sky130_fd_sc_hd, so they abut the kit's cells, sit between the kit's tap cells and can be routed in an OpenROAD block with them.
 
-Each cell is described once, as a Tcl dict of its devices, nets, column order, pins and function, and each row is described as a template dict. A retargeter running in Magic 8.3 rebuilds each device with Magic's gencell generators, wires the devices on the template's tracks and writes the layout and LEF. The CDL is written from the dict, and the Liberty and Verilog views will be written from the extracted netlist and the dict, so no view is typed by hand. The conventions of a cell dict are given in the library manual, section Cell descriptions.
+Each cell is described once, as a Tcl dict of its devices, nets, column order, pins and function, and each row is described as a template dict. A retargeter running in Magic 8.3 rebuilds each device with Magic's gencell generators, wires the devices on the template's tracks and writes the layout and LEF. The CDL is written from the dict, and the Liberty and Verilog views will be written from the extracted netlist and the dict, so every view is generated. The conventions of a cell dict are given in the library manual, section Cell descriptions.
 
 ## Tools
 
@@ -73,4 +73,11 @@ Because CI runs tt and ss only, the last condition is what keeps the hold, glitc
 
 ## Figures
 
-Figures are given here with the run that made them, and none has been recorded yet.
+Figures are given with the run that made them.
+
+| cell | size | area | from |
+|---|---|---|---|
+| th22_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+| sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
+
+th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
