@@ -37,8 +37,16 @@ test errors-1.2 {a dict without columns stops Magic with status 1 and no output}
     emit [file join $root tests cases missing_key th22_1.tcl]
 } -match glob -result {1 {emit: cell */missing_key/th22_1.tcl: key 'columns' missing} 0}
 
-test errors-1.3 {an unfoldable width stops Magic with status 1 and no output} -constraints magic -body {
-    emit [file join $root tests cases unfoldable th22_1.tcl]
+test errors-1.3 {an unfoldable width stops Magic with status 1 and no output} -constraints magic -setup {
+    set source [open [file join $root cells th22_1.tcl]]
+    set text [read $source]
+    close $source
+    file mkdir [file join $scratch unfoldable]
+    set copy [open [file join $scratch unfoldable th22_1.tcl] w]
+    puts $copy [regsub {(MNA \{[^\}]* w) 0\.64} $text {\1 0.70}]
+    close $copy
+} -body {
+    emit [file join $scratch unfoldable th22_1.tcl]
 } -match glob -result {1 {emit: cell th22_1 device MNA (0.70 um): no fold fits the hd272 row*} 0}
 
 test errors-1.4 {a missing cell file stops Magic with status 1 and no output} -constraints magic -body {

@@ -28,7 +28,7 @@ test tracks-1.2 {one segment more than tracks is refused with cell, template and
 
 test tracks-1.3 {th22_1 with one track fewer is refused} -body {
     set cell [otkeep::load_cell [file join $root cells th22_1.tcl]]
-    set four [otkeep::load_template [file join $root tests cases tracks hd272_four.tcl]]
+    set four [dict replace $hd272 name hd272_four tracks [lrange [dict get $hd272 tracks] 0 end-1]]
     otkeep::plan $cell $four
 } -returnCodes error -result {cell th22_1 needs 5 horizontal tracks, template hd272_four lists 4}
 
