@@ -56,9 +56,10 @@ that will cover them.
        drawn with ``wmin 0.36``, named ``sky130_fd_pr__special_nfet_01v8`` in
        the CDL, and refused when L is above 0.18 um. The w, l and nf of each
        generated device are read back and compared with the request.
-     - ``tests/fold.test`` (0.74, 0.84 and 0.70 um, and the read-back). LVS of
-       a cell with a narrow finger comes with the first cell that has one,
-       because th22_1 has none.
+     - ``tests/fold.test`` (0.74, 0.84 and 0.70 um) and ``tests/errors.test``
+       (the read-back refuses an nfet that gencell widened). LVS of a cell
+       with a narrow finger comes with the first cell that has one, because
+       th22_1 has none, and stands on ``signoff/pending`` until then.
    * - R4
      - Magic exits with status 0 after a Tcl error, so make goes on with a
        missing or stale layout, and a fault copy whose re-emission fails keeps
