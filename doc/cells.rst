@@ -2,8 +2,8 @@ Cell descriptions
 =================
 
 Each cell is described once, as a Tcl dict returned by ``cells/CELL.tcl``. The
-retargeter and the CDL writer read this description, and the Verilog writer,
-the Liberty writer and the benches will read the same one. Net names are those
+retargeter, the CDL writer, the Verilog writer and the characteriser read
+this description, and the benches will read the same one. Net names are those
 of the schematic, and lengths are in um on the 5 nm grid.
 
 Keys

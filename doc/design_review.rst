@@ -100,9 +100,10 @@ that will cover them.
        0.75 um times the stack height. Each overpower row is run on the CDL
        schematic before the first layout of its cell. The binding corner is ss
        at 1.60 V and -40 C.
-     - Later step, with the overpower bench. The ``CELL_overpower/schematic``
-       items of the sign-off run come first, then the rows on the extracted
-       netlists.
+     - The overpower bench, run on the CDL schematic of th22_1 with
+       ``signoff sim --schematic`` at tt and ss (at most 0.49 ns at ss), then
+       on the extracted netlist in the sign-off run (at most 0.65 ns at ss).
+       Each later cell is run on its schematic before its first layout.
    * - R8
      - One set and hold1 pair gives one output, while drlatr_1 has two rails
        and ``ko`` and the domino cells need precharge and input legality, so
@@ -137,8 +138,9 @@ that will cover them.
      - medium
      - Liberty is committed for tt and ss only. ``make corners`` writes the
        other corners under ``build/lib/``.
-     - Later step, with the Liberty and Verilog views, and the CI stage times
-       measured in that run.
+     - ``make lib`` writes the tt and ss Liberty, both corners side by side
+       in one ngspice session each, and the CI stage times are given with each
+       landing.
    * - R12
      - Verilog delays copied from a rebuilt Liberty move in the last digit and
        break the exact comparison of views. Datasheets need sign-off figures
@@ -147,8 +149,9 @@ that will cover them.
      - The Verilog writer reads the committed tt Liberty. Datasheets are
        written from the sign-off's ``report.json`` by a target of their own
        and are not among the rebuilt views.
-     - Later step, with the Liberty and Verilog views (the rebuilt check of
-       the sign-off run).
+     - The rebuilt check of the sign-off run over ``lib/*.lib`` and
+       ``verilog/*.v``, and ``tests/verilog.test``, which holds each specify
+       delay of the committed model to the Liberty entry that it names.
    * - R13
      - Overpower was expected to miss at fs and -40 C. A schematic run of th22
        gives 0.22 ns at fs and 0.30 ns at sf (-40 C, 1.80 V) against 0.43 ns
@@ -199,3 +202,40 @@ for them.
        commit, as stated in the release section of the README.
      - Open. ``make corners`` does not exist yet, so the case stands on
        ``signoff/pending`` as ``plan:review:release_corners``.
+
+Found while building
+--------------------
+
+These cases came up while the timing views were built. Each changed a part of
+the plan and is kept here with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - B1
+     - A Verilog primitive fed straight from the pins takes the pins that
+       change in one time step one after the other. In Icarus a C-element
+       that moves from 10 to 01 passes through 11 and sets, and 57 of the
+       1280 steps of the four-step walks of th22_1 went wrong. Continuous
+       assignments of set and hold1 without a delay glitch the same way when
+       a reset pin moves with the data.
+     - medium
+     - The primitive of each output reads set and hold1 from continuous
+       assignments with an inertial delay of 1 ps.
+     - ``tests/verilog.test``: every four-step walk of th22_1 from NULL, and
+       every three-step walk of a two-output cell with a reset pin.
+   * - B2
+     - With every leakage and capacitance instance kept apart, the idle
+       instances are simulated in each of the 49 table runs, and a corner of
+       th22_1 took 113 s against 25 s without them.
+     - low
+     - Each cell has a pool of instances that ``alter`` gives new input waves
+       for each analysis, as large as the larger of the arc and leakage sets.
+     - ``tests/char.test`` on the log reader and the Liberty writer, and the
+       liberty and arcs checks of the sign-off run.

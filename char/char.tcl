@@ -1,0 +1,103 @@
+# characterise cells at one corner and write its Liberty file
+#
+#   tclsh char/char.tcl CORNER OUT.lib CELL ...
+#
+# Reads cells/CELL.tcl, build/extracted/CELL.spice (from signoff extract) and
+# build/lef/CELL.lef, runs one ngspice session in build/char/CORNER and
+# writes OUT.lib. Notes on tables that are not monotonic in load go to the
+# terminal and to build/char/CORNER/notes.txt.
+
+namespace eval otkeep {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable limits signoff/otkeep.limits.toml
+}
+
+foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
+        char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
+    source [file join $otkeep::root $part]
+}
+
+proc otkeep::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    try {
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force -- $temporary $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete -- $temporary
+        return -options $options $message
+    }
+}
+
+proc otkeep::run_ngspice {folder deck} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on PATH"
+    }
+    set env(OMP_NUM_THREADS) 1
+    set log [file join $folder ngspice.log]
+    set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            fail "ngspice exited with status [lindex $code 2]; see $log"
+        }
+        fail "ngspice did not run: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc otkeep::characterise {arguments} {
+    variable root
+    variable limits
+    if {[llength $arguments] < 3} {
+        fail "usage: tclsh char/char.tcl CORNER OUT.lib CELL ..."
+    }
+    set cells [lassign $arguments corner_name out]
+    set out [file normalize $out]
+    file delete -- $out
+    cd $root
+
+    set corner [find_corner [read_corners $limits] $corner_name]
+    set entries {}
+    set areas {}
+    foreach name $cells {
+        set cell [load_cell cells/$name.tcl]
+        lappend entries [list $cell [file normalize build/extracted/$name.spice]]
+        dict set areas $name [lef_area build/lef/$name.lef $name]
+    }
+    set plan [corner_plan $corner $entries]
+
+    set folder [file normalize build/char/$corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder deck.sp]
+    write_file $deck [deck_text $plan]
+    set pwd [pwd]
+    cd $folder
+    try {
+        set log [run_ngspice $folder $deck]
+    } finally {
+        cd $pwd
+    }
+
+    set results [read_results $plan $log]
+    lassign [lib_text $plan $results $areas] text notes
+    write_file [file join $folder notes.txt] [join $notes \n]\n
+    foreach note $notes {
+        puts "note: $note"
+    }
+    write_file $out $text
+}
+
+if {[catch {otkeep::characterise $argv} message]} {
+    puts stderr "char: [string map {\n { }} $message]"
+    exit 1
+}

@@ -1,0 +1,89 @@
+# corners of a locked limits file
+#
+# The limits files are TOML, of which only the forms that they use are read
+# here: comments, top-level keys, [[corner]] tables and key = value lines with
+# a string or a number. Anything else is refused rather than passed over.
+
+proc otkeep::toml_value {text where} {
+    set text [string trim $text]
+    if {[regexp {^"([^"\\]*)"$} $text -> inner]} {
+        return $inner
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    fail "$where: value '$text' is neither a plain string nor a number"
+}
+
+# a list of corner dicts (name process vdd temp), in file order
+proc otkeep::read_corners {path} {
+    if {![file readable $path]} {
+        fail "limits $path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "limits $path line $number"
+        set line [string trim [regsub {\s+#.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$line eq {[[corner]]}} {
+            if {$inside} {
+                lappend corners $current
+            }
+            set current {}
+            set inside 1
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            fail "$where: table '$line' is not read here"
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
+            fail "$where: '$line' is not a key = value line"
+        }
+        set value [toml_value $value $where]
+        if {$inside} {
+            dict set current $key $value
+        }
+    }
+    if {$inside} {
+        lappend corners $current
+    }
+
+    if {![llength $corners]} {
+        fail "limits $path: no \[\[corner\]\] table"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "limits $path: a corner has no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                fail "limits $path corner [dict get $corner name]: $key is not a number"
+            }
+        }
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            fail "limits $path corner [dict get $corner name]: process '[dict get $corner process]' is not one of tt ss ff sf fs"
+        }
+    }
+    return $corners
+}
+
+proc otkeep::find_corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "corner '$name' is not in the limits file (it has [join [lmap corner $corners {dict get $corner name}] {, }])"
+}

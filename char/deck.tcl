@@ -1,0 +1,276 @@
+# the ngspice deck of one corner
+#
+# Each cell is instantiated a few times side by side (its pool), with one
+# supply, one PWL source per input and one load per output for every
+# instance. The .control block loads the models once and re-programs the
+# sources with alter: first the leakage operating point, then the pin
+# capacitance transients, then one transient per table point. A pool no
+# larger than its largest phase keeps idle devices out of the 49 table runs,
+# which cost six times as long with every instance kept apart.
+
+namespace eval otkeep {
+    # time after the input ramp for the output and the supply current to
+    # settle, per pF of load; the results reader checks that the output did
+    variable settle_base_ns 1.0
+    variable settle_ns_per_pf {tt 50 ss 100 ff 40 sf 60 fs 60}
+    variable leak_gmin 1e-15
+    variable tran_gmin 1e-12
+}
+
+proc otkeep::seconds {ns} {
+    return [format %.6e [expr {$ns * 1e-9}]]
+}
+
+proc otkeep::farads {pf} {
+    return [format %.6e [expr {$pf * 1e-12}]]
+}
+
+proc otkeep::node {cell slot pin} {
+    return [string tolower ${cell}_p${slot}_$pin]
+}
+
+# The time window of one transient and its largest step, in ns. The step
+# follows the output edge expected at this load: steps of 50 ps moved the
+# 20 % to 80 % time of a 150 ps output edge by 3 %, and 10 ps steps by 0.1 %.
+proc otkeep::run_window {plan slew load} {
+    variable settle_base_ns
+    variable settle_ns_per_pf
+    set process [dict get $plan corner process]
+    set rate [dict get $settle_ns_per_pf $process]
+    set ramp [expr {$slew / 0.6}]
+    set stop [expr {[dict get $plan edge_ns] + $ramp + $settle_base_ns + $rate * $load}]
+    set step [expr {min(0.02, max(0.002, (0.1 + $rate / 4.0 * $load) / 15.0))}]
+    return [list $stop $step]
+}
+
+# PWL points of one input of one instance; slew in ns, or "" for a leakage
+# state, which holds the last vector of its path
+proc otkeep::input_points {plan instance pin vdd slew} {
+    variable step_ns
+    variable step_ramp_ns
+    set path [dict get $instance path]
+    set level [dict get [lindex $path 0] $pin]
+    set points [list 0 [expr {$level * $vdd}]]
+    for {set k 1} {$k < [llength $path]} {incr k} {
+        set next [dict get [lindex $path $k] $pin]
+        if {$next != $level} {
+            set start [expr {$k * $step_ns}]
+            lappend points [seconds $start] [expr {$level * $vdd}] \
+                [seconds [expr {$start + $step_ramp_ns}]] [expr {$next * $vdd}]
+            set level $next
+        }
+    }
+    if {$slew ne "" && [dict get $instance pin] eq $pin} {
+        set edge [dict get $plan edge_ns]
+        lappend points [seconds $edge] [expr {$level * $vdd}] \
+            [seconds [expr {$edge + $slew / 0.6}]] [expr {(1 - $level) * $vdd}]
+    }
+    return $points
+}
+
+# instances of one kind, in id order
+proc otkeep::instances_of {info kind} {
+    set found {}
+    dict for {id instance} [dict get $info instances] {
+        if {[dict get $instance kind] eq $kind} {
+            lappend found $id
+        }
+    }
+    return $found
+}
+
+proc otkeep::pool_size {info} {
+    return [expr {max(1, [llength [instances_of $info delay]], [llength [instances_of $info leak]])}]
+}
+
+# alter lines that give every instance of a pool its waves; ids maps a slot
+# to the instance that it runs, and a free slot holds its first leakage state
+proc otkeep::program_pool {plan name info ids vdd slew load} {
+    set cell [dict get $info cell]
+    set idle [dict get $info instances [lindex [instances_of $info leak] 0]]
+    set lines {}
+    for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
+        if {[dict exists $ids $slot]} {
+            set instance [dict get $info instances [dict get $ids $slot]]
+            set ramp $slew
+        } else {
+            set instance $idle
+            set ramp ""
+        }
+        foreach pin [input_pins $cell] {
+            set points [input_points $plan $instance $pin $vdd $ramp]
+            lappend lines "alter @v[node $name $slot $pin]\[pwl\] = \[ [join $points] \]"
+        }
+        foreach output [output_pins $cell] {
+            set value 0
+            if {$load ne "" && [dict exists $ids $slot] && [dict get $instance kind] eq "delay" \
+                    && [dict get $instance output] eq $output} {
+                set value [farads $load]
+            }
+            lappend lines "alter c[node $name $slot $output] = $value"
+        }
+    }
+    return $lines
+}
+
+proc otkeep::deck_text {plan} {
+    variable leak_gmin
+    variable tran_gmin
+    variable step_ns
+    global env
+
+    set corner [dict get $plan corner]
+    set vdd [dict get $corner vdd]
+    set grid [dict get $plan grid]
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        fail "no models at $models"
+    }
+
+    set lines {}
+    lappend lines "* otkeep characterisation, corner [dict get $corner name]"
+    lappend lines ".lib $models [dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+
+    # pools, each slot starting in its leakage state
+    set nodesets {}
+    dict for {name info} [dict get $plan cells] {
+        lappend lines "" ".include [dict get $info extracted]"
+        set cell [dict get $info cell]
+        set leaks [instances_of $info leak]
+        for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
+            set id [lindex $leaks [expr {min($slot, [llength $leaks]) - 1}]]
+            set instance [dict get $info instances $id]
+            set supply [node $name $slot pwr]
+            set nodes {}
+            foreach port [dict get $info ports] {
+                switch -- [dict get $cell pins $port use] {
+                    signal {lappend nodes [node $name $slot $port]}
+                    power - nwell {lappend nodes $supply}
+                    ground - pwell {lappend nodes 0}
+                }
+            }
+            lappend lines "x[node $name $slot cell] [join $nodes] $name"
+            lappend lines "v$supply $supply 0 $vdd"
+            foreach pin [input_pins $cell] {
+                set points [input_points $plan $instance $pin $vdd ""]
+                lappend lines "v[node $name $slot $pin] [node $name $slot $pin] 0 pwl([join $points])"
+            }
+            foreach output [output_pins $cell] {
+                lappend lines "c[node $name $slot $output] [node $name $slot $output] 0 0"
+            }
+            if {$slot <= [llength $leaks]} {
+                dict for {output value} [dict get $instance outputs] {
+                    if {[dict exists $cell pins $output]} {
+                        lappend nodesets "v([node $name $slot $output])=[expr {$value * $vdd}]"
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $nodesets]} {
+        lappend lines "" ".nodeset [join $nodesets]"
+    }
+
+    lappend lines "" ".control" "set num_threads=1"
+
+    # leakage: the power of every source at the operating point
+    lappend lines "option gmin=$leak_gmin" "op"
+    dict for {name info} [dict get $plan cells] {
+        set cell [dict get $info cell]
+        set slot 0
+        foreach id [instances_of $info leak] {
+            incr slot
+            set supply [node $name $slot pwr]
+            set terms [list "$vdd*v${supply}#branch"]
+            foreach pin [input_pins $cell] {
+                lappend terms "v([node $name $slot $pin])*v[node $name $slot $pin]#branch"
+            }
+            set words [list otk leak $name $id "\$&p_$supply"]
+            lappend lines "let p_$supply = -([join $terms +])"
+            foreach output [output_pins $cell] {
+                set probe [node $name $slot $output]
+                lappend lines "let o_$probe = v($probe)"
+                lappend words "\$&o_$probe"
+            }
+            lappend lines "echo \"[join $words]\""
+        }
+    }
+    lappend lines "option gmin=$tran_gmin"
+
+    # pin capacitance: charge from the input source over a quiet edge, in
+    # as many rounds as the largest pool needs
+    set edge [dict get $plan edge_ns]
+    set slew [dict get $plan cap_slew]
+    lassign [run_window $plan $slew 0] stop step
+    set to [expr {$edge + $slew / 0.6 + $step_ns}]
+    set rounds 0
+    dict for {name info} [dict get $plan cells] {
+        set need [expr {([llength [instances_of $info cap]] + [pool_size $info] - 1) / [pool_size $info]}]
+        set rounds [expr {max($rounds, $need)}]
+    }
+    for {set round 0} {$round < $rounds} {incr round} {
+        set measures {}
+        lappend lines ""
+        dict for {name info} [dict get $plan cells] {
+            set size [pool_size $info]
+            set ids {}
+            foreach id [lrange [instances_of $info cap] [expr {$round * $size}] [expr {($round + 1) * $size - 1}]] {
+                dict set ids [expr {[dict size $ids] + 1}] $id
+            }
+            lappend lines {*}[program_pool $plan $name $info $ids $vdd $slew ""]
+            dict for {slot id} $ids {
+                set source v[node $name $slot [dict get $info instances $id pin]]
+                set charge q_[node $name $slot cap]
+                lappend measures "meas tran $charge integ i($source) from=[seconds $edge] to=[seconds $to]"
+                lappend measures "echo \"otk cap $name $id \$&$charge\""
+            }
+        }
+        lappend lines "tran [seconds $step] [seconds [expr {max($stop, $to)}]] 0 [seconds $step]"
+        lappend lines {*}$measures
+    }
+
+    # delay, slew and energy at every table point
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set low [expr {0.2 * $vdd}]
+    set middle [expr {0.5 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set before [seconds [expr {$edge - 0.001}]]
+    foreach slew $slews i [lsearch -all $slews *] {
+        foreach load $loads j [lsearch -all $loads *] {
+            lassign [run_window $plan $slew $load] stop step
+            set measures {}
+            lappend lines ""
+            dict for {name info} [dict get $plan cells] {
+                set ids {}
+                foreach id [instances_of $info delay] {
+                    dict set ids [expr {[dict size $ids] + 1}] $id
+                }
+                lappend lines {*}[program_pool $plan $name $info $ids $vdd $slew $load]
+                dict for {slot id} $ids {
+                    set instance [dict get $info instances $id]
+                    set input [node $name $slot [dict get $instance pin]]
+                    set output [node $name $slot [dict get $instance output]]
+                    set edge_in [dict get $instance edge]
+                    set edge_out [dict get $instance out]
+                    set first [expr {$edge_out eq "rise" ? $low : $high}]
+                    set last [expr {$edge_out eq "rise" ? $high : $low}]
+                    set tag [node $name $slot m]
+                    lappend measures "meas tran d_$tag trig v($input) val=$middle $edge_in=1 td=$before targ v($output) val=$middle $edge_out=1 td=$before"
+                    lappend measures "meas tran s_$tag trig v($output) val=$first $edge_out=1 td=$before targ v($output) val=$last $edge_out=1 td=$before"
+                    lappend measures "meas tran q_$tag integ i(v[node $name $slot pwr]) from=[seconds $edge] to=[seconds $stop]"
+                    lappend measures "let e_$tag = v($output)\[length(time)-1\]"
+                    lappend measures "echo \"otk delay $name $id $i $j \$&d_$tag \$&s_$tag \$&q_$tag \$&e_$tag\""
+                }
+            }
+            lappend lines "tran [seconds $step] [seconds $stop] 0 [seconds $step]"
+            lappend lines {*}$measures
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}

@@ -1,0 +1,162 @@
+Timing views
+============
+
+Each cell has a Liberty view at tt and ss and a Verilog model. Both are
+written from the cell's description, and the Liberty figures come from ngspice
+runs on the netlist that ``signoff extract`` writes, which is the netlist that
+the sign-off simulates again. The models are those of
+``libs.tech/combined/sky130.lib.spice``.
+
+Characterisation
+----------------
+
+``make lib`` extracts every cell and runs ``char/char.tcl`` once per corner
+of the locked limits file, both corners side by side. Each corner is one
+ngspice session in ``build/char/CORNER/`` that loads the models once and
+runs on one thread. The results go to ``build/lib/otkeep_CORNER.lib``, and
+``make views`` copies them to ``lib/``.
+
+The arcs are found from the function entries, not from the circuit. The
+characteriser walks every state that the function can reach through single
+input edges, starting from the input vectors that set each output whatever it
+held before. Each input edge that moves an output is an arc, and the state
+before the edge is its side state. Where several side states give the same
+arc, the slowest at each table point is written, with the slew and energy of
+that state. A bench reaches each state through the real input edges of the
+walk, 2 ns apart, so the held nodes are never set by ``.ic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Setting
+   * - Delay
+     - 50 % of the input to 50 % of the output
+   * - Slew
+     - 20 % to 80 %, ``slew_derate_from_library`` 1
+   * - Driver
+     - straight ramp from rail to rail, taking the table slew divided by 0.6
+   * - Table
+     - 7 slews by 7 loads, geometric from 10 ps and 0.5 fF to the last index
+       of sky130_fd_sc_hd__and2_1 in the kit's Liberty of the nearest corner
+       (1.5 ns and 0.1584 pF at tt, 5.0 ns and 0.2548 pF at ss)
+   * - Function
+     - ``statetable`` over the inputs with internal node ``IQ``, and
+       ``function : "IQ"`` on the output
+   * - Leakage
+     - power of every source at the operating point of each reachable state,
+       with gmin at 1e-15 S; ``cell_leakage_power`` is the mean of the states
+   * - Pin capacitance
+     - charge from the input source over an edge that moves no output, divided
+       by vdd, at the middle slew; the largest state of each edge gives
+       ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is
+       their mean
+   * - Internal energy
+     - supply energy from the start of the input edge until the output has
+       settled, less the leakage of the side state over the same window, less
+       half of the load's C V\ :sup:`2` on each output edge, as in the kit's
+       tables; a rise and a fall together carry the energy beyond C V\ :sup:`2`
+
+Input pins carry no internal power of their own, so the energy of an input
+edge that moves no output is not in the views.
+
+The session instantiates each cell a few times side by side and gives the
+instances new input waves with ``alter`` for each analysis: the leakage
+operating point, the capacitance transients and one transient per table point.
+The pool of instances is as large as the larger of the arc and leakage sets,
+because every idle instance is simulated in each of the 49 table runs.
+
+The time step of each run follows the output edge expected at its load, from
+2 ps to 20 ps, and each run lasts long enough for the output to settle at its
+load. The results reader refuses an output that ends further than 1 % of vdd from its rail, a
+leakage state whose output is further than 10 % of vdd from its rail, a
+missing, repeated or garbled measurement line, and any error that ngspice
+prints. A delay or transition table that falls as the load grows is written as
+measured and reported in ``build/char/CORNER/notes.txt`` and on the terminal.
+
+Verilog models
+--------------
+
+``make cells`` writes ``build/verilog/CELL.v`` from the cell's description and
+the committed ``lib/otkeep_tt.lib``, so that a rebuilt Liberty that moves
+within the sign-off's 1 % leaves the model unchanged. Each output is a
+user-defined primitive that stores Z = set + Z- · hold1, with set and hold1
+computed by continuous assignments. The power pins are ports only under
+``USE_POWER_PINS``, as in the kit's models.
+
+A primitive fed straight from the pins takes the pins that change in one time
+step one after the other, so a C-element moving from 10 to 01 passes through
+11 and sets. The set and hold1 assignments therefore carry an inertial delay
+of 1 ps, which swallows such in-between values.
+
+The ``specify`` block gives each arc the ``cell_rise`` and ``cell_fall`` of its
+timing group at the third slew and the third load of the table (53.1 ps and
+3.41 fF at tt), and a comment in the model states the entry.
+
+th22_1 at one table point
+-------------------------
+
+The figures below are from ``lib/otkeep_tt.lib`` and ``lib/otkeep_ss.lib`` as
+written by ``make lib`` on 2026-12-19, arc A to Z at the third slew and load,
+beside sky130_fd_sc_hd__and2_1 in the kit's Liberty at the same point. The
+kit's tables were not made from the combined models with ngspice and lie 5 to
+22 % from them, so the ratio is a rough one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Point
+     - th22_1 rise (ns)
+     - th22_1 fall (ns)
+     - and2_1 rise (ns)
+     - and2_1 fall (ns)
+   * - tt
+     - 53.1 ps, 3.41 fF
+     - 0.222
+     - 0.247
+     - 0.117
+     - 0.139
+   * - ss
+     - 79.4 ps, 3.99 fF
+     - 0.373
+     - 0.613
+     - 0.238
+     - 0.307
+
+th22_1 is slower than and2_1 by a factor of 1.8 to 2.0. Its state node is
+driven through two series devices against the keeper, and the output
+inverter sees that node's slow edge.
+
+Overpower bench
+---------------
+
+``benches/overpower.sp`` is the bench of the specification's overpower rows.
+Each case has its own instance with a 10 fF load and ideal 150 ps ramps from
+rail to rail. The early input moves first and settles, and the delay is taken
+from the 50 % point of the last input to the 50 % point of the output. For a
+C-element there are six cases, set and reset with both inputs together, with A
+last and with B last, and each prints one ``CELL_delay_ns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - th22_1, netlist
+     - tt, 1.80 V, 27 C (ns)
+     - ss, 1.60 V, -40 C (ns)
+   * - schematic (CDL)
+     - 0.233 to 0.257
+     - 0.387 to 0.493
+   * - extracted
+     - 0.282 to 0.300
+     - 0.467 to 0.646
+
+The schematic figures are from ``signoff sim`` with ``--schematic``, and the
+extracted ones from ``signoff run signoff/otkeep.toml`` on 2026-12-19. The
+worst case is reset with A falling last at ss. The schematic reset at ss is
+0.49 ns against the 0.43 ns of the specification calibration, because the CDL
+draws each 1.5 um reset pfet as two fingers of 0.75 um, and a separate run
+gave 0.444 ns with one finger of 1.5 um and 0.489 ns with two.

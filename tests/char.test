@@ -1,0 +1,294 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {otkeep/common.tcl otkeep/logic.tcl otkeep/liberty.tcl char/corners.tcl char/arcs.tcl
+        char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
+    source [file join $root $part]
+}
+
+set cell [otkeep::load_cell [file join $root cells th22_1.tcl]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otkeep-char-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_text {text path} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a netlist that has only the port line of th22_1
+set ports [write_text ".subckt th22_1 A B VGND VNB VPB VPWR Z\n.ends th22_1\n" [file join $scratch th22_1.spice]]
+set corners [otkeep::read_corners [file join $root signoff otkeep.limits.toml]]
+set plan [otkeep::corner_plan [otkeep::find_corner $corners tt] [list [list $cell $ports]]]
+
+# A log as the deck would echo it, with figures that grow with the table
+# indices. Delays in ns are 0.1 + 0.01 i + 0.02 j, and instance d2 is
+# 1 ps slower than the rest.
+proc fake_log {plan} {
+    set vdd [dict get $plan corner vdd]
+    set lines {}
+    dict for {name info} [dict get $plan cells] {
+        dict for {id instance} [dict get $info instances] {
+            switch -- [dict get $instance kind] {
+                leak {
+                    set outputs [lmap value [dict values [dict get $instance outputs]] {expr {$value * $vdd}}]
+                    lappend lines "otk leak $name $id [format %g [expr {(3 + [string range $id 1 end]) * 1e-12}]] [join $outputs]"
+                }
+                cap {
+                    set sign [expr {[dict get $instance edge] eq "rise" ? -1 : 1}]
+                    lappend lines "otk cap $name $id [format %g [expr {$sign * (4 + [string range $id 1 end]) * 1e-15}]]"
+                }
+                delay {
+                    set final [expr {[dict get $instance out] eq "rise" ? $vdd : 0}]
+                    set extra [expr {$id eq "d2" ? 1e-12 : 0}]
+                    for {set i 0} {$i < 7} {incr i} {
+                        for {set j 0} {$j < 7} {incr j} {
+                            set delay [expr {(0.1 + 0.01 * $i + 0.02 * $j) * 1e-9 + $extra}]
+                            set slew [expr {(0.05 + 0.03 * $j) * 1e-9}]
+                            lappend lines [format "otk delay %s %s %d %d %g %g %g %g" $name $id $i $j \
+                                $delay $slew -2e-14 $final]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+set good [fake_log $plan]
+
+proc replace_line {text pattern replacement} {
+    set lines [split $text \n]
+    set index [lsearch -glob $lines $pattern]
+    if {$index < 0} {
+        return -code error "no line $pattern"
+    }
+    return [join [lreplace $lines $index $index {*}$replacement] \n]
+}
+
+proc lib_of {plan log} {
+    set results [otkeep::read_results $plan $log]
+    otkeep::lib_text $plan $results {th22_1 16.2656}
+}
+
+# table of a Liberty text through the reader: {index_1 index_2 values}
+proc lib_values {text output related table} {
+    set library [otkeep::liberty_parse $text]
+    set pin [otkeep::liberty_pin [otkeep::liberty_cell $library th22_1] $output]
+    foreach timing [concat [otkeep::liberty_timings $pin] [otkeep::liberty_groups $pin internal_power]] {
+        if {[otkeep::liberty_attribute $timing related_pin] eq $related
+                && [llength [otkeep::liberty_groups $timing $table]]} {
+            set found [otkeep::liberty_table $library [lindex [otkeep::liberty_groups $timing $table] 0]]
+            return [dict get $found values]
+        }
+    }
+    return -code error "no $table from $related"
+}
+
+# corners
+test char-1.1 {corners of the locked limits file} -body {
+    lmap corner $corners {dict get $corner name}
+} -result {tt ss}
+
+test char-1.2 {a limits file line that is not read is refused} -body {
+    set path [write_text "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\nvdd 1.8\n" \
+        [file join $scratch garbled.toml]]
+    otkeep::read_corners $path
+} -returnCodes error -match glob -result {limits */garbled.toml line 6: 'vdd 1.8' is not a key = value line}
+
+test char-1.3 {a corner without vdd is refused} -body {
+    set path [write_text "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n" [file join $scratch novdd.toml]]
+    otkeep::read_corners $path
+} -returnCodes error -match glob -result {limits */novdd.toml: a corner has no vdd}
+
+test char-1.4 {a missing limits file is refused} -body {
+    otkeep::read_corners [file join $scratch none.toml]
+} -returnCodes error -match glob -result {limits */none.toml: no such file}
+
+test char-1.5 {a corner of a kit that is not here is refused} -body {
+    set path [write_text "\[\[corner\]\]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 1.8\ntemp = 27\n" [file join $scratch nokit.toml]]
+    otkeep::read_corners $path
+} -returnCodes error -match glob -result {*process 'nokit' is not one of tt ss ff sf fs}
+
+test char-1.6 {the grid of ss runs from 10 ps to 5 ns and 0.5 fF to 0.2548 pF} -body {
+    set grid [otkeep::corner_grid [otkeep::find_corner $corners ss]]
+    list [format %.6f [lindex [dict get $grid slews] 1]] [format %.1f [lindex [dict get $grid slews] end]] \
+        [format %.7f [lindex [dict get $grid loads] 1]] [format %.6f [lindex [dict get $grid loads] end]]
+} -result {0.028173 5.0 0.0014131 0.254832}
+
+# states and arcs of th22_1
+test char-2.1 {th22_1 has six states, two of each hysteresis vector} -body {
+    set walk [otkeep::walk_states $cell]
+    lsort [lmap key [dict keys [dict get $walk states]] {otkeep::state_when {*}$key}]
+} -result {!A&!B&!Z !A&B&!Z !A&B&Z A&!B&!Z A&!B&Z A&B&Z}
+
+test char-2.2 {each arc of th22_1 has one side state, the other input at the switching value} -body {
+    set timing [otkeep::timing_arcs $cell [otkeep::walk_states $cell]]
+    lmap arc [dict get $timing arcs] {
+        list [dict get $arc pin] [dict get $arc edge] [dict get $arc out] \
+            [otkeep::state_when {*}[lindex [dict get $arc sides] 0]]
+    }
+} -result {{A fall fall A&!B&Z} {A rise rise !A&B&!Z} {B fall fall !A&B&Z} {B rise rise A&!B&!Z}}
+
+test char-2.3 {both inputs of th22_1 are positive unate} -body {
+    dict get [otkeep::timing_arcs $cell [otkeep::walk_states $cell]] senses
+} -result {{A Z} positive_unate {B Z} positive_unate}
+
+test char-2.4 {statetable of th22_1} -body {
+    otkeep::statetable_rows $cell
+} -result {{L L : - : L} {L H : - : N} {H L : - : N} {H H : - : H}}
+
+test char-2.5 {an inverting function gives negative unate arcs} -body {
+    set inverter $cell
+    dict set inverter function Z {set {!A & !B} hold1 {!A | !B}}
+    dict get [otkeep::timing_arcs $inverter [otkeep::walk_states $inverter]] senses
+} -result {{A Z} negative_unate {B Z} negative_unate}
+
+test char-2.6 {the hysteresis state is reached through a real input edge} -body {
+    set walk [otkeep::walk_states $cell]
+    dict get [dict get $walk states] [list {A 1 B 0} {Z 1}] path
+} -result {{A 1 B 1} {A 1 B 0}}
+
+# the measurements read
+test char-3.1 {a whole log gives a Liberty text and no notes} -body {
+    lassign [lib_of $plan $good] text notes
+    list [string match "*cell (th22_1)*" $text] $notes
+} -result {1 {}}
+
+test char-3.2 {a missing delay line stops the writer} -body {
+    lib_of $plan [replace_line $good "otk delay th22_1 d3 4 5 *" {}]
+} -returnCodes error -result {ngspice log: 1 measurements missing, the first th22_1 d3 4 5}
+
+test char-3.3 {a delay line without its energy stops the writer} -body {
+    lib_of $plan [replace_line $good "otk delay th22_1 d1 0 0 *" [list "otk delay th22_1 d1 0 0 1e-10 5e-11 1.8"]]
+} -returnCodes error -match glob -result {ngspice log line *: garbled delay line: otk delay th22_1 d1 0 0 1e-10 5e-11 1.8}
+
+test char-3.4 {a figure that is no number stops the writer} -body {
+    lib_of $plan [replace_line $good "otk cap th22_1 c2 *" [list "otk cap th22_1 c2 4.8E-1S"]]
+} -returnCodes error -match glob -result {ngspice log line *: '4.8E-1S' is not a number}
+
+test char-3.5 {a failed measurement in the log stops the writer} -body {
+    lib_of $plan "Error: measure  d_th22_1_p1_m  trig(TARG) : out of interval\n$good"
+} -returnCodes error -result {ngspice log line 1: Error: measure  d_th22_1_p1_m  trig(TARG) : out of interval}
+
+test char-3.6 {a repeated line stops the writer} -body {
+    lib_of $plan "$good[lindex [split $good \n] 0]\n"
+} -returnCodes error -match glob -result {ngspice log line *: a second delay line for th22_1 d1 0 0}
+
+test char-3.7 {a line of an instance the plan does not have stops the writer} -body {
+    lib_of $plan "otk cap th22_1 c99 1e-15\n$good"
+} -returnCodes error -match glob -result {ngspice log line 1: no instance 'c99' of cell 'th22_1' in the plan*}
+
+test char-3.8 {an empty log stops the writer} -body {
+    lib_of $plan ""
+} -returnCodes error -match glob -result {ngspice log: * measurements missing, the first th22_1 *}
+
+# limits of the reader, a case on each side
+proc final_at {share} {
+    global good plan
+    set vdd [dict get $plan corner vdd]
+    set line [lsearch -inline -glob [split $good \n] "otk delay th22_1 d2 1 1 *"]
+    lib_of $plan [replace_line $good "otk delay th22_1 d2 1 1 *" \
+        [list [lreplace $line end end [expr {$vdd * (1 - $share)}]]]]
+}
+
+test char-4.1 {a rising output 0.9 % short of its rail at the end of the window is settled} -body {
+    llength [final_at 0.009]
+} -result 2
+
+test char-4.2 {a rising output 1.1 % short of its rail is not} -body {
+    final_at 0.011
+} -returnCodes error -match glob -result {*th22_1 Z ends at 1.7802 V, not within 1.0 % of 1.8 V, at slew index 1 and load index 1; the window is too short}
+
+proc leak_output_at {volts} {
+    global good plan
+    lib_of $plan [replace_line $good "otk leak th22_1 l3 *" [list "otk leak th22_1 l3 6e-12 $volts"]]
+}
+
+test char-4.3 {a leakage output 9 % off its rail holds its state} -body {
+    llength [leak_output_at 1.638]
+} -result 2
+
+test char-4.4 {a leakage output 11 % off its rail has lost its state} -body {
+    leak_output_at 1.602
+} -returnCodes error -match glob -result {*th22_1 Z sits at 1.602 V in leakage state !A&B&Z, not at 1.8 V}
+
+test char-4.5 {charge of the wrong sign on a rising input is refused} -body {
+    set id [lindex [otkeep::instances_of [dict get $plan cells th22_1] cap] 0]
+    set edge [dict get $plan cells th22_1 instances $id edge]
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    lib_of $plan [replace_line $good "otk cap th22_1 $id *" [list "otk cap th22_1 $id [expr {$sign * 4e-15}]"]]
+} -returnCodes error -match glob -result {*has the wrong sign for a * of *}
+
+# figures picked from several states
+test char-5.1 {the slowest of two side states is taken at each point, in either order} -body {
+    set results {}
+    foreach {id first second} {d1 0.3 0.1 d2 0.2 0.4} {
+        dict set results delay [list x $id 0 0] [dict create delay $first slew 1 energy 1]
+        dict set results delay [list x $id 0 1] [dict create delay $second slew 2 energy 2]
+    }
+    set small [dict create grid [dict create slews {1} loads {1 2}]]
+    set forward [otkeep::slowest $small $results x {d1 d2}]
+    set backward [otkeep::slowest $small $results x {d2 d1}]
+    list [dict get $forward {0 0} id] [dict get $forward {0 1} id] \
+        [dict get $backward {0 0} id] [dict get $backward {0 1} id]
+} -result {d1 d2 d1 d2}
+
+test char-5.2 {the written delay is that of the slower instance} -body {
+    lassign [lib_of $plan $good] text
+    lindex [lib_values $text Z A cell_rise] 0 0
+} -result 0.101000
+
+test char-5.3 {the larger of two quiet edges gives the pin capacitance, in either order} -body {
+    set ids {}
+    dict for {id instance} [dict get $plan cells th22_1 instances] {
+        if {[dict get $instance kind] eq "cap" && [dict get $instance pin] eq "A" && [dict get $instance edge] eq "rise"} {
+            lappend ids $id
+        }
+    }
+    lassign $ids first second
+    set found {}
+    foreach {large small} [list $first $second $second $first] {
+        set log [replace_line $good "otk cap th22_1 $large *" [list "otk cap th22_1 $large -9e-15"]]
+        set log [replace_line $log "otk cap th22_1 $small *" [list "otk cap th22_1 $small -3.6e-15"]]
+        lassign [lib_of $plan $log] text
+        regexp {pin \(A\) \{[^\}]*rise_capacitance : (\S+);} $text -> value
+        lappend found [llength $ids] $value
+    }
+    set found
+} -result {2 0.00500000 2 0.00500000}
+
+# tables that are not monotonic in load
+test char-6.1 {a delay that falls with load is reported and written as measured} -body {
+    set line [lsearch -inline -glob [split $good \n] "otk delay th22_1 d4 2 3 *"]
+    set log [replace_line $good "otk delay th22_1 d4 2 3 *" [list [lreplace $line 6 6 1.0e-10]]]
+    lassign [lib_of $plan $log] text notes
+    list $notes [lindex [lib_values $text Z B cell_rise] 2 3]
+} -result {{{th22_1 B to Z cell_rise falls from 0.160000 to 0.100000 between loads 0.00340849 and 0.00889933 pF in row 2}} 0.100000}
+
+test char-6.2 {the check passes a table that only grows} -body {
+    otkeep::lib_monotonic {{1 2 3} {1 1 4}} t {1 2 3}
+} -result {}
+
+test char-6.3 {the check reports a drop in the last column} -body {
+    otkeep::lib_monotonic {{1 2 3} {1 5 4}} t {1 2 3}
+} -result {{t falls from 5.00000 to 4.00000 between loads 2.00000 and 3.00000 pF in row 1}}
+
+# energy: half of C V^2 comes off each edge, as in the kit's tables
+# The leakage of the fake log is a few pW, under 1e-7 pJ over a window.
+test char-7.1 {internal energy of a rise is the supply energy less half of C V^2} -body {
+    lassign [lib_of $plan $good] text
+    set load [lindex [dict get $plan grid loads] 4]
+    set vdd [dict get $plan corner vdd]
+    set expected [expr {(2e-14 * $vdd - 0.5 * $load * 1e-12 * $vdd * $vdd) * 1e12}]
+    set written [lindex [lib_values $text Z A rise_power] 2 4]
+    list [format %.5f $expected] [expr {abs($written - $expected) < 1e-6}]
+} -result {-0.00164 1}
+
+file delete -force $scratch
+cleanupTests

@@ -2,7 +2,7 @@
 
 otkeep is a library of NCL threshold gates and dual-rail domino cells for SKY130 whose state is held by weak keepers. The cells are drawn in the 2.72 um row of sky130_fd_sc_hd, so they abut the kit's cells, sit between the kit's tap cells and can be routed in an OpenROAD block with them.
 
-Each cell is described once, as a Tcl dict of its devices, nets, column order, pins and function, and each row is described as a template dict. A retargeter running in Magic 8.3 rebuilds each device with Magic's gencell generators, wires the devices on the template's tracks and writes the layout and LEF. The CDL is written from the dict, and the Liberty and Verilog views will be written from the extracted netlist and the dict, so every view is generated. The conventions of a cell dict are given in the library manual, section Cell descriptions.
+Each cell is described once, as a Tcl dict of its devices, nets, column order, pins and function, and each row is described as a template dict. A retargeter running in Magic 8.3 rebuilds each device with Magic's gencell generators, wires the devices on the template's tracks and writes the layout and LEF. The CDL and the Verilog model are written from the dict, and the Liberty from ngspice runs on the netlist that `signoff extract` writes, so every view is generated. The conventions of a cell dict are given in the library manual, section Cell descriptions, and the Liberty and Verilog views in its section Timing views.
 
 ## Tools
 
@@ -12,7 +12,8 @@ Each cell is described once, as a Tcl dict of its devices, nets, column order, p
 | netgen | LVS, run by `signoff` |
 | ngspice 45 | benches and characterisation |
 | KLayout | DRC with the kit's deck, run by `signoff` |
-| Tcl 8.6 with tcllib | CDL writer and unit tests |
+| Icarus Verilog 13 | simulation of the Verilog models in the unit tests |
+| Tcl 8.6 with tcllib | CDL, Verilog and Liberty writers, characteriser, unit tests |
 | GNU make | build targets |
 | `signoff` | sign-off of the library |
 
@@ -29,7 +30,7 @@ make         # build the library and sign it off with signoff run signoff/otkeep
 make test    # unit tests in tests/, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL and LEF under `build/` and runs no sign-off. It is also the build of each planted fault. `make views` copies the rebuilt CDL and LEF over the committed views in `cdl/` and `lef/`, which must equal a fresh build.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract` and characterises the tt and ss corners side by side, one ngspice session each, into `build/lib/`. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
@@ -39,17 +40,19 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 |---|---|
 | `cells/` | one dict per cell |
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
-| `otkeep/` | retargeter procedures for Magic, CDL writer |
+| `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader |
+| `char/` | characteriser and Liberty writer |
+| `benches/` | specification benches (`overpower.sp`) |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF views |
-| `lib/` | committed Liberty for tt and ss (with the Liberty step) |
-| `verilog/` | committed Verilog models (with the Verilog step) |
-| `doc/` | library manual and design review table |
+| `lib/` | committed Liberty for tt and ss |
+| `verilog/` | committed Verilog models |
+| `doc/` | library manual (cell descriptions, timing views) and design review table |
 | `tests/` | unit tests, with `cases/` written for the project, `fixtures/` taken from elsewhere and `faults/` holding the fault patches |
 | `build/` | everything built, not committed |
 
-The characteriser (`char/`), the benches (`benches/`) and the routed block (`block/`) are added in later steps.
+The hysteresis, hold and glitch benches and the routed block (`block/`) are added in later steps.
 
 ## Open items
 
@@ -81,3 +84,11 @@ Figures are given with the run that made them.
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 
 th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
+
+| th22_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
+|---|---|---|---|
+| A to Z rise / fall at the third slew and load of the table | 0.222 / 0.247 ns | 0.373 / 0.613 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-19 |
+| sky130_fd_sc_hd__and2_1, A to X, same points | 0.117 / 0.139 ns | 0.238 / 0.307 ns | the kit's Liberty (tt_025C_1v80, ss_n40C_1v60) |
+| overpower, set and reset, worst of six cases | 0.300 ns | 0.646 ns | `th22_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+
+The kit's Liberty was not made with ngspice on the combined models and lies 5 to 22 % from them, so the delay ratio of about 2 is a rough one.
