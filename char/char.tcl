@@ -1,11 +1,4 @@
-# characterise cells at one corner and write its Liberty file
-#
-#   tclsh char/char.tcl CORNER OUT.lib CELL ...
-#
-# Reads cells/CELL.tcl, build/extracted/CELL.spice (from signoff extract) and
-# build/lef/CELL.lef, runs one ngspice session in build/char/CORNER and
-# writes OUT.lib. Notes on tables that are not monotonic in load go to the
-# terminal and to build/char/CORNER/notes.txt.
+# tclsh char/char.tcl CORNER OUT.lib CELL ...
 
 namespace eval otkeep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,22 +8,6 @@ namespace eval otkeep {
 foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
         char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
     source [file join $otkeep::root $part]
-}
-
-proc otkeep::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    try {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force -- $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete -- $temporary
-        return -options $options $message
-    }
 }
 
 proc otkeep::run_ngspice {folder deck} {

@@ -8,17 +8,6 @@ proc otkeep::cdl_number {value} {
     return [string trimright [string trimright $text 0] .]
 }
 
-# cell path as given, or relative to the repository when it lies inside
-proc otkeep::source_name {path} {
-    variable home
-    set root [file dirname $home]/
-    set full [file normalize $path]
-    if {[string first $root $full] == 0} {
-        return [string range $full [string length $root] end]
-    }
-    return $path
-}
-
 proc otkeep::cdl_text {cell template source} {
     set name [dict get $cell name]
     set pins [lsort -dictionary [dict keys [dict get $cell pins]]]
@@ -59,18 +48,7 @@ proc otkeep::write_cdl {arguments} {
     set template [load_template $template_path]
     set text [cdl_text $cell $template [source_name $cell_path]]
 
-    set temporary $out.[pid].tmp
-    try {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force -- $temporary $out
-    } on error {message options} {
-        catch {close $channel}
-        file delete -- $temporary
-        return -options $options $message
-    }
+    write_file $out $text
 }
 
 if {[catch {otkeep::write_cdl $argv} message]} {

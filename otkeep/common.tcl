@@ -3,6 +3,7 @@
 # Plain Tcl, so that tclsh (CDL writer, tests) and Magic load the same code.
 
 namespace eval otkeep {
+    variable repository [file dirname [file dirname [file normalize [info script]]]]
     variable types {
         sky130_fd_pr__nfet_01v8     n
         sky130_fd_pr__pfet_01v8_hvt p
@@ -14,6 +15,32 @@ namespace eval otkeep {
 
 proc otkeep::fail {message} {
     return -code error -errorcode OTKEEP $message
+}
+
+# path as given, or relative to the repository when it lies inside
+proc otkeep::source_name {path} {
+    variable repository
+    set full [file normalize $path]
+    if {[string first $repository/ $full] == 0} {
+        return [string range $full [string length $repository/] end]
+    }
+    return $path
+}
+
+# written through a temporary file, so that a failed run leaves no output
+proc otkeep::write_file {path text} {
+    set temporary $path.[pid].tmp
+    try {
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force -- $temporary $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete -- $temporary
+        return -options $options $message
+    }
 }
 
 # lengths in um are kept on the 5 nm grid and compared as integers of nm

@@ -144,23 +144,21 @@ proc otkeep::next_value {cell output bindings} {
     return [expr_eval {or {name s} {and {name p} {name h}}} [dict create s $set p $previous h $hold]]
 }
 
-# input pins of a cell, in dictionary order
-proc otkeep::input_pins {cell} {
+# signal pins of one direction, in dictionary order
+proc otkeep::signal_pins {cell direction} {
     set found {}
     dict for {pin info} [dict get $cell pins] {
-        if {[dict get $info use] eq "signal" && [dict get $info direction] eq "input"} {
+        if {[dict get $info use] eq "signal" && [dict get $info direction] eq $direction} {
             lappend found $pin
         }
     }
     return [lsort -dictionary $found]
 }
 
+proc otkeep::input_pins {cell} {
+    return [signal_pins $cell input]
+}
+
 proc otkeep::output_pins {cell} {
-    set found {}
-    dict for {pin info} [dict get $cell pins] {
-        if {[dict get $info use] eq "signal" && [dict get $info direction] eq "output"} {
-            lappend found $pin
-        }
-    }
-    return [lsort -dictionary $found]
+    return [signal_pins $cell output]
 }

@@ -6,17 +6,6 @@ namespace eval otkeep {
     variable delay_entry {2 2}
 }
 
-# path as given, or relative to the repository when it lies inside
-proc otkeep::source_name {path} {
-    variable home
-    set root [file dirname $home]/
-    set full [file normalize $path]
-    if {[string first $root $full] == 0} {
-        return [string range $full [string length $root] end]
-    }
-    return $path
-}
-
 # Verilog text of a function expression, with the names that it reads
 proc otkeep::verilog_expr {cell output key} {
     set text [dict get $cell function $output $key]
@@ -301,18 +290,7 @@ proc otkeep::write_verilog {arguments} {
     set library [liberty_read $lib_path]
     set text [verilog_text $cell $library [source_name $cell_path] [source_name $lib_path]]
 
-    set temporary $out.[pid].tmp
-    try {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force -- $temporary $out
-    } on error {message options} {
-        catch {close $channel}
-        file delete -- $temporary
-        return -options $options $message
-    }
+    write_file $out $text
 }
 
 if {[catch {otkeep::write_verilog $argv} message]} {

@@ -263,6 +263,34 @@ test char-5.3 {the larger of two quiet edges gives the pin capacitance, in eithe
     set found
 } -result {2 0.00500000 2 0.00500000}
 
+# a 2-of-3 gate, and a 3-of-3 gate whose state with one input high and Z
+# high lies three vectors from a start
+set th33 $cell
+dict set th33 name th33_1
+dict set th33 pins C {direction input use signal}
+dict set th33 function Z {set {A & B & C} hold1 {A | B | C}}
+set th33_ports [write_text ".subckt th33_1 A B C VGND VNB VPB VPWR Z\n.ends th33_1\n" [file join $scratch th33_1.spice]]
+set th23 $cell
+dict set th23 name th23_1
+dict set th23 pins C {direction input use signal}
+dict set th23 function Z {set {A&B | B&C | A&C} hold1 {A | B | C}}
+set th23_ports [write_text ".subckt th23_1 A B C VGND VNB VPB VPWR Z\n.ends th23_1\n" [file join $scratch th23_1.spice]]
+
+test char-5.4 {the measured edge follows the longest walk of any cell, in either order} -body {
+    set corner [otkeep::find_corner $corners tt]
+    set first [otkeep::corner_plan $corner [list [list $cell $ports] [list $th33 $th33_ports]]]
+    set second [otkeep::corner_plan $corner [list [list $th33 $th33_ports] [list $cell $ports]]]
+    list [dict get $plan edge_ns] [dict get $first edge_ns] [dict get $second edge_ns]
+} -result {4.0 6.0 6.0}
+
+test char-5.5 {each rise of the 2-of-3 gate has two side states} -body {
+    set timing [otkeep::timing_arcs $th23 [otkeep::walk_states $th23]]
+    lmap arc [dict get $timing arcs] {
+        if {[dict get $arc edge] ne "rise"} continue
+        list [dict get $arc pin] [lmap side [dict get $arc sides] {otkeep::state_when {*}$side}]
+    }
+} -result {{A {!A&!B&C&!Z !A&B&!C&!Z}} {B {!A&!B&C&!Z A&!B&!C&!Z}} {C {!A&B&!C&!Z A&!B&!C&!Z}}}
+
 # tables that are not monotonic in load
 test char-6.1 {a delay that falls with load is reported and written as measured} -body {
     set line [lsearch -inline -glob [split $good \n] "otk delay th22_1 d4 2 3 *"]
