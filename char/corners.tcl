@@ -17,12 +17,7 @@ proc otkeep::toml_value {text where} {
 
 # a list of corner dicts (name process vdd temp), in file order
 proc otkeep::read_corners {path} {
-    if {![file readable $path]} {
-        fail "limits $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "limits"]
 
     set corners {}
     set current {}

@@ -20,12 +20,7 @@ proc otkeep::lib_list {values} {
 
 # cell area from the SIZE line of its LEF
 proc otkeep::lef_area {path name} {
-    if {![file readable $path]} {
-        fail "LEF $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "LEF"]
     if {![regexp "MACRO $name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
         fail "LEF $path: no SIZE of macro $name"
     }

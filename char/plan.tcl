@@ -52,12 +52,7 @@ proc otkeep::corner_grid {corner} {
 
 # port order of the .subckt line of an extracted netlist
 proc otkeep::subckt_ports {path name} {
-    if {![file readable $path]} {
-        fail "extracted netlist $path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "extracted netlist"]
     set text [regsub -all {\n\+} $text { }]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports]} {

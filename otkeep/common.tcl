@@ -27,6 +27,17 @@ proc otkeep::source_name {path} {
     return $path
 }
 
+# whole text of a file; what names the file in the error
+proc otkeep::read_file {path what} {
+    if {![file readable $path]} {
+        fail "$what $path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # written through a temporary file, so that a failed run leaves no output
 proc otkeep::write_file {path text} {
     set temporary $path.[pid].tmp

@@ -12,12 +12,9 @@ proc otkeep::liberty_fail {message} {
 }
 
 proc otkeep::liberty_read {path} {
-    if {![file readable $path]} {
-        liberty_fail "lib $path: no such file"
+    if {[catch {read_file $path lib} text]} {
+        liberty_fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     if {[catch {liberty_parse $text} library]} {
         liberty_fail "lib $path: $library"
     }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root otkeep common.tcl]
 source [file join $root otkeep liberty.tcl]
 
 set cases [file join $root tests cases liberty]
