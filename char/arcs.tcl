@@ -136,18 +136,23 @@ proc otkeep::walk_states {cell} {
     return [dict create states $states edges $edges]
 }
 
+# an edge of the walk as {pin direction from to}, the states as dicts
+proc otkeep::edge_move {walk edge} {
+    set states [dict get $walk states]
+    set to [dict get $states [dict get $edge to]]
+    set pin [dict get $edge pin]
+    set direction [expr {[dict get $to vector $pin] ? "rise" : "fall"}]
+    return [list $pin $direction [dict get $states [dict get $edge from]] $to]
+}
+
 # Timing arcs. Returns a list of arcs, each a dict:
 #   pin, output, edge (rise or fall of the pin), out (rise or fall), sides
 #   (the state keys before the edge that make the output move so)
 # and, per pin and output, the timing sense, under the key senses.
 proc otkeep::timing_arcs {cell walk} {
-    set states [dict get $walk states]
     set arcs {}
     foreach edge [dict get $walk edges] {
-        set from [dict get $states [dict get $edge from]]
-        set to [dict get $states [dict get $edge to]]
-        set pin [dict get $edge pin]
-        set direction [expr {[dict get $to vector $pin] ? "rise" : "fall"}]
+        lassign [edge_move $walk $edge] pin direction from to
         dict for {output before} [dict get $from outputs] {
             set after [dict get $to outputs $output]
             if {$after == $before || ![dict exists $cell pins $output]} {
@@ -176,16 +181,12 @@ proc otkeep::timing_arcs {cell walk} {
 # Input edges that move no output, per pin and edge: the states for pin
 # capacitance, free of the Miller charge of a switching output
 proc otkeep::quiet_edges {cell walk} {
-    set states [dict get $walk states]
     set quiet {}
     foreach edge [dict get $walk edges] {
-        set from [dict get $states [dict get $edge from]]
-        set to [dict get $states [dict get $edge to]]
+        lassign [edge_move $walk $edge] pin direction from to
         if {[dict get $from outputs] ne [dict get $to outputs]} {
             continue
         }
-        set pin [dict get $edge pin]
-        set direction [expr {[dict get $to vector $pin] ? "rise" : "fall"}]
         dict lappend quiet [list $pin $direction] [dict get $edge from]
     }
     foreach pin [input_pins $cell] {

@@ -1,13 +1,12 @@
 # tclsh char/char.tcl CORNER OUT.lib CELL ...
 
 namespace eval otkeep {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits signoff/otkeep.limits.toml
 }
 
 foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
         char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
-    source [file join $otkeep::root $part]
+    source [file join [file dirname [file dirname [file normalize [info script]]]] $part]
 }
 
 proc otkeep::run_ngspice {folder deck} {
@@ -25,14 +24,11 @@ proc otkeep::run_ngspice {folder deck} {
         }
         fail "ngspice did not run: $message"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_file $log "ngspice log"]
 }
 
 proc otkeep::characterise {arguments} {
-    variable root
+    variable repository
     variable limits
     if {[llength $arguments] < 3} {
         fail "usage: tclsh char/char.tcl CORNER OUT.lib CELL ..."
@@ -40,7 +36,7 @@ proc otkeep::characterise {arguments} {
     set cells [lassign $arguments corner_name out]
     set out [file normalize $out]
     file delete -- $out
-    cd $root
+    cd $repository
 
     set corner [find_corner [read_corners $limits] $corner_name]
     set entries {}
