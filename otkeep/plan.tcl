@@ -163,7 +163,17 @@ proc otkeep::sweep {sequences extra frame} {
                 dict incr index n
                 continue
             }
-            set row [expr {$xp <= $xn ? "p" : "n"}]
+            # a finger whose gate comes later in the other row waits for it,
+            # so that the two share a column; otherwise the nearer goes first
+            set wait_n [later_gate $fn [lrange [dict get $sequences p] [dict get $index p] end]]
+            set wait_p [later_gate $fp [lrange [dict get $sequences n] [dict get $index n] end]]
+            if {$wait_n && !$wait_p} {
+                set row p
+            } elseif {$wait_p && !$wait_n} {
+                set row n
+            } else {
+                set row [expr {$xp <= $xn ? "p" : "n"}]
+            }
         } else {
             set row [lindex [dict keys $next] 0]
         }
@@ -172,6 +182,16 @@ proc otkeep::sweep {sequences extra frame} {
         dict incr index $row
     }
     return [list $gx $pairs]
+}
+
+# whether a finger of the same gate net and length lies among the fingers given
+proc otkeep::later_gate {finger rest} {
+    foreach other $rest {
+        if {[dict get $other gate] eq [dict get $finger gate] && [dict get $other l] == [dict get $finger l]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # diffusion contact height of a finger, kept inside the li1 window of its row
@@ -470,6 +490,11 @@ proc otkeep::place_pads {groups crossings pins frame} {
             set clear [expr {2 * [r pad_half_x] + [r poly_space]}]
             set cx [dict get $pad cx]
             lappend forbidden [list [expr {$cx - $clear}] [expr {$cx + $clear}] $cx]
+            if {[dict get $pad bar] ne ""} {
+                lassign [dict get $pad bar] b0 b1
+                set clear [expr {[r pad_half_x] + [r poly_space]}]
+                lappend forbidden [list [expr {$b0 - $clear}] [expr {$b1 + $clear}] $cx]
+            }
         }
 
         set candidates [list $preferred $lo $hi]
@@ -478,18 +503,45 @@ proc otkeep::place_pads {groups crossings pins frame} {
         }
         set best ""
         foreach candidate $candidates {
-            if {$candidate < $lo || $candidate > $hi} {
+            if {$candidate < $lo || $candidate > $hi || ![pad_free $candidate $forbidden]} {
                 continue
             }
-            set free 1
-            foreach interval $forbidden {
-                if {$candidate > [lindex $interval 0] && $candidate < [lindex $interval 1]} {
-                    set free 0
-                    break
+            if {$best eq "" || abs($candidate - $preferred) < abs($best - $preferred)} {
+                set best $candidate
+            }
+        }
+        # Where its column has no room, a pad may sit left of its gate on a
+        # poly bar through the channel, as near the gate as the poly and pads
+        # on the left allow. Li1 crosses the bar freely.
+        set bar ""
+        if {$best eq ""} {
+            set limit [expr {[dict get $frame edge] + [r pad_half_x]}]
+            foreach other $groups {
+                if {[dict get $other x1] <= $x0} {
+                    set limit [expr {max($limit, [dict get $other x1] + [r poly_space] + [r pad_half_x])}]
                 }
             }
-            if {$free && ($best eq "" || abs($candidate - $preferred) < abs($best - $preferred))} {
-                set best $candidate
+            foreach pad $pads {
+                set right [dict get $pad poly_x1]
+                if {$right <= $x0} {
+                    set limit [expr {max($limit, $right + [r poly_space] + [r pad_half_x])}]
+                }
+            }
+            set limit [expr {($limit + 4) / 5 * 5}]
+            set candidates [list $limit]
+            foreach interval $forbidden {
+                lappend candidates [lindex $interval 0] [lindex $interval 1]
+            }
+            foreach candidate $candidates {
+                if {$candidate < $limit || $candidate >= $lo || ![pad_free $candidate $forbidden]} {
+                    continue
+                }
+                if {$best eq "" || $candidate > $best} {
+                    set best $candidate
+                }
+            }
+            if {$best ne ""} {
+                set bar [list $best $x1]
             }
         }
         if {$best eq ""} {
@@ -505,9 +557,20 @@ proc otkeep::place_pads {groups crossings pins frame} {
             return [list push [leftmost $group] $push]
         }
         lappend pads [dict create group [dict get $group id] net $net cx $best \
-            wide [expr {[llength $wide] > 0}] fingers [dict get $group fingers]]
+            wide [expr {[llength $wide] > 0}] fingers [dict get $group fingers] bar $bar \
+            poly_x1 [expr {max($best + [r pad_half_x], $x1)}]]
     }
     return [list ok $pads]
+}
+
+# whether a pad centre lies outside every forbidden open interval
+proc otkeep::pad_free {candidate forbidden} {
+    foreach interval $forbidden {
+        if {$candidate > [lindex $interval 0] && $candidate < [lindex $interval 1]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc otkeep::leftmost {group} {
@@ -629,6 +692,10 @@ proc otkeep::plan {cell template} {
     foreach pad $pads {
         set cx [dict get $pad cx]
         lappend shapes [rect poly [expr {$cx - [r pad_half_x]}] $pad0 [expr {$cx + [r pad_half_x]}] $pad1]
+        if {[dict get $pad bar] ne ""} {
+            lassign [dict get $pad bar] b0 b1
+            lappend shapes [rect poly $b0 $pad0 $b1 $pad1]
+        }
         lappend shapes [rect polycont [expr {$cx - [r licon_half]}] [expr {$pad_y - [r licon_half]}] \
             [expr {$cx + [r licon_half]}] [expr {$pad_y + [r licon_half]}]]
         lappend shapes [rect locali [expr {$cx - [r licon_half]}] $pad0 [expr {$cx + [r licon_half]}] $pad1]

@@ -65,4 +65,92 @@ test plan-3.3 {each port and the state node of th22_1 is labelled} -body {
     lsort [lmap label [dict get [otkeep::plan $th22 $hd272] labels] {dict get $label text}]
 } -result {A B VGND VNB VPB VPWR Z zn}
 
+
+# reset cells
+set th22r0 [otkeep::load_cell [file join $root cells th22r0_1.tcl]]
+set th22r1 [otkeep::load_cell [file join $root cells th22r1_1.tcl]]
+
+test plan-3.4 {th22r0_1 keeps th22_1's thirteen sites, th22r1_1 takes eighteen} -body {
+    list [expr {[dict get [otkeep::plan $th22r0 $hd272] width] / 460}] \
+        [expr {[dict get [otkeep::plan $th22r1 $hd272] width] / 460}]
+} -result {13 18}
+
+test plan-3.5 {each port and the state node of the reset cells is labelled} -body {
+    lmap cell [list $th22r0 $th22r1] {
+        lsort [lmap label [dict get [otkeep::plan $cell $hd272] labels] {dict get $label text}]
+    }
+} -result {{A B RESET_B VGND VNB VPB VPWR Z zn} {A B SET_B VGND VNB VPB VPWR Z zn}}
+
+# the sweep: a finger whose gate comes later in the other row waits for it
+proc gate_finger {id row gate {l 150}} {
+    return [dict create id $id row $row gate $gate l $l w 420 left x$id right y$id]
+}
+
+test plan-4.1 {a later finger of the same gate and length is found} -body {
+    set finger [gate_finger n0 n g]
+    list [otkeep::later_gate $finger [list [gate_finger p0 p h] [gate_finger p1 p g]]] \
+        [otkeep::later_gate $finger [list [gate_finger p0 p h] [gate_finger p1 p g 2000]]] \
+        [otkeep::later_gate $finger {}]
+} -result {1 0 0}
+
+test plan-4.2 {an n finger waits for its gate in the p row and shares its column} -body {
+    set sequences [dict create p [list [gate_finger p0 p h] [gate_finger p1 p g]] n [list [gate_finger n0 n g]]]
+    lassign [otkeep::sweep $sequences {} $frame] gx pairs
+    list [expr {[dict get $gx n0] == [dict get $gx p1]}] $pairs
+} -result {1 {{p1 n0}}}
+
+test plan-4.3 {a p finger waits for its gate in the n row and shares its column} -body {
+    set sequences [dict create n [list [gate_finger n0 n h] [gate_finger n1 n g]] p [list [gate_finger p0 p g]]]
+    lassign [otkeep::sweep $sequences {} $frame] gx pairs
+    list [expr {[dict get $gx p0] == [dict get $gx n1]}] $pairs
+} -result {1 {{p0 n1}}}
+
+test plan-4.4 {fingers that both wait are placed by position, p first at a tie} -body {
+    set sequences [dict create p [list [gate_finger p0 p h] [gate_finger p1 p g]] \
+        n [list [gate_finger n0 n g] [gate_finger n1 n h]]]
+    lassign [otkeep::sweep $sequences {} $frame] gx pairs
+    list [expr {[dict get $gx p0] < [dict get $gx n0]}] $pairs
+} -result {1 {{p1 n0}}}
+
+# pads: a pad with no room at its gate sits left of it on a poly bar
+proc pad_group {id net x0 x1} {
+    return [dict create id $id net $net fingers [list $id] x0 $x0 x1 $x1 columns [list $x0] wide {} first $id]
+}
+proc cross {net x0} {
+    return [dict create net $net x0 $x0 x1 [expr {$x0 + 170}] n {} p {}]
+}
+
+test plan-5.1 {a crossing just right of the gate moves the pad left onto a bar} -body {
+    set result [otkeep::place_pads [list [pad_group g0 g 1000 1150]] [dict create c [cross c 1210]] {} $frame]
+    lassign $result verdict pads
+    list $verdict [dict get [lindex $pads 0] cx] [dict get [lindex $pads 0] bar]
+} -result {ok 955 {955 1150}}
+
+test plan-5.2 {the bar takes the free place nearest the gate, whichever crossing is listed first} -body {
+    set found {}
+    foreach crossings [list [dict create c [cross c 1210] d [cross d 400]] [dict create d [cross d 400] c [cross c 1210]]] {
+        lassign [otkeep::place_pads [list [pad_group g0 g 1000 1150]] $crossings {} $frame] verdict pads
+        lappend found [dict get [lindex $pads 0] cx]
+    }
+    set found
+} -result {955 955}
+
+test plan-5.3 {poly of a group on the left leaves no room for a bar, so the group is pushed} -body {
+    set groups [list [pad_group g0 g 400 550] [pad_group g1 h 840 990]]
+    lindex [otkeep::place_pads $groups [dict create c [cross c 1050]] {} $frame] 0
+} -result push
+
+test plan-5.4 {a pad with room at its gate gets no bar} -body {
+    lassign [otkeep::place_pads [list [pad_group g0 g 1000 1150]] [dict create c [cross c 1600]] {} $frame] verdict pads
+    list $verdict [dict get [lindex $pads 0] cx] [dict get [lindex $pads 0] bar]
+} -result {ok 1075 {}}
+
+test plan-5.5 {a later pad keeps clear of an earlier pad's bar} -body {
+    set groups [list [pad_group g0 g 1000 1150] [pad_group g1 h 1700 1850]]
+    set crossings [dict create c [cross c 1210] e [cross e 1910]]
+    lassign [otkeep::place_pads $groups $crossings {} $frame] verdict pads
+    lassign $pads first second
+    list $verdict [dict get $first bar] [expr {[dict get $second cx] - 135 >= [lindex [dict get $first bar] 1] + 210}]
+} -result {ok {955 1150} 1}
+
 cleanupTests
