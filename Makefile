@@ -1,4 +1,4 @@
-CELLS := th22_1
+CELLS := th22_1 th22r0_1 th22r1_1
 TARGET := hd272
 CORNERS := tt ss
 

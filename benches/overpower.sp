@@ -48,6 +48,104 @@ Vth22_1_reset_b_last th22_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} 
 Xth22_1_reset_b th22_1_reset_b_early th22_1_reset_b_last 0 0 vpwr vpwr th22_1_reset_b_z th22_1
 Cth22_1_reset_b th22_1_reset_b_z 0 10f
 
+* th22r0_1: RESET_B is held high in the set and reset cases
+Vth22r0_1_rb_high th22r0_1_rb_high 0 {vdd}
+
+* th22r0_1 set, A and B together
+Vth22r0_1_set_ab_last th22r0_1_set_ab_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r0_1_set_ab th22r0_1_set_ab_last th22r0_1_set_ab_last th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_set_ab_z th22r0_1
+Cth22r0_1_set_ab th22r0_1_set_ab_z 0 10f
+
+* th22r0_1 set, A last
+Vth22r0_1_set_a_early th22r0_1_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r0_1_set_a_last th22r0_1_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r0_1_set_a th22r0_1_set_a_last th22r0_1_set_a_early th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_set_a_z th22r0_1
+Cth22r0_1_set_a th22r0_1_set_a_z 0 10f
+
+* th22r0_1 set, B last
+Vth22r0_1_set_b_early th22r0_1_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r0_1_set_b_last th22r0_1_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r0_1_set_b th22r0_1_set_b_early th22r0_1_set_b_last th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_set_b_z th22r0_1
+Cth22r0_1_set_b th22r0_1_set_b_z 0 10f
+
+* th22r0_1 reset, A and B together
+Vth22r0_1_reset_ab_last th22r0_1_reset_ab_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r0_1_reset_ab th22r0_1_reset_ab_last th22r0_1_reset_ab_last th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_reset_ab_z th22r0_1
+Cth22r0_1_reset_ab th22r0_1_reset_ab_z 0 10f
+
+* th22r0_1 reset, A last
+Vth22r0_1_reset_a_early th22r0_1_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22r0_1_reset_a_last th22r0_1_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r0_1_reset_a th22r0_1_reset_a_last th22r0_1_reset_a_early th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_reset_a_z th22r0_1
+Cth22r0_1_reset_a th22r0_1_reset_a_z 0 10f
+
+* th22r0_1 reset, B last
+Vth22r0_1_reset_b_early th22r0_1_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22r0_1_reset_b_last th22r0_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r0_1_reset_b th22r0_1_reset_b_early th22r0_1_reset_b_last th22r0_1_rb_high 0 0 vpwr vpwr th22r0_1_reset_b_z th22r0_1
+Cth22r0_1_reset_b th22r0_1_reset_b_z 0 10f
+
+* th22r1_1: SET_B is held high in the set and reset cases
+Vth22r1_1_sb_high th22r1_1_sb_high 0 {vdd}
+
+* th22r1_1 set, A and B together
+Vth22r1_1_set_ab_last th22r1_1_set_ab_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r1_1_set_ab th22r1_1_set_ab_last th22r1_1_set_ab_last th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_set_ab_z th22r1_1
+Cth22r1_1_set_ab th22r1_1_set_ab_z 0 10f
+
+* th22r1_1 set, A last
+Vth22r1_1_set_a_early th22r1_1_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r1_1_set_a_last th22r1_1_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r1_1_set_a th22r1_1_set_a_last th22r1_1_set_a_early th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_set_a_z th22r1_1
+Cth22r1_1_set_a th22r1_1_set_a_z 0 10f
+
+* th22r1_1 set, B last
+Vth22r1_1_set_b_early th22r1_1_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r1_1_set_b_last th22r1_1_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r1_1_set_b th22r1_1_set_b_early th22r1_1_set_b_last th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_set_b_z th22r1_1
+Cth22r1_1_set_b th22r1_1_set_b_z 0 10f
+
+* th22r1_1 reset, A and B together
+Vth22r1_1_reset_ab_last th22r1_1_reset_ab_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r1_1_reset_ab th22r1_1_reset_ab_last th22r1_1_reset_ab_last th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_reset_ab_z th22r1_1
+Cth22r1_1_reset_ab th22r1_1_reset_ab_z 0 10f
+
+* th22r1_1 reset, A last
+Vth22r1_1_reset_a_early th22r1_1_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22r1_1_reset_a_last th22r1_1_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r1_1_reset_a th22r1_1_reset_a_last th22r1_1_reset_a_early th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_reset_a_z th22r1_1
+Cth22r1_1_reset_a th22r1_1_reset_a_z 0 10f
+
+* th22r1_1 reset, B last
+Vth22r1_1_reset_b_early th22r1_1_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22r1_1_reset_b_last th22r1_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22r1_1_reset_b th22r1_1_reset_b_early th22r1_1_reset_b_last th22r1_1_sb_high 0 0 vpwr vpwr th22r1_1_reset_b_z th22r1_1
+Cth22r1_1_reset_b th22r1_1_reset_b_z 0 10f
+
+* th22r0_1 reset pin: RESET_B falls while A and B hold Z at 1, so MNR must cut
+* the conducting set stack
+Vth22r0_1_pin_ab th22r0_1_pin_ab 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r0_1_pin_last th22r0_1_pin_last 0 PWL(0 {vdd} {second} {vdd} {second+ramp} 0)
+Xth22r0_1_pin th22r0_1_pin_ab th22r0_1_pin_ab th22r0_1_pin_last 0 0 vpwr vpwr th22r0_1_pin_z th22r0_1
+Cth22r0_1_pin th22r0_1_pin_z 0 10f
+
+* th22r0_1 release: RESET_B rises while A and B are high, which sets Z through MNR
+Vth22r0_1_release_ab th22r0_1_release_ab 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22r0_1_release_last th22r0_1_release_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r0_1_release th22r0_1_release_ab th22r0_1_release_ab th22r0_1_release_last 0 0 vpwr vpwr th22r0_1_release_z th22r0_1
+Cth22r0_1_release th22r0_1_release_z 0 10f
+
+* th22r1_1 set pin: SET_B falls while A and B are low, so MPS must cut the
+* conducting NULL-going stack
+Vth22r1_1_pin_last th22r1_1_pin_last 0 PWL(0 {vdd} {second} {vdd} {second+ramp} 0)
+Xth22r1_1_pin 0 0 th22r1_1_pin_last 0 0 vpwr vpwr th22r1_1_pin_z th22r1_1
+Cth22r1_1_pin th22r1_1_pin_z 0 10f
+
+* th22r1_1 release: SET_B rises while A and B are low, which resets Z through MPS
+Vth22r1_1_release_last th22r1_1_release_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22r1_1_release 0 0 th22r1_1_release_last 0 0 vpwr vpwr th22r1_1_release_z th22r1_1
+Cth22r1_1_release th22r1_1_release_z 0 10f
+
 .control
 tran 1p 10n 0 5p
 
@@ -78,6 +176,70 @@ echo th22_1_delay_ns = $&th22_1_set_b_ns
 echo th22_1_delay_ns = $&th22_1_reset_ab_ns
 echo th22_1_delay_ns = $&th22_1_reset_a_ns
 echo th22_1_delay_ns = $&th22_1_reset_b_ns
+
+* th22r0_1 set
+meas tran th22r0_1_set_ab trig v(th22r0_1_set_ab_last) val=$&half td=$&second rise=1 targ v(th22r0_1_set_ab_z) val=$&half td=$&second rise=1
+meas tran th22r0_1_set_a trig v(th22r0_1_set_a_last) val=$&half td=$&second rise=1 targ v(th22r0_1_set_a_z) val=$&half td=$&second rise=1
+meas tran th22r0_1_set_b trig v(th22r0_1_set_b_last) val=$&half td=$&second rise=1 targ v(th22r0_1_set_b_z) val=$&half td=$&second rise=1
+
+* th22r0_1 reset
+meas tran th22r0_1_reset_ab trig v(th22r0_1_reset_ab_last) val=$&half td=$&third fall=1 targ v(th22r0_1_reset_ab_z) val=$&half td=$&third fall=1
+meas tran th22r0_1_reset_a trig v(th22r0_1_reset_a_last) val=$&half td=$&third fall=1 targ v(th22r0_1_reset_a_z) val=$&half td=$&third fall=1
+meas tran th22r0_1_reset_b trig v(th22r0_1_reset_b_last) val=$&half td=$&third fall=1 targ v(th22r0_1_reset_b_z) val=$&half td=$&third fall=1
+
+* th22r0_1 reset pin and release
+meas tran th22r0_1_pin trig v(th22r0_1_pin_last) val=$&half td=$&second fall=1 targ v(th22r0_1_pin_z) val=$&half td=$&second fall=1
+meas tran th22r0_1_release trig v(th22r0_1_release_last) val=$&half td=$&second rise=1 targ v(th22r0_1_release_z) val=$&half td=$&second rise=1
+
+* th22r1_1 set
+meas tran th22r1_1_set_ab trig v(th22r1_1_set_ab_last) val=$&half td=$&second rise=1 targ v(th22r1_1_set_ab_z) val=$&half td=$&second rise=1
+meas tran th22r1_1_set_a trig v(th22r1_1_set_a_last) val=$&half td=$&second rise=1 targ v(th22r1_1_set_a_z) val=$&half td=$&second rise=1
+meas tran th22r1_1_set_b trig v(th22r1_1_set_b_last) val=$&half td=$&second rise=1 targ v(th22r1_1_set_b_z) val=$&half td=$&second rise=1
+
+* th22r1_1 reset
+meas tran th22r1_1_reset_ab trig v(th22r1_1_reset_ab_last) val=$&half td=$&third fall=1 targ v(th22r1_1_reset_ab_z) val=$&half td=$&third fall=1
+meas tran th22r1_1_reset_a trig v(th22r1_1_reset_a_last) val=$&half td=$&third fall=1 targ v(th22r1_1_reset_a_z) val=$&half td=$&third fall=1
+meas tran th22r1_1_reset_b trig v(th22r1_1_reset_b_last) val=$&half td=$&third fall=1 targ v(th22r1_1_reset_b_z) val=$&half td=$&third fall=1
+
+* th22r1_1 set pin and release
+meas tran th22r1_1_pin trig v(th22r1_1_pin_last) val=$&half td=$&second fall=1 targ v(th22r1_1_pin_z) val=$&half td=$&second rise=1
+meas tran th22r1_1_release trig v(th22r1_1_release_last) val=$&half td=$&second rise=1 targ v(th22r1_1_release_z) val=$&half td=$&second fall=1
+
+* th22r0_1 figures in ns
+let th22r0_1_set_ab_ns = th22r0_1_set_ab*1e9
+let th22r0_1_set_a_ns = th22r0_1_set_a*1e9
+let th22r0_1_set_b_ns = th22r0_1_set_b*1e9
+let th22r0_1_reset_ab_ns = th22r0_1_reset_ab*1e9
+let th22r0_1_reset_a_ns = th22r0_1_reset_a*1e9
+let th22r0_1_reset_b_ns = th22r0_1_reset_b*1e9
+let th22r0_1_pin_ns = th22r0_1_pin*1e9
+let th22r0_1_release_ns = th22r0_1_release*1e9
+echo th22r0_1_delay_ns = $&th22r0_1_set_ab_ns
+echo th22r0_1_delay_ns = $&th22r0_1_set_a_ns
+echo th22r0_1_delay_ns = $&th22r0_1_set_b_ns
+echo th22r0_1_delay_ns = $&th22r0_1_reset_ab_ns
+echo th22r0_1_delay_ns = $&th22r0_1_reset_a_ns
+echo th22r0_1_delay_ns = $&th22r0_1_reset_b_ns
+echo th22r0_1_delay_ns = $&th22r0_1_pin_ns
+echo th22r0_1_delay_ns = $&th22r0_1_release_ns
+
+* th22r1_1 figures in ns
+let th22r1_1_set_ab_ns = th22r1_1_set_ab*1e9
+let th22r1_1_set_a_ns = th22r1_1_set_a*1e9
+let th22r1_1_set_b_ns = th22r1_1_set_b*1e9
+let th22r1_1_reset_ab_ns = th22r1_1_reset_ab*1e9
+let th22r1_1_reset_a_ns = th22r1_1_reset_a*1e9
+let th22r1_1_reset_b_ns = th22r1_1_reset_b*1e9
+let th22r1_1_pin_ns = th22r1_1_pin*1e9
+let th22r1_1_release_ns = th22r1_1_release*1e9
+echo th22r1_1_delay_ns = $&th22r1_1_set_ab_ns
+echo th22r1_1_delay_ns = $&th22r1_1_set_a_ns
+echo th22r1_1_delay_ns = $&th22r1_1_set_b_ns
+echo th22r1_1_delay_ns = $&th22r1_1_reset_ab_ns
+echo th22r1_1_delay_ns = $&th22r1_1_reset_a_ns
+echo th22r1_1_delay_ns = $&th22r1_1_reset_b_ns
+echo th22r1_1_delay_ns = $&th22r1_1_pin_ns
+echo th22r1_1_delay_ns = $&th22r1_1_release_ns
 .endc
 
 .end

@@ -199,6 +199,34 @@ proc otkeep::quiet_edges {cell walk} {
     return $quiet
 }
 
+# Asynchronous pins: an input whose one value sets a stored output to one
+# level whatever the other inputs and the held value are, as RESET_B and
+# SET_B do. Returns a dict from {pin output} to {value level}.
+proc otkeep::forcing_pins {cell} {
+    set vectors [legal_vectors $cell]
+    set result {}
+    foreach pin [input_pins $cell] {
+        dict for {output entry} [dict get $cell function] {
+            foreach value {0 1} {
+                set levels {}
+                foreach vector $vectors {
+                    if {[dict get $vector $pin] != $value} {
+                        continue
+                    }
+                    foreach held {0 1} {
+                        lappend levels [next_value $cell $output [dict merge $vector [list $output $held]]]
+                    }
+                }
+                set levels [lsort -unique $levels]
+                if {[llength $levels] == 1 && $levels in {0 1}} {
+                    dict set result [list $pin $output] [list $value $levels]
+                }
+            }
+        }
+    }
+    return $result
+}
+
 # statetable rows of a cell with one stored output
 proc otkeep::statetable_rows {cell} {
     set outputs [dict keys [dict get $cell function]]

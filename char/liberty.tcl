@@ -49,6 +49,20 @@ proc otkeep::slowest {plan results name ids} {
     return $points
 }
 
+# delay instances of one arc: a pin's edges (rise, fall or both) that move an output so
+proc otkeep::arc_instances {info pin output edges out} {
+    set ids {}
+    set instances [dict get $info instances]
+    foreach id [instances_of $info delay] {
+        set instance [dict get $instances $id]
+        if {[dict get $instance pin] eq $pin && [dict get $instance output] eq $output
+                && [dict get $instance edge] in $edges && [dict get $instance out] eq $out} {
+            lappend ids $id
+        }
+    }
+    return $ids
+}
+
 # rows of one table, one per slew, in pin units
 proc otkeep::table_rows {plan points key scale} {
     set rows {}
@@ -201,29 +215,70 @@ proc otkeep::lib_text {plan results areas} {
                 "      max_capacitance : [lib_number [lindex $loads end]];" \
                 "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
             set power_lines {}
+            set forcing [forcing_pins $cell]
             foreach pin $inputs {
                 if {![dict exists [dict get $info senses] [list $pin $output]]} {
                     continue
                 }
-                set timing [list "      timing () \{" "        related_pin : \"$pin\";" \
-                    "        timing_sense : [dict get $info senses [list $pin $output]];" \
-                    "        timing_type : combinational;"]
                 set power [list "      internal_power () \{" "        related_pin : \"$pin\";"]
-                foreach out {rise fall} {
-                    set ids {}
-                    foreach id [instances_of $info delay] {
-                        set instance [dict get $instances $id]
-                        if {[dict get $instance pin] eq $pin && [dict get $instance output] eq $output
-                                && [dict get $instance out] eq $out} {
-                            lappend ids $id
+
+                # An asynchronous pin gets a clear or preset group for the edge
+                # that forces the output and a combinational group for the other.
+                set groups {}
+                if {[dict exists $forcing [list $pin $output]]} {
+                    lassign [dict get $forcing [list $pin $output]] value level
+                    set forcing_edge [expr {$value ? "rise" : "fall"}]
+                    set release_edge [expr {$value ? "fall" : "rise"}]
+                    set forced_out [expr {$level ? "rise" : "fall"}]
+                    lappend groups [list [expr {$level ? "preset" : "clear"}] $forcing_edge [list $forced_out]]
+                    set released {}
+                    foreach out {rise fall} {
+                        if {[llength [arc_instances $info $pin $output $release_edge $out]]} {
+                            lappend released $out
                         }
                     }
+                    if {[llength $released]} {
+                        lappend groups [list combinational $release_edge $released]
+                    }
+                } else {
+                    lappend groups [list combinational {rise fall} {rise fall}]
+                }
+
+                foreach group $groups {
+                    lassign $group type edges outs
+                    set sense [dict get $info senses [list $pin $output]]
+                    if {[llength $edges] == 1} {
+                        set sense [expr {[llength $outs] > 1 ? "non_unate"
+                            : $edges eq $outs ? "positive_unate" : "negative_unate"}]
+                    }
+                    set timing [list "      timing () \{" "        related_pin : \"$pin\";" \
+                        "        timing_sense : $sense;" \
+                        "        timing_type : $type;"]
+                    foreach out $outs {
+                        set ids {}
+                        lappend ids {*}[arc_instances $info $pin $output $edges $out]
+                        if {![llength $ids]} {
+                            fail "cell $name: $pin moves $output but no arc makes it $out"
+                        }
+                        set points [slowest $plan $results $name $ids]
+                        set delays [table_rows $plan $points delay 1e9]
+                        set transitions [table_rows $plan $points slew 1e9]
+                        lappend notes {*}[lib_monotonic $delays "$name $pin to $output cell_$out" $loads]
+                        lappend notes {*}[lib_monotonic $transitions "$name $pin to $output ${out}_transition" $loads]
+                        lappend timing {*}[lib_table $plan cell_$out delay_7x7 $delays 8]
+                        lappend timing {*}[lib_table $plan ${out}_transition delay_7x7 $transitions 8]
+                    }
+                    lappend lines {*}$timing "      \}"
+                }
+
+                # energy of the slowest arc of each output edge, beyond leakage
+                # over the window and less half of C V^2
+                foreach out {rise fall} {
+                    set ids [arc_instances $info $pin $output {rise fall} $out]
                     if {![llength $ids]} {
                         fail "cell $name: $pin moves $output but no arc makes it $out"
                     }
                     set points [slowest $plan $results $name $ids]
-
-                    # energy beyond leakage over the window, less half of C V^2
                     foreach key [dict keys $points] {
                         lassign $key i j
                         set point [dict get $points $key]
@@ -237,17 +292,9 @@ proc otkeep::lib_text {plan results areas} {
                         set joules [expr {[dict get $point energy] - $leakage - 0.5 * $load * 1e-12 * $vdd * $vdd}]
                         dict set points $key internal $joules
                     }
-
-                    set delays [table_rows $plan $points delay 1e9]
-                    set transitions [table_rows $plan $points slew 1e9]
                     set energies [table_rows $plan $points internal 1e12]
-                    lappend notes {*}[lib_monotonic $delays "$name $pin to $output cell_$out" $loads]
-                    lappend notes {*}[lib_monotonic $transitions "$name $pin to $output ${out}_transition" $loads]
-                    lappend timing {*}[lib_table $plan cell_$out delay_7x7 $delays 8]
-                    lappend timing {*}[lib_table $plan ${out}_transition delay_7x7 $transitions 8]
                     lappend power {*}[lib_table $plan ${out}_power energy_7x7 $energies 8]
                 }
-                lappend lines {*}$timing "      \}"
                 lappend power_lines {*}$power "      \}"
             }
             lappend lines {*}$power_lines "    \}"

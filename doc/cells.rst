@@ -60,7 +60,9 @@ Each output follows the threshold-gate form Z = set + Z- · hold1, where Z- is
 the previous output (Uncle: An RTL Approach to Asynchronous Design, Null
 convention logic (cont.)). ``set`` and ``hold1`` are Boolean expressions written with
 ``&``, ``|``, ``!`` and parentheses over the input pins, the reset pin and named
-state nodes. A reset enters both terms.
+state nodes. A reset enters both terms. The reset pins take the kit's names and
+sense, as in sky130_fd_sc_hd__dfrtp_1 and dfstp_1: ``RESET_B`` is active low
+and forces the output to 0, ``SET_B`` is active low and forces it to 1.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,11 @@ state nodes. A reset enters both terms.
      - ``A&B | B&C | A&C``
      - ``A | B | C``
    * - th22r0_1
-     - ``A & B & !rst``
-     - ``(A | B) & !rst``
+     - ``A & B & RESET_B``
+     - ``(A | B) & RESET_B``
+   * - th22r1_1
+     - ``A & B | !SET_B``
+     - ``A | B | !SET_B``
 
 Domino cells add ``precharge`` to their entries, and cells with dual-rail
 inputs add ``legal``.
@@ -87,8 +92,8 @@ drlatr_1
 
 drlatr_1 is the dual-rail half-latch with the acknowledge signals ``ki`` and
 ``ko`` (Uncle: An RTL Approach to Asynchronous Design, Dual-rail latches). It
-has three entries. The true rail has set ``t_d & ki & !rst`` and hold1
-``(t_d | ki) & !rst``, and the false rail has the same terms with ``f_d``.
+has three entries. The true rail has set ``t_d & ki & RESET_B`` and hold1
+``(t_d | ki) & RESET_B``, and the false rail has the same terms with ``f_d``.
 ``state`` holds one keeper node per rail, and both are high at NULL.
 
 ``ko`` is the NOR of the two rail outputs, not of the state nodes. Because the
@@ -119,7 +124,9 @@ Roles
    * - ``output``
      - Output driver.
    * - ``reset_input``
-     - Device gated by the asynchronous reset pin.
+     - Device gated by the asynchronous reset pin or by its inverse: the
+       device that drives the state node, the series device that cuts the
+       opposing stack, and an input inverter where the pin's sense needs one.
    * - ``foot``
      - Foot device of a domino evaluation stack.
    * - ``precharge``
@@ -128,7 +135,8 @@ Roles
 Cells
 -----
 
-Cells enter the library in the order below. th22_1 is the only cell drawn now.
+Cells enter the library in the order below. th22_1, th22r0_1 and th22r1_1 are
+drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +152,12 @@ Cells enter the library in the order below. th22_1 is the only cell drawn now.
      - drawn
    * - th22r0_1
      - central
-     - C-element with asynchronous reset to 0
-     - planned
+     - C-element with asynchronous reset to 0 (``RESET_B``)
+     - drawn
    * - th22r1_1
      - central
-     - C-element with asynchronous reset to 1
-     - planned
+     - C-element with asynchronous set to 1 (``SET_B``)
+     - drawn
    * - th23_1
      - central
      - 2-of-3 threshold gate
@@ -181,3 +189,81 @@ Cells enter the library in the order below. th22_1 is the only cell drawn now.
 
 The remaining NCL threshold gates and the 4.07 um thick-oxide row are planned
 for the next release.
+
+Reset cells
+-----------
+
+In both reset cells the reset device drives the state node ``zn`` and a
+series device cuts the stack that would oppose it, so that the reset fights
+only the keeper and never a conducting stack.
+
+th22r0_1 adds two devices to th22_1. ``RESET_B`` low turns on MPR, a pfet from
+VPWR to ``zn``, and turns off MNR, an nfet in the middle of the set stack.
+th22r1_1 needs the inverse of ``SET_B`` to drive an nfet, so MNI and MPI invert
+``SET_B`` to ``st``. ``st`` high turns on MNS, an nfet from ``zn`` to VGND, and
+turns off MPS, a pfet at the top of the NULL-going stack, which is therefore
+three pfets high.
+
+Both keep th22_1's keeper (0.42/2.0 um nfet and pfet). The stacks were sized
+on the CDL schematic at ss, 1.60 V, -40 C, before the first layout, with the
+overpower bench, whose limit is 0.8 ns for set, reset and the reset pin alike
+(design review, R7). Each figure below is the slowest of the bench's eight
+cases for the cell: set and reset with A and B together, A last and B last,
+the reset pin asserted while the opposing stack conducts, and its release.
+The runs are ``signoff sim signoff/otkeep.toml overpower --schematic --corner
+ss`` with the sizes given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Sizes (um, fingers in hd272)
+     - Slowest case
+     - Delay (ns)
+     - Then
+   * - th22r0_1, MPA and MPB 1.5 (2 x 0.75), MPR 1.0, nfets 0.64
+     - reset, A and B together
+     - 0.512
+     - widened
+   * - th22r0_1, MPA and MPB 2.0 (2 x 1.0), MPR 1.0, nfets 0.64
+     - set, A and B together
+     - 0.453
+     - chosen
+   * - th22r1_1, MPA, MPB and MPS 2.0 (2 x 1.0), MNI and MPI 0.42, MNS 0.64
+     - release of SET_B
+     - 0.699
+     - too slow for the layout
+   * - th22r1_1, MPS alone 3.0 (3 x 1.0)
+     - SET_B asserted
+     - 0.626
+     - too slow for the layout
+   * - th22r1_1, MPA, MPB and MPS 3.0 (3 x 1.0), inverter 0.42
+     - SET_B asserted
+     - 0.640
+     - inverter widened
+   * - th22r1_1, MPA, MPB and MPS 3.0, MNI 0.64, MPI 0.84, MNS 0.64
+     - SET_B asserted
+     - 0.539
+     - inverter pfet widened
+   * - th22r1_1, MPA, MPB and MPS 3.0, MNI 0.64, MPI 0.84, MNS 1.0
+     - SET_B asserted
+     - 0.528
+     - MNS not kept
+   * - th22r1_1, MPA, MPB and MPS 3.0, MNI 0.64, MPI 1.0, MNS 1.0
+     - SET_B asserted
+     - 0.506
+     - MNS not kept
+   * - th22r1_1, MPA and MPB 2.0, MPS 3.0, MNI 0.64, MPI 1.0, MNS 1.0
+     - release of SET_B
+     - 0.590
+     - too slow for the layout
+   * - th22r1_1, MPA, MPB and MPS 3.0, MNI 0.64, MPI 1.0, MNS 0.64
+     - SET_B asserted
+     - 0.519
+     - chosen
+
+The layout added about 30 % to th22_1's schematic delay, so a schematic figure
+near 0.6 ns leaves too little room. MNS at 1.0 um (two fingers) gained 11 to 13 ps over
+0.64 um and was not kept. Widening a pfet from 1.5 to 2.0 um costs no area, because
+both fold into two fingers of the 1.0 um hd272 row; the third finger of
+th22r1_1's stack devices is what makes that cell wider than th22_1.

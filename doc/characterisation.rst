@@ -44,6 +44,12 @@ walk, 2 ns apart, so the held nodes are never set by ``.ic``.
    * - Function
      - ``statetable`` over the inputs with internal node ``IQ``, and
        ``function : "IQ"`` on the output
+   * - Reset arcs
+     - an input one of whose values sets a stored output to one level from
+       every input vector and held value (``RESET_B`` and ``SET_B``) gets a
+       ``clear`` or ``preset`` timing group for the edge that forces the
+       output, and a ``combinational`` group for its other edge where that
+       moves the output (the release of ``RESET_B`` with A and B high sets Z)
    * - Leakage
      - power of every source at the operating point of each reachable state,
        with gmin at 1e-15 S; ``cell_leakage_power`` is the mean of the states
@@ -92,7 +98,25 @@ of 1 ps, which swallows such in-between values.
 
 The ``specify`` block gives each arc the ``cell_rise`` and ``cell_fall`` of its
 timing group at the third slew and the third load of the table (53.1 ps and
-3.41 fF at tt), and a comment in the model states the entry.
+3.41 fF at tt), and a comment in the model states the entry. A reset pin has
+two timing groups, and its ``specify`` line takes the output edge of each from
+the one group that has it: for ``RESET_B`` the fall from ``clear`` and the rise
+from the release. A table that stands in both groups, or in neither, stops the
+writer. The primitive carries the reset in set and hold1, as the function entry
+does.
+
+Constraints of the reset pins
+-----------------------------
+
+The plan gives the reset pins recovery and removal against the data inputs.
+The sign-off's liberty check reports no missing arc or constraint for
+th22r0_1 and th22r1_1 as written (items ``th22r0_1/tt/complete`` and
+``th22r1_1/ss/complete`` and their pairs), so none is written yet. The race
+that such constraints would bound is the release of the reset pin while an
+input leaves DATA: with A and B high, RESET_B rising before A falls leaves Z at
+1, and A falling first leaves it at 0. Until a bench measures it, the release
+is to come while the inputs are NULL, as an NCL pipeline releases its reset,
+and the item stands on ``signoff/pending``.
 
 th22_1 at one table point
 -------------------------
@@ -138,7 +162,10 @@ Each case has its own instance with a 10 fF load and ideal 150 ps ramps from
 rail to rail. The early input moves first and settles, and the delay is taken
 from the 50 % point of the last input to the 50 % point of the output. For a
 C-element there are six cases, set and reset with both inputs together, with A
-last and with B last, and each prints one ``CELL_delay_ns``.
+last and with B last, and each prints one ``CELL_delay_ns``. A reset cell has
+two cases more: its reset pin asserted while the stack that it cuts conducts
+(A and B high for ``RESET_B``, low for ``SET_B``), and its release in the same
+state, which moves the output back through the series device.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +187,38 @@ worst case is reset with A falling last at ss. The schematic reset at ss is
 0.49 ns against the 0.43 ns of the specification calibration, because the CDL
 draws each 1.5 um reset pfet as two fingers of 0.75 um, and a separate run
 gave 0.444 ns with one finger of 1.5 um and 0.489 ns with two.
+
+The reset cells, extracted, from ``signoff run signoff/otkeep.toml`` on
+2026-12-19 (ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Case
+     - th22r0_1 tt / ss
+     - th22r1_1 tt / ss
+     - th22_1 tt / ss
+   * - set, slowest of three
+     - 0.339 / 0.538
+     - 0.322 / 0.511
+     - 0.300 / 0.480
+   * - reset, slowest of three
+     - 0.254 / 0.468
+     - 0.287 / 0.552
+     - 0.291 / 0.646
+   * - reset pin asserted
+     - 0.256 / 0.454
+     - 0.391 / 0.629
+     -
+   * - reset pin released
+     - 0.329 / 0.529
+     - 0.338 / 0.629
+     -
+
+th22r0_1's reset is faster than th22_1's, because its NULL-going pfets are
+2.0 um against 1.5 um in the same two fingers. Its set is slower, through three
+series nfets. th22r1_1's slowest cases pass through its ``SET_B`` inverter.
+On the CDL schematic the slowest cases were 0.290 and 0.453 ns for th22r0_1 and
+0.328 and 0.519 ns for th22r1_1 at tt and ss (``signoff sim`` with
+``--schematic``), so the layout added 17 to 21 %.

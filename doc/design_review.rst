@@ -103,7 +103,12 @@ that will cover them.
      - The overpower bench, run on the CDL schematic of th22_1 with
        ``signoff sim --schematic`` at tt and ss (at most 0.49 ns at ss), then
        on the extracted netlist in the sign-off run (at most 0.65 ns at ss).
-       Each later cell is run on its schematic before its first layout.
+       th22r0_1 and th22r1_1 were sized on their schematics first (at most
+       0.45 and 0.52 ns at ss, library manual, Cell descriptions, Reset
+       cells); th22r1_1's three-high stack took 3.0 um per pfet, 1.0 um
+       rather than 0.75 um times the stack height, and the two cells then
+       gave 0.54 and 0.63 ns extracted. Each later cell is run on its schematic before
+       its first layout.
    * - R8
      - One set and hold1 pair gives one output, while drlatr_1 has two rails
        and ``ko`` and the domino cells need precharge and input legality, so
@@ -239,3 +244,35 @@ the plan and is kept here with its cover.
        for each analysis, as large as the larger of the arc and leakage sets.
      - ``tests/char.test`` on the log reader and the Liberty writer, and the
        liberty and arcs checks of the sign-off run.
+   * - B3
+     - th22r1_1's SET_B gate sits between a rail region and the crossing of
+       ``st``. A pad centred over that gate is closer than the li1 spacing to
+       the crossing, and pushing the gate right moves the crossing with it,
+       so the pad placer gave up after 200 pushes.
+     - medium
+     - Where its column has no room, a pad may sit left of its gate on a
+       poly bar through the channel, as near the gate as the poly and pads on
+       the left allow; later pads keep clear of the bar. th22_1's plan is
+       unchanged by it.
+     - ``tests/plan.test`` (plan-5.1 to 5.5), and drc and lvs of th22r1_1 in
+       the sign-off run.
+   * - B4
+     - The sweep placed a finger as soon as its row was behind, so in
+       th22r1_1, whose p row has twelve fingers against the n row's six, the
+       n row ran ahead and ``st`` had n and p diffusions with no column where
+       they met.
+     - medium
+     - A finger whose gate net and length come later in the other row waits
+       for that finger, and the two share a column; where both rows wait, the
+       nearer goes first as before. th22_1's plan is unchanged by it.
+     - ``tests/plan.test`` (plan-4.1 to 4.4), and drc and lvs of th22r1_1 in
+       the sign-off run.
+   * - B5
+     - With three inputs each reset cell has ten states and eight arcs, and
+       a pool of ten instances against th22_1's six. ``make lib`` for the three
+       cells took 5 min against 26 s for th22_1 alone, and tt alone 3 min 10 s
+       on one core.
+     - low
+     - None yet. The time stands in the CI stage times of each landing, and
+       the characterisation time is watched as cells are added.
+     - CI stage times in the closing note of each landing.

@@ -130,8 +130,10 @@ proc otkeep::lib_arcs {library cell indexVar} {
     set name [dict get $cell name]
     set inputs [input_pins $cell]
     set lib_cell [liberty_cell $library $name]
-    set arcs {}
-    set seen {}
+    # a pin may have two groups, as a clear or preset and the combinational
+    # release of a reset pin: each output edge comes from exactly one of them
+    set found {}
+    set places {}
     foreach output [output_pins $cell] {
         set pin [liberty_pin $lib_cell $output]
         set timings [liberty_timings $pin]
@@ -148,7 +150,7 @@ proc otkeep::lib_arcs {library cell indexVar} {
             foreach kind {cell_rise cell_fall} {
                 set tables [liberty_groups $timing $kind]
                 if {![llength $tables]} {
-                    liberty_fail "$where, arc $related to $output of $name, has no $kind"
+                    continue
                 }
                 if {[llength $tables] > 1} {
                     liberty_fail "$where, arc $related to $output of $name, has [llength $tables] groups $kind"
@@ -163,13 +165,16 @@ proc otkeep::lib_arcs {library cell indexVar} {
                 if {![string is double -strict $value]} {
                     liberty_fail "$table_where: entry '$value' is not a number"
                 }
-                set found [list [lindex [dict get $table index_1] $first] [lindex [dict get $table index_2] $second]]
+                set at [list [lindex [dict get $table index_1] $first] [lindex [dict get $table index_2] $second]]
                 if {![llength $indices]} {
-                    set indices $found
-                } elseif {$found ne $indices} {
-                    liberty_fail "$table_where: index values at the entry are [join $found { and }], elsewhere [join $indices { and }]"
+                    set indices $at
+                } elseif {$at ne $indices} {
+                    liberty_fail "$table_where: index values at the entry are [join $at { and }], elsewhere [join $indices { and }]"
                 }
-                lappend delays $value
+                dict set delays $kind $value
+            }
+            if {![dict size $delays]} {
+                liberty_fail "$where, arc $related to $output of $name, has neither cell_rise nor cell_fall"
             }
 
             foreach from [split [string trim $related]] {
@@ -179,13 +184,27 @@ proc otkeep::lib_arcs {library cell indexVar} {
                 if {$from ni $inputs} {
                     liberty_fail "$where under pin $output of $name: related_pin '$from' is no input pin of the cell"
                 }
-                if {[dict exists $seen $from $output]} {
-                    liberty_fail "$where under pin $output of $name: a second arc from $from"
+                if {![dict exists $places [list $from $output]]} {
+                    dict set places [list $from $output] $where
                 }
-                dict set seen $from $output 1
-                lappend arcs [list $from $output {*}$delays]
+                dict for {kind value} $delays {
+                    if {[dict exists $found [list $from $output] $kind]} {
+                        liberty_fail "$where under pin $output of $name: a second $kind from $from"
+                    }
+                    dict set found [list $from $output] $kind $value
+                }
             }
         }
+    }
+    set arcs {}
+    dict for {key delays} $found {
+        lassign $key from output
+        foreach kind {cell_rise cell_fall} {
+            if {![dict exists $delays $kind]} {
+                liberty_fail "[dict get $places $key], arc $from to $output of $name, has no $kind, nor has any other group of $from"
+            }
+        }
+        lappend arcs [list $from $output [dict get $delays cell_rise] [dict get $delays cell_fall]]
     }
     return $arcs
 }

@@ -318,5 +318,84 @@ test char-7.1 {internal energy of a rise is the supply energy less half of C V^2
     list [format %.5f $expected] [expr {abs($written - $expected) < 1e-6}]
 } -result {-0.00164 1}
 
+
+# asynchronous pins: clear and preset
+set th22r0 [otkeep::load_cell [file join $root cells th22r0_1.tcl]]
+set th22r1 [otkeep::load_cell [file join $root cells th22r1_1.tcl]]
+
+test char-8.1 {RESET_B low clears Z of th22r0_1, SET_B low presets Z of th22r1_1} -body {
+    list [otkeep::forcing_pins $th22r0] [otkeep::forcing_pins $th22r1] [otkeep::forcing_pins $cell]
+} -result {{{RESET_B Z} {0 0}} {{SET_B Z} {0 1}} {}}
+
+test char-8.2 {a pin that forces the output in all but one vector is no clear} -body {
+    set near $th22r0
+    dict set near function Z hold1 {(A | B) & RESET_B | A & B}
+    otkeep::forcing_pins $near
+} -result {}
+
+test char-8.3 {a pin that forces a held output in only one held state is no clear} -body {
+    set near $th22r0
+    dict set near function Z set {A & B & RESET_B}
+    dict set near function Z hold1 {A | B}
+    otkeep::forcing_pins $near
+} -result {}
+
+test char-8.4 {statetables of the reset cells} -body {
+    list [otkeep::statetable_rows $th22r0] [otkeep::statetable_rows $th22r1]
+} -result {{{L L L : - : L} {L L H : - : L} {L H L : - : L} {L H H : - : N} {H L L : - : L} {H L H : - : N} {H H L : - : L} {H H H : - : H}} {{L L L : - : H} {L L H : - : L} {L H L : - : H} {L H H : - : N} {H L L : - : H} {H L H : - : N} {H H L : - : H} {H H H : - : H}}}
+
+# the timing groups of one pin of a written cell: {timing_type sense tables}
+proc pin_groups {text name output related} {
+    set library [otkeep::liberty_parse $text]
+    set pin [otkeep::liberty_pin [otkeep::liberty_cell $library $name] $output]
+    set found {}
+    foreach timing [otkeep::liberty_timings $pin] {
+        if {[otkeep::liberty_attribute $timing related_pin] ne $related} {
+            continue
+        }
+        set tables {}
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            if {[llength [otkeep::liberty_groups $timing $kind]]} {
+                lappend tables $kind
+            }
+        }
+        lappend found [list [otkeep::liberty_attribute $timing timing_type] \
+            [otkeep::liberty_attribute $timing timing_sense] $tables]
+    }
+    return $found
+}
+
+# a plan and a whole fake log of one reset cell, written as Liberty
+proc reset_lib {reset_cell} {
+    global scratch corners
+    set name [dict get $reset_cell name]
+    set ports [write_text ".subckt $name A B [lindex [otkeep::input_pins $reset_cell] 2] VGND VNB VPB VPWR Z\n.ends $name\n" \
+        [file join $scratch $name.spice]]
+    set reset_plan [otkeep::corner_plan [otkeep::find_corner $corners tt] [list [list $reset_cell $ports]]]
+    set results [otkeep::read_results $reset_plan [fake_log $reset_plan]]
+    lindex [otkeep::lib_text $reset_plan $results [list $name 16.2656]] 0
+}
+
+test char-8.5 {th22r0_1: a clear group for the fall of RESET_B and a combinational group for its rise} -body {
+    set text [reset_lib $th22r0]
+    list [pin_groups $text th22r0_1 Z RESET_B] [pin_groups $text th22r0_1 Z A]
+} -result {{{clear positive_unate {cell_fall fall_transition}} {combinational positive_unate {cell_rise rise_transition}}} {{combinational positive_unate {cell_rise rise_transition cell_fall fall_transition}}}}
+
+test char-8.6 {th22r1_1: a preset group for the fall of SET_B and a combinational group for its rise} -body {
+    pin_groups [reset_lib $th22r1] th22r1_1 Z SET_B
+} -result {{preset negative_unate {cell_rise rise_transition}} {combinational negative_unate {cell_fall fall_transition}}}
+
+test char-8.7 {the reset pin keeps one internal_power group with both edges} -body {
+    set library [otkeep::liberty_parse [reset_lib $th22r0]]
+    set pin [otkeep::liberty_pin [otkeep::liberty_cell $library th22r0_1] Z]
+    set found {}
+    foreach power [otkeep::liberty_groups $pin internal_power] {
+        if {[otkeep::liberty_attribute $power related_pin] eq "RESET_B"} {
+            lappend found [list [llength [otkeep::liberty_groups $power rise_power]] [llength [otkeep::liberty_groups $power fall_power]]]
+        }
+    }
+    set found
+} -result {{1 1}}
+
 file delete -force $scratch
 cleanupTests

@@ -239,9 +239,17 @@ proc simulate {model cell count} {
 
 # lib text read with its own patterns, apart from the Liberty reader
 
-# timing groups of a lib as {related_pin body}
-proc lib_arcs {path} {
+# timing groups of a lib as {related_pin body}, of one cell where a name is given
+proc lib_arcs {path {cell ""}} {
     set text [read_text $path]
+    if {$cell ne ""} {
+        set start [string first "cell ($cell)" $text]
+        if {$start < 0} {
+            return -code error "no cell $cell in $path"
+        }
+        set end [string first "\n  cell (" $text $start]
+        set text [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+    }
     set starts [lmap pair [regexp -all -indices -inline {(?:timing|internal_power)\s*\(\s*\)\s*\{} $text] {lindex $pair 0}]
     lappend starts [string length $text]
     set arcs {}
@@ -296,30 +304,43 @@ proc specify_arcs {model} {
 }
 
 # each specify delay against the lib text at the stated entry; returns the
-# checked arcs and the ones that differ
+# checked arcs and the ones that differ. A pin may have two timing groups
+# (the clear or preset of a reset pin and its release); each of cell_rise
+# and cell_fall must then stand in exactly one of them.
 proc check_delays {model} {
     global root
     lassign [stated_entry $model] lib first first_value second second_value
     set path [expr {[file pathtype $lib] eq "relative" ? [file join $root $lib] : $lib}]
-    set arcs [lib_arcs $path]
+    if {![regexp {\nmodule (\w+) \(} [read_text $model] -> name]} {
+        return -code error "no module in $model"
+    }
+    set arcs [lib_arcs $path $name]
     set checked {}
     set wrong {}
     foreach arc [specify_arcs $model] {
         lassign $arc from to rise fall
         set matches [lsearch -all -inline -index 0 $arcs $from]
-        if {[llength $matches] != 1} {
-            lappend wrong "$from: [llength $matches] timing groups"
-            continue
+        set found {}
+        foreach kind {cell_rise cell_fall} {
+            set bodies {}
+            foreach match $matches {
+                if {[regexp "\\m$kind\\s*\\(" [lindex $match 1]]} {
+                    lappend bodies [lindex $match 1]
+                }
+            }
+            if {[llength $bodies] != 1} {
+                lappend wrong "$from: $kind in [llength $bodies] timing groups"
+                continue
+            }
+            set body [lindex $bodies 0]
+            lassign [lib_table $body $kind] first_index second_index
+            if {[lindex $first_index $first] ne $first_value || [lindex $second_index $second] ne $second_value} {
+                lappend wrong "$from: the stated positions do not hold the stated index values"
+            }
+            dict set found $kind [lib_entry $body $kind $first_value $second_value]
         }
-        set body [lindex $matches 0 1]
-        lassign [lib_table $body cell_rise] first_index second_index
-        if {[lindex $first_index $first] ne $first_value || [lindex $second_index $second] ne $second_value} {
-            lappend wrong "$from: the stated positions do not hold the stated index values"
-        }
-        set lib_rise [lib_entry $body cell_rise $first_value $second_value]
-        set lib_fall [lib_entry $body cell_fall $first_value $second_value]
-        if {$rise ne $lib_rise || $fall ne $lib_fall} {
-            lappend wrong "$from: ($rise, $fall) against ($lib_rise, $lib_fall)"
+        if {[dict size $found] == 2 && ($rise ne [dict get $found cell_rise] || $fall ne [dict get $found cell_fall])} {
+            lappend wrong "$from: ($rise, $fall) against ([dict get $found cell_rise], [dict get $found cell_fall])"
         }
         lappend checked "$from $to"
     }
@@ -578,7 +599,7 @@ test verilog-4.17 {the messages name the problem} -body {
     }
     set messages
 } -match glob -result [list \
-    "verilog: lib */no_fall_2.lib: timing () at line *, arc A to Z of th22_1, has no cell_fall\n" \
+    "verilog: lib */no_fall_2.lib: timing () at line *, arc A to Z of th22_1, has no cell_fall, nor has any other group of A\n" \
     "verilog: lib */other_cell_2.lib: library (otkeep_tt) at line 1 has no cell (th22_1)\n" \
     "verilog: lib tests/cases/liberty/small.lib: cell_rise (delay_2x2) at line *, arc A to Z of th22_1: index_1 position 2 is out of range 0 to 1\n"]
 
@@ -652,6 +673,87 @@ test verilog-5.4 {two outputs and a reset compile with specify paths} -constrain
     exec iverilog -gspecify -DUSE_POWER_PINS -o [file join $folder model.vvp] [model [pair_cell] [pair_lib]] 2>@1
 } -result {}
 
+# reset cells: a clear or preset group and a release group for one pin
+set reset_lib [file join $cases reset.lib]
+set th22r0_path [file join $root cells th22r0_1.tcl]
+set th22r1_path [file join $root cells th22r1_1.tcl]
 
-file delete -force $scratch
+# reset.lib with regsub edits, as lib_variant does for sample.lib
+proc reset_variant {name edits} {
+    global reset_lib scratch
+    set text [read_text $reset_lib]
+    foreach {pattern replacement} $edits {
+        if {![regsub $pattern $text $replacement text]} {
+            return -code error "reset lib variant $name: '$pattern' matches nothing"
+        }
+    }
+    write_text $text [file join $scratch libs $name.lib]
+}
+
+test verilog-6.1 {RESET_B takes its fall from the clear group and its rise from the release} -body {
+    specify_arcs [model $th22r0_path $reset_lib]
+} -result {{A Z 0.1220 0.2220} {B Z 0.3220 0.4220} {RESET_B Z 0.6220 0.5220}}
+
+test verilog-6.2 {the check finds the split groups' entries} -body {
+    check_delays [model $th22r0_path $reset_lib]
+} -result {{{A Z} {B Z} {RESET_B Z}} {}}
+
+test verilog-6.3 {UDP inputs carry RESET_B in set and hold1} -body {
+    set text [read_text [model $th22r0_path $reset_lib]]
+    regexp -all -inline {assign #0.001 Z_\w+ = [^;]*;} $text
+} -result {{assign #0.001 Z_set = ((A & B) & RESET_B);} {assign #0.001 Z_hold1 = ((A | B) & RESET_B);}}
+
+test verilog-6.4 {a cell_fall in both groups of RESET_B is refused} -body {
+    set folder [out_folder]
+    set anchor "related_pin : \"RESET_B\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n"
+    set extra [join {
+        "        cell_fall (delay_3x3) \{"
+        "          index_1 (\"0.01, 0.03, 0.053\");"
+        "          index_2 (\"0.0005, 0.0015, 0.0034\");"
+        "          values (\"0.9, 0.9, 0.9\", \"0.9, 0.9, 0.9\", \"0.9, 0.9, 0.9\");"
+        "        \}"
+    } \n]
+    set text [read_text $reset_lib]
+    if {[string first $anchor $text] < 0} {
+        error "reset.lib has no combinational group of RESET_B"
+    }
+    set lib [write_text [string map [list $anchor "$anchor$extra\n"] $text] [file join $scratch libs two_falls.lib]]
+    set result [verilog $th22r0_path $lib [file join $folder th22r0_1.v]]
+    list {*}[refused $result $folder] [string match "*a second cell_fall from RESET_B*" [lindex $result 1]]
+} -result {1 1 {} 1}
+
+test verilog-6.5 {RESET_B without its release group is refused} -body {
+    set folder [out_folder]
+    set lib [reset_variant no_release {{      timing \(\) \{\n        related_pin : "RESET_B";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n[^\}]*\}\n      \}\n} {}}]
+    set result [verilog $th22r0_path $lib [file join $folder th22r0_1.v]]
+    list {*}[refused $result $folder] [string match "*arc RESET_B to Z of th22r0_1, has no cell_rise, nor has any other group of RESET_B*" [lindex $result 1]]
+} -result {1 1 {} 1}
+
+test verilog-6.6 {the committed reset cell models have the stated entries of lib/otkeep_tt.lib} -body {
+    set found {}
+    foreach name {th22r0_1 th22r1_1} {
+        set model [file join $root verilog $name.v]
+        lappend found [lindex [stated_entry $model] 0] {*}[check_delays $model]
+    }
+    set found
+} -result {lib/otkeep_tt.lib {{A Z} {B Z} {RESET_B Z}} {} lib/otkeep_tt.lib {{A Z} {B Z} {SET_B Z}} {}}
+
+test verilog-6.7 {th22r0_1 follows its dict over every three-step sequence} -constraints icarus -body {
+    simulate [file join $root verilog th22r0_1.v] [source $th22r0_path] 3
+} -result {2048 2048 0}
+
+test verilog-6.8 {th22r1_1 follows its dict over every three-step sequence} -constraints icarus -body {
+    simulate [file join $root verilog th22r1_1.v] [source $th22r1_path] 3
+} -result {2048 2048 0}
+
+test verilog-6.9 {a th22r0_1 model with RESET_B left out of hold1 fails the same bench} -constraints icarus -body {
+    set cell [source $th22r0_path]
+    dict set cell function Z hold1 {A | B}
+    set path [write_dict $cell [file join $scratch no_reset_hold th22r0_1.tcl]]
+    set folder [out_folder]
+    verilog $path [file join $root lib otkeep_tt.lib] [file join $folder th22r0_1.v]
+    lassign [simulate [file join $folder th22r0_1.v] [source $th22r0_path] 3] seen applied differing
+    list $seen $applied [expr {$differing > 0}]
+} -result {2048 2048 1}
+
 cleanupTests

@@ -32,7 +32,7 @@ make test    # unit tests in tests/, then the sign-off run
 
 `make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract` and characterises the tt and ss corners side by side, one ngspice session each, into `build/lib/`. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`.
 
-CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
 ## Layout
 
@@ -81,14 +81,23 @@ Figures are given with the run that made them.
 | cell | size | area | from |
 |---|---|---|---|
 | th22_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+| th22r0_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22r0_1.area_um2` of the same run |
+| th22r1_1 | 18 sites, 8.28 um by 2.72 um | 22.52 um2 | `th22r1_1.area_um2` of the same run |
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 
-th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
+th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR take places that th22_1's diffusion break and keeper left empty. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each. th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
 
 | th22_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
 | A to Z rise / fall at the third slew and load of the table | 0.222 / 0.247 ns | 0.373 / 0.613 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-19 |
 | sky130_fd_sc_hd__and2_1, A to X, same points | 0.117 / 0.139 ns | 0.238 / 0.307 ns | the kit's Liberty (tt_025C_1v80, ss_n40C_1v60) |
 | overpower, set and reset, worst of six cases | 0.300 ns | 0.646 ns | `th22_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+
+| reset cell figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
+|---|---|---|---|
+| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-19 |
+| th22r1_1 SET_B to Z rise (preset), third slew and load | 0.322 ns | 0.533 ns | the same files |
+| th22r0_1 overpower, worst of eight cases | 0.339 ns | 0.538 ns | `th22r0_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+| th22r1_1 overpower, worst of eight cases | 0.391 ns | 0.629 ns | `th22r1_1_overpower` of the same run |
 
 The kit's Liberty was not made with ngspice on the combined models and lies 5 to 22 % from them, so the delay ratio of about 2 is a rough one.
