@@ -255,8 +255,7 @@ proc otkeep::lib_text {plan results areas} {
                         "        timing_sense : $sense;" \
                         "        timing_type : $type;"]
                     foreach out $outs {
-                        set ids {}
-                        lappend ids {*}[arc_instances $info $pin $output $edges $out]
+                        set ids [arc_instances $info $pin $output $edges $out]
                         if {![llength $ids]} {
                             fail "cell $name: $pin moves $output but no arc makes it $out"
                         }
