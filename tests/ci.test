@@ -23,43 +23,43 @@ proc tally {args} {
 }
 
 test ci-1.1 {an open verdict passes and counts the sign-off} -body {
-    tally [file join $cases open.log] 0
+    tally [file join $cases open.txt] 0
 } -result {0 {194 passed, 0 failed}}
 
 test ci-1.2 {a passing verdict passes} -body {
-    tally [file join $cases pass.log] 0
+    tally [file join $cases pass.txt] 0
 } -result {0 {194 passed, 0 failed}}
 
 test ci-1.3 {a partial verdict fails CI though signoff exits 0} -body {
-    tally [file join $cases partial.log] 0
+    tally [file join $cases partial.txt] 0
 } -result {1 {193 passed, 1 failed}}
 
 test ci-1.4 {a failing verdict fails} -body {
-    tally [file join $cases fail.log] 1
+    tally [file join $cases fail.txt] 1
 } -result {1 {193 passed, 1 failed}}
 
 test ci-1.5 {a log with no verdict fails} -body {
-    tally [file join $cases noverdict.log] 0
+    tally [file join $cases noverdict.txt] 0
 } -result {1 {193 passed, 1 failed}}
 
 test ci-1.6 {a log with no runner count fails} -body {
-    tally [file join $cases nocount.log] 0
+    tally [file join $cases nocount.txt] 0
 } -result {1 {1 passed, 1 failed}}
 
 test ci-1.7 {failed unit tests are counted and keep the exit status} -body {
-    tally [file join $cases unitfail.log] 2
+    tally [file join $cases unitfail.txt] 2
 } -result {2 {192 passed, 2 failed}}
 
 test ci-1.8 {a count printed after the sign-off banner is not the runner's} -body {
-    tally [file join $cases banner.log] 0
+    tally [file join $cases banner.txt] 0
 } -result {0 {194 passed, 0 failed}}
 
 test ci-2.1 {a missing log is refused} -body {
-    lindex [tally [file join $cases none.log] 0] 0
+    lindex [tally [file join $cases none.txt] 0] 0
 } -result 2
 
 test ci-2.2 {a status that is no number is refused} -body {
-    lindex [tally [file join $cases open.log] zero] 0
+    lindex [tally [file join $cases open.txt] zero] 0
 } -result 2
 
 cleanupTests
