@@ -270,8 +270,8 @@ the plan and is kept here with its cover.
    * - B5
      - With three inputs each reset cell has ten states and eight arcs, and
        a pool of ten instances against th22_1's six. ``make lib`` for the three
-       cells took 5 min against 26 s for th22_1 alone, and tt alone 3 min 10 s
-       on one core.
+       cells took 205 s on two cores in a clean clone, against 26 s for
+       th22_1 alone.
      - low
      - None yet. The time stands in the CI stage times of each landing, and
        the characterisation time is watched as cells are added.
