@@ -756,4 +756,12 @@ test verilog-6.9 {a th22r0_1 model with RESET_B left out of hold1 fails the same
     list $seen $applied [expr {$differing > 0}]
 } -result {2048 2048 1}
 
+test verilog-6.10 {a timing group with neither cell_rise nor cell_fall is refused} -body {
+    set folder [out_folder]
+    set lib [reset_variant no_tables {{(related_pin : "A";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n)[^\}]*\}[^\}]*\}} {\1}}]
+    set result [verilog $th22r0_path $lib [file join $folder th22r0_1.v]]
+    list {*}[refused $result $folder] [string match "*arc A to Z of th22r0_1, has neither cell_rise nor cell_fall*" [lindex $result 1]]
+} -result {1 1 {} 1}
+
+file delete -force $scratch
 cleanupTests
