@@ -77,11 +77,14 @@ proc refused {result folder} {
     list $status [regexp {^verilog: [^\n]+\n$} $text] [glob -nocomplain -directory $folder *]
 }
 
-# sample.lib with regsub edits {pattern replacement ...}, each of which
-# must match
-proc lib_variant {name edits} {
+# a lib (sample.lib unless another is given) with regsub edits
+# {pattern replacement ...}, each of which must match
+proc lib_variant {name edits {source ""}} {
     global sample scratch
-    set text [read_text $sample]
+    if {$source eq ""} {
+        set source $sample
+    }
+    set text [read_text $source]
     foreach {pattern replacement} $edits {
         if {![regsub $pattern $text $replacement text]} {
             return -code error "lib variant $name: '$pattern' matches nothing"
@@ -678,18 +681,6 @@ set reset_lib [file join $cases reset.lib]
 set th22r0_path [file join $root cells th22r0_1.tcl]
 set th22r1_path [file join $root cells th22r1_1.tcl]
 
-# reset.lib with regsub edits, as lib_variant does for sample.lib
-proc reset_variant {name edits} {
-    global reset_lib scratch
-    set text [read_text $reset_lib]
-    foreach {pattern replacement} $edits {
-        if {![regsub $pattern $text $replacement text]} {
-            return -code error "reset lib variant $name: '$pattern' matches nothing"
-        }
-    }
-    write_text $text [file join $scratch libs $name.lib]
-}
-
 test verilog-6.1 {RESET_B takes its fall from the clear group and its rise from the release} -body {
     specify_arcs [model $th22r0_path $reset_lib]
 } -result {{A Z 0.1220 0.2220} {B Z 0.3220 0.4220} {RESET_B Z 0.6220 0.5220}}
@@ -724,7 +715,7 @@ test verilog-6.4 {a cell_fall in both groups of RESET_B is refused} -body {
 
 test verilog-6.5 {RESET_B without its release group is refused} -body {
     set folder [out_folder]
-    set lib [reset_variant no_release {{      timing \(\) \{\n        related_pin : "RESET_B";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n[^\}]*\}\n      \}\n} {}}]
+    set lib [lib_variant no_release {{      timing \(\) \{\n        related_pin : "RESET_B";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n[^\}]*\}\n      \}\n} {}} $reset_lib]
     set result [verilog $th22r0_path $lib [file join $folder th22r0_1.v]]
     list {*}[refused $result $folder] [string match "*arc RESET_B to Z of th22r0_1, has no cell_rise, nor has any other group of RESET_B*" [lindex $result 1]]
 } -result {1 1 {} 1}
@@ -758,7 +749,7 @@ test verilog-6.9 {a th22r0_1 model with RESET_B left out of hold1 fails the same
 
 test verilog-6.10 {a timing group with neither cell_rise nor cell_fall is refused} -body {
     set folder [out_folder]
-    set lib [reset_variant no_tables {{(related_pin : "A";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n)[^\}]*\}[^\}]*\}} {\1}}]
+    set lib [lib_variant no_tables {{(related_pin : "A";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n)[^\}]*\}[^\}]*\}} {\1}} $reset_lib]
     set result [verilog $th22r0_path $lib [file join $folder th22r0_1.v]]
     list {*}[refused $result $folder] [string match "*arc A to Z of th22r0_1, has neither cell_rise nor cell_fall*" [lindex $result 1]]
 } -result {1 1 {} 1}
