@@ -600,14 +600,25 @@ proc otkeep::contact_span {w row frame height} {
     return [list [expr {$yc - $half}] [expr {$yc + $half}]]
 }
 
+# The plan is built in stages, each of which takes the plan dict and
+# returns it with its own keys added: placement (with the pads that push it),
+# fingers, pads, regions, crossings, tracks, rails and wells, labels.
 proc otkeep::plan {cell template} {
-    set frame [frame $template]
-    set name [dict get $cell name]
-    set height [dict get $frame height]
-    set rails [concat [pins_of_use $cell power] [pins_of_use $cell ground]]
-    set power [lindex [pins_of_use $cell power] 0]
-    set ground [lindex [pins_of_use $cell ground] 0]
+    set plan [plan_start $cell $template]
+    foreach stage {placement fingers pads regions crossings tracks rails_wells labels} {
+        set plan [plan_$stage $plan]
+    }
+    return [dict create name [dict get $plan name] template [dict get $template name] \
+        width [dict get $plan width] height [dict get $plan height] \
+        well_cut [dict get $plan well_cut] \
+        fingers [dict get $plan fingers] shapes [dict get $plan shapes] \
+        labels [dict get $plan labels] hints [dict get $plan hints] \
+        gencell [dict get $template gencell] site [dict get $template site name]]
+}
 
+# what every stage reads: the cell, its template, its rails and its folded rows
+proc otkeep::plan_start {cell template} {
+    set frame [frame $template]
     set folds {}
     dict for {device info} [dict get $cell devices] {
         dict set folds $device [fold $cell $device $template]
@@ -616,8 +627,20 @@ proc otkeep::plan {cell template} {
     foreach row {p n} {
         dict set sequences $row [orient_row $cell $folds $row]
     }
+    return [dict create cell $cell template $template frame $frame \
+        name [dict get $cell name] height [dict get $frame height] \
+        rails [concat [pins_of_use $cell power] [pins_of_use $cell ground]] \
+        power [lindex [pins_of_use $cell power] 0] \
+        ground [lindex [pins_of_use $cell ground] 0] \
+        sequences $sequences shapes {}]
+}
 
-    # sweep, then make room wherever a pad does not fit
+# Sweeps the gates into columns and places one pad per gate group. Where a
+# pad has no room the finger named by place_pads moves right and the sweep
+# runs again. The regions and crossings of the last sweep are kept.
+proc otkeep::plan_placement {plan} {
+    set frame [dict get $plan frame]
+    set sequences [dict get $plan sequences]
     set extra {}
     for {set attempt 0} {$attempt < 200} {incr attempt} {
         lassign [sweep $sequences $extra $frame] gx pairs
@@ -626,16 +649,15 @@ proc otkeep::plan {cell template} {
             dict set regions $row [regions [dict get $sequences $row] $gx $frame]
         }
         set groups [gate_groups $sequences $pairs $gx]
-        set crossings [crossings $regions $rails]
-        lassign [place_pads $groups $crossings [dict get $cell pins] $frame] verdict a b
+        set crossings [crossings $regions [dict get $plan rails]]
+        lassign [place_pads $groups $crossings [dict get $plan cell pins] $frame] verdict a b
         if {$verdict eq "ok"} {
-            set pads $a
             break
         }
         dict incr extra $a $b
     }
     if {$verdict ne "ok"} {
-        fail "cell $name: no room for the gate contacts in the [dict get $template name] channel"
+        fail "cell [dict get $plan name]: no room for the gate contacts in the [dict get $plan template name] channel"
     }
 
     # cell width on the site grid
@@ -648,48 +670,52 @@ proc otkeep::plan {cell template} {
     set site [dict get $frame site]
     set width [expr {(($right + [dict get $frame edge]) + $site - 1) / $site * $site}]
 
-    set heights [chain_heights $sequences $frame]
-    set shapes {}
-    set fingers {}
-    set pad0 [dict get $frame pad0]
-    set pad1 [dict get $frame pad1]
+    return [dict replace $plan gx $gx groups $groups regions $regions crossings $crossings \
+        pads $a width $width heights [chain_heights $sequences $frame]]
+}
 
-    # fingers for gencell, and their poly into the channel
-    set padded {}
-    foreach pad $pads {
-        foreach id [dict get $pad fingers] {
-            dict set padded $id 1
-        }
-    }
+# fingers for gencell, and their poly into the channel
+proc otkeep::plan_fingers {plan} {
+    set frame [dict get $plan frame]
+    set gx [dict get $plan gx]
+    set heights [dict get $plan heights]
+    set shapes [dict get $plan shapes]
+    set fingers {}
     foreach row {p n} {
-        foreach finger [dict get $sequences $row] {
+        foreach finger [dict get $plan sequences $row] {
             set id [dict get $finger id]
             set w [dict get $finger w]
             set l [dict get $finger l]
             set x [dict get $gx $id]
             set yc [finger_yc $w $row $frame]
-            set ch [dict get $heights $id]
             set full [expr {$w - 2 * [r gate_contact]}]
             dict set finger gx $x
             dict set finger yc $yc
-            dict set finger diffcov [format %.6f [expr {100.0 * $ch / $full}]]
+            dict set finger diffcov [format %.6f [expr {100.0 * [dict get $heights $id] / $full}]]
             lappend fingers $finger
             if {$row eq "n"} {
-                lappend shapes [rect poly $x [expr {$yc + $w / 2}] [expr {$x + $l}] $pad1]
+                lappend shapes [rect poly $x [expr {$yc + $w / 2}] [expr {$x + $l}] [dict get $frame pad1]]
             } else {
-                lappend shapes [rect poly $x $pad0 [expr {$x + $l}] [expr {$yc - $w / 2}]]
+                lappend shapes [rect poly $x [dict get $frame pad0] [expr {$x + $l}] [expr {$yc - $w / 2}]]
             }
         }
     }
+    return [dict replace $plan fingers $fingers shapes $shapes]
+}
 
-    # pads, and a bar where a group spans several columns
-    foreach group $groups {
+# pads, and a bar where a group spans several columns
+proc otkeep::plan_pads {plan} {
+    set frame [dict get $plan frame]
+    set pad0 [dict get $frame pad0]
+    set pad1 [dict get $frame pad1]
+    set pad_y [dict get $frame pad_y]
+    set shapes [dict get $plan shapes]
+    foreach group [dict get $plan groups] {
         if {[llength [dict get $group columns]] > 1} {
             lappend shapes [rect poly [dict get $group x0] $pad0 [dict get $group x1] $pad1]
         }
     }
-    set pad_y [dict get $frame pad_y]
-    foreach pad $pads {
+    foreach pad [dict get $plan pads] {
         set cx [dict get $pad cx]
         lappend shapes [rect poly [expr {$cx - [r pad_half_x]}] $pad0 [expr {$cx + [r pad_half_x]}] $pad1]
         if {[dict get $pad bar] ne ""} {
@@ -700,11 +726,22 @@ proc otkeep::plan {cell template} {
             [expr {$cx + [r licon_half]}] [expr {$pad_y + [r licon_half]}]]
         lappend shapes [rect locali [expr {$cx - [r licon_half]}] $pad0 [expr {$cx + [r licon_half]}] $pad1]
     }
+    return [dict replace $plan shapes $shapes]
+}
 
-    # regions: filled where stretched, strapped to the rails
+# regions: filled where stretched, strapped to the rails
+proc otkeep::plan_regions {plan} {
+    set frame [dict get $plan frame]
+    set name [dict get $plan name]
+    set power [dict get $plan power]
+    set ground [dict get $plan ground]
+    set height [dict get $plan height]
+    set heights [dict get $plan heights]
+    set shapes [dict get $plan shapes]
+    set regions {}
     foreach row {p n} {
         set list {}
-        foreach region [dict get $regions $row] {
+        foreach region [dict get $plan regions $row] {
             set w [dict get $region w]
             set yc [finger_yc $w $row $frame]
             set ch [dict get $heights [lindex [dict get $region fingers] 0]]
@@ -740,8 +777,15 @@ proc otkeep::plan {cell template} {
         }
         dict set regions $row $list
     }
+    return [dict replace $plan regions $regions shapes $shapes]
+}
 
-    # crossings through the channel
+# crossings through the channel
+proc otkeep::plan_crossings {plan} {
+    set frame [dict get $plan frame]
+    set heights [dict get $plan heights]
+    set crossings [dict get $plan crossings]
+    set shapes [dict get $plan shapes]
     dict for {net crossing} $crossings {
         set rn [dict get $crossing n]
         set rp [dict get $crossing p]
@@ -753,65 +797,18 @@ proc otkeep::plan {cell template} {
         dict set crossings $net y1 $y1
         lappend shapes [rect locali [dict get $crossing x0] $y0 [dict get $crossing x1] $y1]
     }
+    return [dict replace $plan crossings $crossings shapes $shapes]
+}
 
-    # what each net must join, and which tracks reach each part
-    set segments {}
-    set nets {}
-    foreach pad $pads {
-        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] \
-            reach [expr {[dict get $pad wide] ? {pad wide} : {pad}}] pad $pad]
-    }
-    dict for {net crossing} $crossings {
-        dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \
-            reach {cross} crossing $crossing]
-    }
-    foreach row {p n} {
-        foreach region [dict get $regions $row] {
-            set net [dict get $region net]
-            if {$net in $rails} {
-                continue
-            }
-            if {[dict exists $crossings $net]} {
-                set crossing [dict get $crossings $net]
-                if {[dict get $crossing $row x0] == [dict get $region x0]} {
-                    continue
-                }
-            }
-            dict lappend nets $net [dict create kind region x [expr {[dict get $region c0] + [r licon_half]}] \
-                reach [list $row] region $region row $row]
-        }
-    }
+# what each net must join, the track of each segment, and its wire and vias
+proc otkeep::plan_tracks {plan} {
+    set name [dict get $plan name]
+    set template [dict get $plan template]
+    set frame [dict get $plan frame]
+    set pads [dict get $plan pads]
+    set crossings [dict get $plan crossings]
     set tracks [dict get $template tracks]
-    dict for {net parts} $nets {
-        if {[llength $parts] < 2} {
-            continue
-        }
-        set reach [lmap part $parts {dict get $part reach}]
-        set single 0
-        foreach track $tracks {
-            if {[track_reaches $track $reach]} {
-                set single 1
-            }
-        }
-        if {$single} {
-            lappend segments [segment $net [llength $segments] $parts]
-            continue
-        }
-        set hub ""
-        foreach part $parts {
-            if {[dict get $part kind] eq "cross"} {
-                set hub $part
-            }
-        }
-        if {$hub eq ""} {
-            fail "cell $name: net $net has n and p diffusions but no column where they meet"
-        }
-        foreach part $parts {
-            if {$part ne $hub} {
-                lappend segments [segment $net [llength $segments] [list $hub $part]]
-            }
-        }
-    }
+    set segments [net_segments $plan]
 
     # li1 in the channel blocks the li1 track for other nets
     set blocked {}
@@ -831,6 +828,9 @@ proc otkeep::plan {cell template} {
     }
     set assigned [assign_tracks $name $template $segments $blocked]
 
+    set pad0 [dict get $frame pad0]
+    set pad1 [dict get $frame pad1]
+    set shapes [dict get $plan shapes]
     set vias {}
     foreach segment $segments {
         set track ""
@@ -879,7 +879,7 @@ proc otkeep::plan {cell template} {
                     set y0 [expr {min($vy0, [dict get $region ly0])}]
                     set y1 [expr {max($vy1, [dict get $region ly1])}]
                     if {$y0 < [dict get $frame $row win0] || $y1 > [dict get $frame $row win1]} {
-                        fail "cell $name: track [dict get $track name] lies outside the li1 reach of a $row diffusion of $net"
+                        fail "cell $name: track [dict get $track name] lies outside the li1 reach of a $row diffusion of [dict get $segment net]"
                     }
                     set c0 [dict get $region c0]
                     lappend shapes [rect locali $c0 $y0 [expr {$c0 + [r contact]}] $y1]
@@ -887,8 +887,80 @@ proc otkeep::plan {cell template} {
             }
         }
     }
+    check_vias $name $vias
+    return [dict replace $plan segments $segments shapes $shapes]
+}
 
-    # via pads of neighbouring tracks must not meet
+# Parts of each net (pads, crossings and the regions that no crossing
+# reaches) and the segments that join them: one where a track reaches every
+# part, else a segment from the crossing to each other part.
+proc otkeep::net_segments {plan} {
+    set name [dict get $plan name]
+    set rails [dict get $plan rails]
+    set crossings [dict get $plan crossings]
+    set nets {}
+    foreach pad [dict get $plan pads] {
+        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] \
+            reach [expr {[dict get $pad wide] ? {pad wide} : {pad}}] pad $pad]
+    }
+    dict for {net crossing} $crossings {
+        dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \
+            reach {cross} crossing $crossing]
+    }
+    foreach row {p n} {
+        foreach region [dict get $plan regions $row] {
+            set net [dict get $region net]
+            if {$net in $rails} {
+                continue
+            }
+            if {[dict exists $crossings $net]} {
+                set crossing [dict get $crossings $net]
+                if {[dict get $crossing $row x0] == [dict get $region x0]} {
+                    continue
+                }
+            }
+            dict lappend nets $net [dict create kind region x [expr {[dict get $region c0] + [r licon_half]}] \
+                reach [list $row] region $region row $row]
+        }
+    }
+
+    set tracks [dict get $plan template tracks]
+    set segments {}
+    dict for {net parts} $nets {
+        if {[llength $parts] < 2} {
+            continue
+        }
+        set reach [lmap part $parts {dict get $part reach}]
+        set single 0
+        foreach track $tracks {
+            if {[track_reaches $track $reach]} {
+                set single 1
+            }
+        }
+        if {$single} {
+            lappend segments [segment $net [llength $segments] $parts]
+            continue
+        }
+        set hub ""
+        foreach part $parts {
+            if {[dict get $part kind] eq "cross"} {
+                set hub $part
+            }
+        }
+        if {$hub eq ""} {
+            fail "cell $name: net $net has n and p diffusions but no column where they meet"
+        }
+        foreach part $parts {
+            if {$part ne $hub} {
+                lappend segments [segment $net [llength $segments] [list $hub $part]]
+            }
+        }
+    }
+    return $segments
+}
+
+# via pads of neighbouring tracks must not meet
+proc otkeep::check_vias {name vias} {
     foreach first $vias {
         foreach second $vias {
             lassign $first y1 x1 n1
@@ -901,8 +973,15 @@ proc otkeep::plan {cell template} {
             }
         }
     }
+}
 
-    # rails
+# rails, wells, and mask hints for implants and the marker over the whole width
+proc otkeep::plan_rails_wells {plan} {
+    set template [dict get $plan template]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set shapes [dict get $plan shapes]
+
     set rail_half [expr {[nm [dict get $template rails width]] / 2}]
     set li_half [nm [dict get $template rails li_half]]
     set pitch [nm [dict get $template rails mcon_pitch]]
@@ -916,13 +995,11 @@ proc otkeep::plan {cell template} {
         }
     }
 
-    # wells
     set overhang [nm [dict get $template nwell overhang]]
     lappend shapes [rect nwell [expr {-$overhang}] [nm [dict get $template nwell y0]] \
         [expr {$width + $overhang}] [nm [dict get $template nwell y1]]]
     lappend shapes [rect pwell 0 [nm [dict get $template pwell y0]] $width [nm [dict get $template pwell y1]]]
 
-    # mask hints for implants and the marker, over the whole width
     set hints {}
     foreach {implant span} [dict get $template implants] {
         lassign $span y0 y1
@@ -932,9 +1009,26 @@ proc otkeep::plan {cell template} {
         dict set hints STDCELL [list 0 0 $width $height]
     }
 
-    # labels: ports in the kit's alphabetical order, then the state nodes
+    set well_cut [list [expr {-2 * $overhang}] [expr {-$height}] [expr {$width + 2 * $overhang}] \
+        [nm [dict get $template nwell y0]]]
+    return [dict replace $plan shapes $shapes hints $hints well_cut $well_cut]
+}
+
+# labels: ports in the kit's alphabetical order, then the state nodes
+proc otkeep::plan_labels {plan} {
+    set template [dict get $plan template]
+    set frame [dict get $plan frame]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set pads [dict get $plan pads]
+    set crossings [dict get $plan crossings]
+    set regions [dict get $plan regions]
+    set rail_half [expr {[nm [dict get $template rails width]] / 2}]
+    set li_half [nm [dict get $template rails li_half]]
+    set offset [nm [dict get $template rails mcon_offset]]
+
     set labels {}
-    set pins [dict get $cell pins]
+    set pins [dict get $plan cell pins]
     set index 0
     foreach pin [lsort [dict keys $pins]] {
         incr index
@@ -960,16 +1054,10 @@ proc otkeep::plan {cell template} {
         lappend labels [dict create text $pin box $box port $index \
             direction [dict get $info direction] use $use]
     }
-    foreach node [dict get $cell state] {
+    foreach node [dict get $plan cell state] {
         lappend labels [dict create text $node box [net_li_box $node $pads $crossings $regions $frame] port 0]
     }
-
-    set well_cut [list [expr {-2 * $overhang}] [expr {-$height}] [expr {$width + 2 * $overhang}] \
-        [nm [dict get $template nwell y0]]]
-    return [dict create name $name template [dict get $template name] width $width height $height \
-        well_cut $well_cut \
-        fingers $fingers shapes $shapes labels $labels hints $hints \
-        gencell [dict get $template gencell] site [dict get $template site name]]
+    return [dict replace $plan labels $labels]
 }
 
 proc otkeep::segment {net count parts} {

@@ -153,4 +153,39 @@ test plan-5.5 {a later pad keeps clear of an earlier pad's bar} -body {
     list $verdict [dict get $first bar] [expr {[dict get $second cx] - 135 >= [lindex [dict get $first bar] 1] + 210}]
 } -result {ok {955 1150} 1}
 
+# the stages of the plan, each alone
+test plan-6.1 {placement gives th22_1 thirteen sites and one pad for each gate group} -body {
+    set plan [otkeep::plan_placement [otkeep::plan_start $th22 $hd272]]
+    list [expr {[dict get $plan width] / 460}] \
+        [expr {[llength [dict get $plan pads]] == [llength [dict get $plan groups]]}]
+} -result {13 1}
+
+test plan-6.2 {rails and wells span the width, the nwell overhangs it by 0.19 um} -body {
+    set plan [dict create template $hd272 width 920 height 2720 shapes {}]
+    set shapes [dict get [otkeep::plan_rails_wells $plan] shapes]
+    list [lsearch -all -inline -index 0 $shapes metal1] [lsearch -inline -index 0 $shapes nwell]
+} -result {{{metal1 0 -240 920 240} {metal1 0 2480 920 2960}} {nwell -190 1305 1110 2910}}
+
+test plan-6.3 {a state node with no li1 of its own has no place for its label} -body {
+    set plan [otkeep::plan_placement [otkeep::plan_start $th22 $hd272]]
+    dict set plan cell state {nowhere}
+    otkeep::plan_labels [otkeep::plan_crossings [otkeep::plan_regions $plan]]
+} -returnCodes error -result {net nowhere has no li1 to carry its label}
+
+test plan-6.4 {vias of two nets on neighbouring tracks may not come nearer than 0.43 um} -body {
+    set found {}
+    foreach x {430 425} {
+        lappend found [catch {otkeep::check_vias cell [list [list 1190 0 a] [list 1530 $x b]]}]
+        lappend found [catch {otkeep::check_vias cell [list [list 1530 $x b] [list 1190 0 a]]}]
+    }
+    set found
+} -result {0 0 1 1}
+
+test plan-6.5 {the two pads of a net on one track give one segment} -body {
+    set pad [dict create net g cx 500 wide 0]
+    set plan [dict create name cell rails {VPWR VGND} crossings {} regions {p {} n {}} template $hd272 \
+        pads [list $pad [dict replace $pad cx 1500]]]
+    lmap segment [otkeep::net_segments $plan] {list [dict get $segment net] [dict get $segment x0] [dict get $segment x1]}
+} -result {{g 355 1645}}
+
 cleanupTests
