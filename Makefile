@@ -1,4 +1,4 @@
-CELLS := th22_1 th22r0_1 th22r1_1
+CELLS := th22_1 th22r0_1 th22r1_1 th23_1
 TARGET := hd272
 CORNERS := tt ss
 
@@ -13,7 +13,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/otkeep_%.lib)
 
-.PHONY: all cells lib views test unit signoff clean
+.PHONY: all cells lib views compare test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lib signoff
@@ -59,6 +59,11 @@ views: cells lib
 	cp $(LIBS) lib/
 	$(MAKE) $(VERILOG)
 	cp $(VERILOG) verilog/
+
+# th23_1 beside the kit's maj3_1, both extracted the same way, at ss
+compare: build/extracted/th23_1.spice
+	signoff extract signoff/otkeep.toml sky130_fd_sc_hd__maj3_1
+	tclsh benches/compare.tcl benches/maj3_1.sp ss build/compare
 
 unit:
 	tclsh tests/run.tcl

@@ -146,6 +146,69 @@ Vth22r1_1_release_last th22r1_1_release_last 0 PWL(0 0 {second} 0 {second+ramp} 
 Xth22r1_1_release 0 0 th22r1_1_release_last 0 0 vpwr vpwr th22r1_1_release_z th22r1_1
 Cth22r1_1_release th22r1_1_release_z 0 10f
 
+* th23_1: an input shown as 0 is held low
+
+* th23_1 set, A and B together, C low
+Vth23_1_set_ab_last th23_1_set_ab_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_ab th23_1_set_ab_last th23_1_set_ab_last 0 0 0 vpwr vpwr th23_1_set_ab_z th23_1
+Cth23_1_set_ab th23_1_set_ab_z 0 10f
+
+* th23_1 set, B and C together, A low
+Vth23_1_set_bc_last th23_1_set_bc_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_bc 0 th23_1_set_bc_last th23_1_set_bc_last 0 0 vpwr vpwr th23_1_set_bc_z th23_1
+Cth23_1_set_bc th23_1_set_bc_z 0 10f
+
+* th23_1 set, C and A together, B low
+Vth23_1_set_ca_last th23_1_set_ca_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_ca th23_1_set_ca_last 0 th23_1_set_ca_last 0 0 vpwr vpwr th23_1_set_ca_z th23_1
+Cth23_1_set_ca th23_1_set_ca_z 0 10f
+
+* th23_1 set, A last after B, C low
+Vth23_1_set_a_early th23_1_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth23_1_set_a_last th23_1_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_a th23_1_set_a_last th23_1_set_a_early 0 0 0 vpwr vpwr th23_1_set_a_z th23_1
+Cth23_1_set_a th23_1_set_a_z 0 10f
+
+* th23_1 set, B last after C, A low
+Vth23_1_set_b_early th23_1_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth23_1_set_b_last th23_1_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_b 0 th23_1_set_b_last th23_1_set_b_early 0 0 vpwr vpwr th23_1_set_b_z th23_1
+Cth23_1_set_b th23_1_set_b_z 0 10f
+
+* th23_1 set, C last after A, B low
+Vth23_1_set_c_early th23_1_set_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth23_1_set_c_last th23_1_set_c_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth23_1_set_c th23_1_set_c_early 0 th23_1_set_c_last 0 0 vpwr vpwr th23_1_set_c_z th23_1
+Cth23_1_set_c th23_1_set_c_z 0 10f
+
+* th23_1 reset, A and B together, C low
+Vth23_1_reset_ab_last th23_1_reset_ab_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth23_1_reset_ab th23_1_reset_ab_last th23_1_reset_ab_last 0 0 0 vpwr vpwr th23_1_reset_ab_z th23_1
+Cth23_1_reset_ab th23_1_reset_ab_z 0 10f
+
+* th23_1 reset, A, B and C together
+Vth23_1_reset_abc_last th23_1_reset_abc_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth23_1_reset_abc th23_1_reset_abc_last th23_1_reset_abc_last th23_1_reset_abc_last 0 0 vpwr vpwr th23_1_reset_abc_z th23_1
+Cth23_1_reset_abc th23_1_reset_abc_z 0 10f
+
+* th23_1 reset, A last
+Vth23_1_reset_a_early th23_1_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth23_1_reset_a_last th23_1_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth23_1_reset_a th23_1_reset_a_last th23_1_reset_a_early th23_1_reset_a_early 0 0 vpwr vpwr th23_1_reset_a_z th23_1
+Cth23_1_reset_a th23_1_reset_a_z 0 10f
+
+* th23_1 reset, B last
+Vth23_1_reset_b_early th23_1_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth23_1_reset_b_last th23_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth23_1_reset_b th23_1_reset_b_early th23_1_reset_b_last th23_1_reset_b_early 0 0 vpwr vpwr th23_1_reset_b_z th23_1
+Cth23_1_reset_b th23_1_reset_b_z 0 10f
+
+* th23_1 reset, C last
+Vth23_1_reset_c_early th23_1_reset_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth23_1_reset_c_last th23_1_reset_c_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth23_1_reset_c th23_1_reset_c_early th23_1_reset_c_early th23_1_reset_c_last 0 0 vpwr vpwr th23_1_reset_c_z th23_1
+Cth23_1_reset_c th23_1_reset_c_z 0 10f
+
 .control
 tran 1p 10n 0 5p
 
@@ -240,6 +303,45 @@ echo th22r1_1_delay_ns = $&th22r1_1_reset_a_ns
 echo th22r1_1_delay_ns = $&th22r1_1_reset_b_ns
 echo th22r1_1_delay_ns = $&th22r1_1_pin_ns
 echo th22r1_1_delay_ns = $&th22r1_1_release_ns
+
+* th23_1 set
+meas tran th23_1_set_ab trig v(th23_1_set_ab_last) val=$&half td=$&second rise=1 targ v(th23_1_set_ab_z) val=$&half td=$&second rise=1
+meas tran th23_1_set_bc trig v(th23_1_set_bc_last) val=$&half td=$&second rise=1 targ v(th23_1_set_bc_z) val=$&half td=$&second rise=1
+meas tran th23_1_set_ca trig v(th23_1_set_ca_last) val=$&half td=$&second rise=1 targ v(th23_1_set_ca_z) val=$&half td=$&second rise=1
+meas tran th23_1_set_a trig v(th23_1_set_a_last) val=$&half td=$&second rise=1 targ v(th23_1_set_a_z) val=$&half td=$&second rise=1
+meas tran th23_1_set_b trig v(th23_1_set_b_last) val=$&half td=$&second rise=1 targ v(th23_1_set_b_z) val=$&half td=$&second rise=1
+meas tran th23_1_set_c trig v(th23_1_set_c_last) val=$&half td=$&second rise=1 targ v(th23_1_set_c_z) val=$&half td=$&second rise=1
+
+* th23_1 reset
+meas tran th23_1_reset_ab trig v(th23_1_reset_ab_last) val=$&half td=$&third fall=1 targ v(th23_1_reset_ab_z) val=$&half td=$&third fall=1
+meas tran th23_1_reset_abc trig v(th23_1_reset_abc_last) val=$&half td=$&third fall=1 targ v(th23_1_reset_abc_z) val=$&half td=$&third fall=1
+meas tran th23_1_reset_a trig v(th23_1_reset_a_last) val=$&half td=$&third fall=1 targ v(th23_1_reset_a_z) val=$&half td=$&third fall=1
+meas tran th23_1_reset_b trig v(th23_1_reset_b_last) val=$&half td=$&third fall=1 targ v(th23_1_reset_b_z) val=$&half td=$&third fall=1
+meas tran th23_1_reset_c trig v(th23_1_reset_c_last) val=$&half td=$&third fall=1 targ v(th23_1_reset_c_z) val=$&half td=$&third fall=1
+
+* th23_1 figures in ns
+let th23_1_set_ab_ns = th23_1_set_ab*1e9
+let th23_1_set_bc_ns = th23_1_set_bc*1e9
+let th23_1_set_ca_ns = th23_1_set_ca*1e9
+let th23_1_set_a_ns = th23_1_set_a*1e9
+let th23_1_set_b_ns = th23_1_set_b*1e9
+let th23_1_set_c_ns = th23_1_set_c*1e9
+let th23_1_reset_ab_ns = th23_1_reset_ab*1e9
+let th23_1_reset_abc_ns = th23_1_reset_abc*1e9
+let th23_1_reset_a_ns = th23_1_reset_a*1e9
+let th23_1_reset_b_ns = th23_1_reset_b*1e9
+let th23_1_reset_c_ns = th23_1_reset_c*1e9
+echo th23_1_delay_ns = $&th23_1_set_ab_ns
+echo th23_1_delay_ns = $&th23_1_set_bc_ns
+echo th23_1_delay_ns = $&th23_1_set_ca_ns
+echo th23_1_delay_ns = $&th23_1_set_a_ns
+echo th23_1_delay_ns = $&th23_1_set_b_ns
+echo th23_1_delay_ns = $&th23_1_set_c_ns
+echo th23_1_delay_ns = $&th23_1_reset_ab_ns
+echo th23_1_delay_ns = $&th23_1_reset_abc_ns
+echo th23_1_delay_ns = $&th23_1_reset_a_ns
+echo th23_1_delay_ns = $&th23_1_reset_b_ns
+echo th23_1_delay_ns = $&th23_1_reset_c_ns
 .endc
 
 .end

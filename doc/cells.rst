@@ -135,8 +135,8 @@ Roles
 Cells
 -----
 
-Cells enter the library in the order below. th22_1, th22r0_1 and th22r1_1 are
-drawn now.
+Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1 and
+th23_1 are drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ drawn now.
    * - th23_1
      - central
      - 2-of-3 threshold gate
-     - planned
+     - drawn
    * - drlatr_1
      - central
      - Dual-rail half-latch with ``ki`` and ``ko`` that resets to NULL
@@ -267,3 +267,116 @@ near 0.6 ns leaves too little room. MNS at 1.0 um (two fingers) gained 11 to 13 
 0.64 um and was not kept. Widening a pfet from 1.5 to 2.0 um costs no area, because
 both fold into two fingers of the 1.0 um hd272 row; the third finger of
 th22r1_1's stack devices is what makes that cell wider than th22_1.
+
+th23_1
+------
+
+th23_1 is the 2-of-3 threshold gate. Its set network is made of three
+branches of two series nfets, one branch per input pair (A with B, B with C,
+C with A), all 0.64 um. A mirror majority of five nfets has one device fewer,
+but in the hd272 row it leaves two nets (``zn`` and the node under the shared
+pair) that both need the single n-row track, and the retargeter found no
+placement for it. The six-nfet network lays out as one run of diffusion with
+``zn`` in two places. The NULL-going stack is three hvt pfets in series,
+A next to ``zn`` and C next to VPWR, each 3.0 um as three 1.0 um fingers.
+
+The keeper nfet is th22_1's 0.42/2.0 um device. The keeper pfet is 0.42/0.15
+um: it only fights the set network, which has margin, and its short gate
+takes about 6.5 fF of gate load off Z (0.42 by 1.85 um of gate at about 8.4
+fF/um2). In the hd272 row it sits in the column of
+the keeper nfet, right edges aligned, so the short pfet costs no width, and the
+keeper's pad in the channel reaches the n-row track over the long nfet gate.
+
+The sizes were chosen on the CDL schematic with the overpower bench at ss,
+1.60 V, -40 C, whose limit is 0.8 ns (design review, R7). The bench has eleven
+cases for th23_1: set with each pair of inputs together and the third low,
+set with each input last, reset with A and B together and C low, reset with
+all three together, and reset with each input last. Each figure below is the
+slowest of them. The runs are ``signoff sim signoff/otkeep.toml overpower
+--schematic --corner ss`` on the CDL of a copy of the cell with the sizes
+given, everything else as in the committed cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 15 20
+
+   * - NULL-going pfets, keeper nfet and pfet lengths (um)
+     - Slowest case
+     - Delay (ns)
+     - Then
+   * - 2.25 (3 x 0.75), 2.0, 2.0
+     - reset, C last
+     - 0.621
+     - too slow for the layout
+   * - 3.0 (3 x 1.0), 2.0, 2.0
+     - set, B and C together
+     - 0.461
+     - keeper pfet shortened
+   * - 2.25 (3 x 0.75), 2.0, 0.15
+     - reset, C last
+     - 0.617
+     - too slow for the layout
+   * - 3.0 (3 x 1.0), 2.0, 0.15
+     - reset, C last
+     - 0.446
+     - chosen
+   * - 3.0 (3 x 1.0), 1.0, 0.15
+     - reset, C last
+     - 1.104
+     - over the limit
+   * - 4.0 (4 x 1.0), 1.0, 0.15
+     - reset, C last
+     - 0.448
+     - no gain, a fourth finger
+
+Shortening the keeper nfet to 1.0 um lightens Z further but makes it strong
+enough to hold ``zn`` against a 3.0 um stack for 1.1 ns, and four fingers per
+pfet only win that back. The reset with C last is the slowest case because C
+is at the top of the stack, so the nodes between the pfets have been pulled
+down to ``zn`` and C must charge them as well.
+
+After extraction the slowest case is the reset with C last, 0.589 ns at ss
+and 0.354 ns at tt (``th23_1_overpower`` of ``signoff run
+signoff/otkeep.toml``, 2026-12-19), so the layout adds 32 % to the schematic
+figure at ss.
+
+Beside maj3_1
+~~~~~~~~~~~~~
+
+sky130_fd_sc_hd__maj3_1 has th23_1's set function as a static gate. Both
+cells were extracted with ``signoff extract`` and run in one ngspice session
+by ``make compare`` (``benches/maj3_1.sp``), with A and B switching together,
+C held low, a 150 ps ramp, 10 fF, at ss, 1.60 V, -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - th23_1
+     - maj3_1
+     - Ratio
+   * - Area
+     - 21.27 um2 (17 sites)
+     - 10.01 um2 (8 sites)
+     - 2.12
+   * - A and B to Z rising
+     - 0.472 ns
+     - 0.380 ns
+     - 1.24
+   * - A and B to Z falling
+     - 0.533 ns
+     - 0.345 ns
+     - 1.55
+
+The library's target was maj3_1's area and 1.2 times its delay, and neither
+is reached; the gaps stand on ``signoff/pending`` as ``plan:area:th23_1`` and
+``plan:delay:th23_1``. maj3_1 holds no state, so it has no keeper to
+overpower and no three-high stack. Two things set th23_1's figures. The
+keeper nfet's 2.0 um gate takes 2.3 um of each row and loads Z, and the
+falling edge is the three-high pfet stack fighting that nfet. A weaker or
+shorter keeper is the subject of the keeper study, which is where these gaps
+can close. The th23_1 figures of ``make compare`` equal its ``set_ab`` and
+``reset_ab`` cases of the overpower bench in the sign-off run (0.473 and 0.535
+ns) within 2 ps, and the maj3_1 figures agree with the 0.38 and 0.35 ns of the
+capacitance-only Magic extraction in the specification calibration.

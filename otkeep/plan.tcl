@@ -154,10 +154,12 @@ proc otkeep::sweep {sequences extra frame} {
         if {[dict size $next] == 2} {
             lassign [dict get $next p] fp xp
             lassign [dict get $next n] fn xn
-            if {[dict get $fp gate] eq [dict get $fn gate] && [dict get $fp l] == [dict get $fn l]} {
-                set x [expr {max($xp, $xn)}]
-                dict set gx [dict get $fp id] $x
-                dict set gx [dict get $fn id] $x
+            if {[dict get $fp gate] eq [dict get $fn gate]} {
+                # gates of one net share a column, right edges aligned, so
+                # that the shorter one's left diffusion is the one stretched
+                set right [expr {max($xp + [dict get $fp l], $xn + [dict get $fn l])}]
+                dict set gx [dict get $fp id] [expr {$right - [dict get $fp l]}]
+                dict set gx [dict get $fn id] [expr {$right - [dict get $fn l]}]
                 lappend pairs [list [dict get $fp id] [dict get $fn id]]
                 dict incr index p
                 dict incr index n
@@ -184,10 +186,10 @@ proc otkeep::sweep {sequences extra frame} {
     return [list $gx $pairs]
 }
 
-# whether a finger of the same gate net and length lies among the fingers given
+# whether a finger of the same gate net lies among the fingers given
 proc otkeep::later_gate {finger rest} {
     foreach other $rest {
-        if {[dict get $other gate] eq [dict get $finger gate] && [dict get $other l] == [dict get $finger l]} {
+        if {[dict get $other gate] eq [dict get $finger gate]} {
             return 1
         }
     }
@@ -373,7 +375,7 @@ proc otkeep::gate_groups {sequences pairs gx} {
         set x1 [expr {$x0 + [dict get $finger l]}]
         if {![dict exists $groups $root]} {
             dict set groups $root [dict create id $root net [dict get $finger gate] \
-                fingers {} x0 $x0 x1 $x1 columns {} wide {} first $id]
+                fingers {} x0 $x0 x1 $x1 columns {} wide {} wide_n {} first $id]
         }
         set group [dict get $groups $root]
         dict lappend group fingers $id
@@ -385,9 +387,10 @@ proc otkeep::gate_groups {sequences pairs gx} {
         if {$x0 ni [dict get $group columns]} {
             dict lappend group columns $x0
         }
-        # a long p gate lets li1 climb from the pad over it to the p tracks
-        if {[dict get $finger row] eq "p" && [dict get $finger l] >= 2 * [r wide_margin] + [r contact]} {
-            dict lappend group wide [list [expr {$x0 + [r wide_margin] + [r licon_half]}] \
+        # a long gate lets li1 climb from the pad over it to the tracks of its row
+        if {[dict get $finger l] >= 2 * [r wide_margin] + [r contact]} {
+            set key [expr {[dict get $finger row] eq "p" ? "wide" : "wide_n"}]
+            dict lappend group $key [list [expr {$x0 + [r wide_margin] + [r licon_half]}] \
                 [expr {$x1 - [r wide_margin] - [r licon_half]}]]
         }
         dict set groups $root $group
@@ -451,9 +454,13 @@ proc otkeep::place_pads {groups crossings pins frame} {
             set lo [expr {$x1 - [r pad_half_x]}]
             set hi [expr {$x0 + [r pad_half_x]}]
         }
+        # where both rows have a long gate the pad climbs to the p tracks
         set wide [dict get $group wide]
-        if {[llength $wide] > 0} {
-            lassign [lindex $wide 0] lo hi
+        set wide_n [expr {[llength $wide] > 0 ? {} : [dict get $group wide_n]}]
+        foreach spans [list $wide $wide_n] {
+            if {[llength $spans] > 0} {
+                lassign [lindex $spans 0] lo hi
+            }
         }
         set preferred [expr {($lo + $hi) / 2 / 5 * 5}]
 
@@ -557,7 +564,8 @@ proc otkeep::place_pads {groups crossings pins frame} {
             return [list push [leftmost $group] $push]
         }
         lappend pads [dict create group [dict get $group id] net $net cx $best \
-            wide [expr {[llength $wide] > 0}] fingers [dict get $group fingers] bar $bar \
+            wide [expr {[llength $wide] > 0}] wide_n [expr {[llength $wide_n] > 0}] \
+            fingers [dict get $group fingers] bar $bar \
             poly_x1 [expr {max($best + [r pad_half_x], $x1)}]]
     }
     return [list ok $pads]
@@ -862,7 +870,7 @@ proc otkeep::plan_tracks {plan} {
                 pad {
                     if {$vy0 < $pad0 || $vy1 > $pad1} {
                         # climb over the long gate to the track
-                        lappend shapes [rect locali [expr {$x - [r licon_half]}] $pad0 \
+                        lappend shapes [rect locali [expr {$x - [r licon_half]}] [expr {min($pad0, $vy0)}] \
                             [expr {$x + [r licon_half]}] [expr {max($pad1, $vy1)}]]
                     }
                 }
@@ -900,8 +908,13 @@ proc otkeep::net_segments {plan} {
     set crossings [dict get $plan crossings]
     set nets {}
     foreach pad [dict get $plan pads] {
-        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] \
-            reach [expr {[dict get $pad wide] ? {pad wide} : {pad}}] pad $pad]
+        set reach pad
+        if {[dict get $pad wide]} {
+            lappend reach wide
+        } elseif {[dict get $pad wide_n]} {
+            lappend reach wide_n
+        }
+        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] reach $reach pad $pad]
     }
     dict for {net crossing} $crossings {
         dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \

@@ -1,7 +1,7 @@
 # left-edge assignment of horizontal wires to a template's tracks
 #
 # A segment is a dict: id, net, x0, x1 (nm, drawn extent) and reach, one list
-# of access classes (n, p, pad, cross, wide) for each thing that it joins. A
+# of access classes (n, p, pad, cross, wide, wide_n) for each thing that it joins. A
 # track serves the segment when each of those things has a class in the
 # track's own reach list.
 # blocked maps a track name to {x0 x1 net} intervals already taken there.
@@ -48,7 +48,7 @@ proc otkeep::assign_tracks {cell_name template segments {blocked {}}} {
     # tracks beyond the listed ones reach everything and only count the need
     set spare {}
     for {set i 0} {$i < [llength $segments]} {incr i} {
-        lappend spare [dict create name spare$i layer met1 y 0 reach {n p pad cross wide}]
+        lappend spare [dict create name spare$i layer met1 y 0 reach {n p pad cross wide wide_n}]
     }
 
     # segments that reach fewer tracks choose first, each group by left edge

@@ -28,7 +28,7 @@ return {
     edge 0.135
     tracks {
         {name ch_li  layer li1  y 1.185 reach {pad cross}}
-        {name m1_051 layer met1 y 0.51  reach {n cross}}
+        {name m1_051 layer met1 y 0.51  reach {n cross wide_n}}
         {name m1_119 layer met1 y 1.19  reach {pad cross}}
         {name m1_187 layer met1 y 1.87  reach {p cross wide}}
         {name m1_221 layer met1 y 2.21  reach {p cross wide}}

@@ -26,7 +26,7 @@ return {
     edge 0.135
     tracks {
         {name ch_li  layer li1  y 1.49  reach {pad cross}}
-        {name m1_055 layer met1 y 0.555 reach {n cross}}
+        {name m1_055 layer met1 y 0.555 reach {n cross wide_n}}
         {name m1_092 layer met1 y 0.925 reach {n cross}}
         {name m1_149 layer met1 y 1.49  reach {pad cross}}
         {name m1_240 layer met1 y 2.405 reach {p cross wide}}

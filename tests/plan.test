@@ -86,12 +86,13 @@ proc gate_finger {id row gate {l 150}} {
     return [dict create id $id row $row gate $gate l $l w 420 left x$id right y$id]
 }
 
-test plan-4.1 {a later finger of the same gate and length is found} -body {
+test plan-4.1 {a later finger of the same gate is found, whatever its length} -body {
     set finger [gate_finger n0 n g]
     list [otkeep::later_gate $finger [list [gate_finger p0 p h] [gate_finger p1 p g]]] \
         [otkeep::later_gate $finger [list [gate_finger p0 p h] [gate_finger p1 p g 2000]]] \
+        [otkeep::later_gate $finger [list [gate_finger p0 p h]]] \
         [otkeep::later_gate $finger {}]
-} -result {1 0 0}
+} -result {1 1 0 0}
 
 test plan-4.2 {an n finger waits for its gate in the p row and shares its column} -body {
     set sequences [dict create p [list [gate_finger p0 p h] [gate_finger p1 p g]] n [list [gate_finger n0 n g]]]
@@ -112,9 +113,19 @@ test plan-4.4 {fingers that both wait are placed by position, p first at a tie} 
     list [expr {[dict get $gx p0] < [dict get $gx n0]}] $pairs
 } -result {1 {{p1 n0}}}
 
+test plan-4.5 {gates of one net and unequal lengths share a column with right edges aligned} -body {
+    set found {}
+    foreach {lp ln} {150 2000 2000 150} {
+        set sequences [dict create p [list [gate_finger p0 p g $lp]] n [list [gate_finger n0 n g $ln]]]
+        lassign [otkeep::sweep $sequences {} $frame] gx pairs
+        lappend found [expr {[dict get $gx p0] + $lp}] [expr {[dict get $gx n0] + $ln}] $pairs
+    }
+    set found
+} -result {2425 2425 {{p0 n0}} 2425 2425 {{p0 n0}}}
+
 # pads: a pad with no room at its gate sits left of it on a poly bar
 proc pad_group {id net x0 x1} {
-    return [dict create id $id net $net fingers [list $id] x0 $x0 x1 $x1 columns [list $x0] wide {} first $id]
+    return [dict create id $id net $net fingers [list $id] x0 $x0 x1 $x1 columns [list $x0] wide {} wide_n {} first $id]
 }
 proc cross {net x0} {
     return [dict create net $net x0 $x0 x1 [expr {$x0 + 170}] n {} p {}]
@@ -153,6 +164,36 @@ test plan-5.5 {a later pad keeps clear of an earlier pad's bar} -body {
     list $verdict [dict get $first bar] [expr {[dict get $second cx] - 135 >= [lindex [dict get $first bar] 1] + 210}]
 } -result {ok {955 1150} 1}
 
+# a long gate lets the pad climb to the tracks of its row
+proc long_group {id net rows} {
+    set group [dict create id $id net $net x0 1000 x1 3000 columns {1000} first $id fingers {} wide {} wide_n {}]
+    set sequences {p {} n {}}
+    foreach row $rows {
+        dict lappend sequences $row [dict create id $row$id row $row gate $net l 2000 w 420 index 0 device $row$id]
+    }
+    return [lindex [otkeep::gate_groups $sequences [expr {[llength $rows] == 2 ? [list [list p$id n$id]] : {}}] \
+        [dict create p$id 1000 n$id 1000]] 0]
+}
+
+test plan-5.6 {a long n gate alone gives a pad that reaches the n tracks over it} -body {
+    set group [long_group g Z n]
+    lassign [otkeep::place_pads [list $group] {} {} $frame] verdict pads
+    set pad [lindex $pads 0]
+    list [dict get $group wide_n] [dict get $pad wide] [dict get $pad wide_n] [dict get $pad cx]
+} -result {{{1280 2720}} 0 1 2000}
+
+test plan-5.7 {where both rows have a long gate the pad climbs to the p tracks only} -body {
+    set group [long_group g Z {p n}]
+    lassign [otkeep::place_pads [list $group] {} {} $frame] verdict pads
+    set pad [lindex $pads 0]
+    list [dict get $pad wide] [dict get $pad wide_n]
+} -result {1 0}
+
+test plan-5.8 {a gate just short of the climbing length gives no climb} -body {
+    set sequences [dict create p {} n [list [dict create id n0 row n gate g l 555 w 420 index 0 device n0]]]
+    dict get [lindex [otkeep::gate_groups $sequences {} {n0 1000}] 0] wide_n
+} -result {}
+
 # the stages of the plan, each alone
 test plan-6.1 {placement gives th22_1 thirteen sites and one pad for each gate group} -body {
     set plan [otkeep::plan_placement [otkeep::plan_start $th22 $hd272]]
@@ -182,7 +223,7 @@ test plan-6.4 {vias of two nets on neighbouring tracks may not come nearer than 
 } -result {0 0 1 1}
 
 test plan-6.5 {the two pads of a net on one track give one segment} -body {
-    set pad [dict create net g cx 500 wide 0]
+    set pad [dict create net g cx 500 wide 0 wide_n 0]
     set plan [dict create name cell rails {VPWR VGND} crossings {} regions {p {} n {}} template $hd272 \
         pads [list $pad [dict replace $pad cx 1500]]]
     lmap segment [otkeep::net_segments $plan] {list [dict get $segment net] [dict get $segment x0] [dict get $segment x1]}
