@@ -222,3 +222,25 @@ series nfets. th22r1_1's slowest cases pass through its ``SET_B`` inverter.
 On the CDL schematic the slowest cases were 0.290 and 0.453 ns for th22r0_1 and
 0.328 and 0.519 ns for th22r1_1 at tt and ss (``signoff sim`` with
 ``--schematic``), so the layout added 17 to 21 %.
+
+th23_1 has eleven cases: set with each pair of inputs together and the third
+held low, set with each input last, reset with A and B together and C low,
+reset with all three together, and reset with each input last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - th23_1, netlist
+     - tt, 1.80 V, 27 C (ns)
+     - ss, 1.60 V, -40 C (ns)
+   * - schematic (CDL), set / reset, slowest
+     - 0.287 / 0.247
+     - 0.417 / 0.446
+   * - extracted, set / reset, slowest
+     - 0.354 / 0.304
+     - 0.524 / 0.589
+
+The sources are the same as for th22_1, on 2026-12-19. The slowest set is B
+last after C (B and C together on the schematic) and the slowest reset at ss
+is C falling last, at the top of the stack. The layout added 24 to 32 %.

@@ -107,8 +107,11 @@ that will cover them.
        0.45 and 0.52 ns at ss, library manual, Cell descriptions, Reset
        cells); th22r1_1's three-high stack took 3.0 um per pfet, 1.0 um
        rather than 0.75 um times the stack height, and the two cells then
-       gave 0.54 and 0.63 ns extracted. Each later cell is run on its schematic before
-       its first layout.
+       gave 0.54 and 0.63 ns extracted. th23_1's stack was sized on a
+       schematic before its first layout and then on its CDL (at most 0.45 ns
+       at ss with 3.0 um per pfet, library manual, Cell descriptions, th23_1),
+       and gave 0.59 ns extracted. Each later cell is run on its schematic
+       before its first layout.
    * - R8
      - One set and hold1 pair gives one output, while drlatr_1 has two rails
        and ``ko`` and the domino cells need precharge and input legality, so
@@ -275,4 +278,37 @@ the plan and is kept here with its cover.
      - low
      - None yet. The time stands in the CI stage times of each landing, and
        the characterisation time is watched as cells are added.
+     - CI stage times in the closing note of each landing.
+   * - B6
+     - A keeper pfet shorter than its keeper nfet did not share the nfet's
+       column, because the sweep paired only gates of equal length, and the
+       long nfet's poly left the p row above it unusable anyway. Without a
+       long p gate the keeper's pad also had no way to the p tracks, and in
+       th23_1 the nets Z and ``zn`` then needed the same channel track.
+     - medium
+     - Gates of one net share a column whatever their lengths, right edges
+       aligned, so that the short gate's left diffusion is the one stretched.
+       A long n gate lets the pad's li1 climb down over it to the n-row track,
+       as a long p gate lets it climb to the p tracks; where both rows have
+       one, the p climb is used. The plans of th22_1 and the reset cells are
+       unchanged by it.
+     - ``tests/plan.test`` (plan-4.5, 5.6 to 5.8 and 3.7), and drc and lvs
+       of th23_1 in the sign-off run.
+   * - B7
+     - th23_1's five-nfet mirror majority leaves two nets, ``zn`` and the
+       node under the shared input pair, each in two n regions with
+       overlapping spans, while hd272 lists one n-row track and a net has one
+       crossing. No order of the columns placed it (2,880 tried over four
+       variants of the network and every order of the pfet stack).
+     - low
+     - th23_1 uses three branches of two nfets, whose one diffusion run has
+       ``zn`` as the only n net in two places.
+     - drc and lvs of th23_1 in the sign-off run.
+   * - B8
+     - With th23_1's eleven leakage states and a pool of eleven instances,
+       ``make lib`` took 9 min 41 s with the corners side by side, against
+       205 s for the three cells before it; the ss corner took the longest.
+     - medium
+     - None yet. drlatr_1, with four inputs, will need the pool or the table
+       runs cut before it joins.
      - CI stage times in the closing note of each landing.

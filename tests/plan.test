@@ -81,6 +81,24 @@ test plan-3.5 {each port and the state node of the reset cells is labelled} -bod
     }
 } -result {{A B RESET_B VGND VNB VPB VPWR Z zn} {A B SET_B VGND VNB VPB VPWR Z zn}}
 
+# th23_1
+set th23 [otkeep::load_cell [file join $root cells th23_1.tcl]]
+
+test plan-3.6 {th23_1 takes seventeen sites, and each port and zn is labelled} -body {
+    set plan [otkeep::plan $th23 $hd272]
+    list [expr {[dict get $plan width] / 460}] [lsort [lmap label [dict get $plan labels] {dict get $label text}]]
+} -result {17 {A B C VGND VNB VPB VPWR Z zn}}
+
+test plan-3.7 {th23_1's short keeper pfet ends where the long keeper nfet ends} -body {
+    set ends {}
+    foreach finger [dict get [otkeep::plan $th23 $hd272] fingers] {
+        if {[dict get $finger device] in {MNK MPK}} {
+            dict set ends [dict get $finger device] [expr {[dict get $finger gx] + [dict get $finger l]}]
+        }
+    }
+    expr {[dict get $ends MNK] == [dict get $ends MPK]}
+} -result 1
+
 # the sweep: a finger whose gate comes later in the other row waits for it
 proc gate_finger {id row gate {l 150}} {
     return [dict create id $id row $row gate $gate l $l w 420 left x$id right y$id]

@@ -754,5 +754,27 @@ test verilog-6.10 {a timing group with neither cell_rise nor cell_fall is refuse
     list {*}[refused $result $folder] [string match "*arc A to Z of th22r0_1, has neither cell_rise nor cell_fall*" [lindex $result 1]]
 } -result {1 1 {} 1}
 
+# th23_1: three inputs, one output
+set th23_path [file join $root cells th23_1.tcl]
+
+test verilog-7.1 {the committed th23_1 model has the stated entries of lib/otkeep_tt.lib} -body {
+    set model [file join $root verilog th23_1.v]
+    list [lindex [stated_entry $model] 0] {*}[check_delays $model]
+} -result {lib/otkeep_tt.lib {{A Z} {B Z} {C Z}} {}}
+
+test verilog-7.2 {th23_1 follows its dict over every three-step sequence} -constraints icarus -body {
+    simulate [file join $root verilog th23_1.v] [source $th23_path] 3
+} -result {2048 2048 0}
+
+test verilog-7.3 {a th23_1 model that holds on A and B only fails the same bench} -constraints icarus -body {
+    set cell [source $th23_path]
+    dict set cell function Z hold1 {A | B}
+    set path [write_dict $cell [file join $scratch no_c_hold th23_1.tcl]]
+    set folder [out_folder]
+    verilog $path [file join $root lib otkeep_tt.lib] [file join $folder th23_1.v]
+    lassign [simulate [file join $folder th23_1.v] [source $th23_path] 3] seen applied differing
+    list $seen $applied [expr {$differing > 0}]
+} -result {2048 2048 1}
+
 file delete -force $scratch
 cleanupTests

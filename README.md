@@ -30,7 +30,7 @@ make         # build the library and sign it off with signoff run signoff/otkeep
 make test    # unit tests in tests/, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract` and characterises the tt and ss corners side by side, one ngspice session each, into `build/lib/`. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract` and characterises the tt and ss corners side by side, one ngspice session each, into `build/lib/`. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make compare` extracts th23_1 and the kit's sky130_fd_sc_hd__maj3_1 with `signoff extract` and runs both in one ngspice session at ss (`benches/maj3_1.sp`, run by `benches/compare.tcl`); it is not part of CI.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
@@ -42,7 +42,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
 | `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader |
 | `char/` | characteriser and Liberty writer |
-| `benches/` | specification benches (`overpower.sp`) |
+| `benches/` | specification benches (`overpower.sp`) and the comparison with the kit's maj3_1 (`maj3_1.sp`, `compare.tcl`) |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF views |
@@ -83,7 +83,9 @@ Figures are given with the run that made them.
 | th22_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 | th22r0_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22r0_1.area_um2` of the same run |
 | th22r1_1 | 18 sites, 8.28 um by 2.72 um | 22.52 um2 | `th22r1_1.area_um2` of the same run |
+| th23_1 | 17 sites, 7.82 um by 2.72 um | 21.27 um2 | `th23_1.area_um2` of the same run |
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
+| sky130_fd_sc_hd__maj3_1 | 8 sites, 3.68 um by 2.72 um | 10.01 um2 | the kit's LEF |
 
 th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR take places that th22_1's diffusion break and keeper left empty. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each. th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
 
@@ -101,3 +103,10 @@ th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR tak
 | th22r1_1 overpower, worst of eight cases | 0.391 ns | 0.629 ns | `th22r1_1_overpower` of the same run |
 
 The kit's Liberty was not made with ngspice on the combined models and lies 5 to 22 % from them, so the delay ratio of about 2 is a rough one.
+
+| th23_1 figure | th23_1 | sky130_fd_sc_hd__maj3_1 | from |
+|---|---|---|---|
+| A and B to output rise / fall, C low, ss, 1.60 V, -40 C | 0.472 / 0.533 ns | 0.380 / 0.345 ns | `make compare`, 2026-12-19, both extracted with `signoff extract` |
+| overpower, worst of eleven cases, tt / ss | 0.354 / 0.589 ns | | `th23_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+
+th23_1 is 2.1 times maj3_1's area and 1.24 and 1.55 times its rising and falling delay, against a target of maj3_1's area and 1.2 times its delay; both gaps stand on `signoff/pending`. The library manual, Cell descriptions, th23_1, gives the sizing runs and the reasons.
