@@ -306,8 +306,8 @@ the plan and is kept here with its cover.
      - drc and lvs of th23_1 in the sign-off run.
    * - B8
      - With th23_1's eleven leakage states and a pool of eleven instances,
-       ``make lib`` took 9 min 41 s with the corners side by side, against
-       205 s for the three cells before it; the ss corner took the longest.
+       ``make lib`` took 561 s on two cores in a clean clone, against 205 s
+       for the three cells before it; the ss corner took the longest.
      - medium
      - None yet. drlatr_1, with four inputs, will need the pool or the table
        runs cut before it joins.
