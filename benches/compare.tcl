@@ -9,6 +9,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root otkeep common.tcl]
 source [file join $root char corners.tcl]
+source [file join $root char deck.tcl]
 
 # subcircuits that the X lines of a deck instantiate, in order
 proc otkeep::deck_cells {text} {
@@ -68,13 +69,10 @@ proc otkeep::compare_figures {log figures} {
 }
 
 proc otkeep::compare_main {deck corner_name out} {
-    global env root
+    global root
     set text [read_file $deck "deck"]
     set corner [find_corner [read_corners [file join $root signoff otkeep.limits.toml]] $corner_name]
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [model_library]
     set netlists {}
     foreach cell [deck_cells $text] {
         set netlist [file join $root build extracted $cell.spice]
@@ -86,27 +84,23 @@ proc otkeep::compare_main {deck corner_name out} {
 
     file mkdir $out
     set base [file join [file normalize $out] [file rootname [file tail $deck]]_$corner_name]
-    set channel [open $base.sp w]
-    puts $channel [compare_deck $text $corner $models $netlists]
-    close $channel
+    write_file $base.sp [compare_deck $text $corner $models $netlists]\n
     # ngspice leaves model notes in its working folder
-    set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $out
-    set failed [catch {exec ngspice -b $base.sp > $base.out 2>@1} message]
-    cd $here
-    if {$failed} {
-        fail "ngspice failed on $base.sp: $message"
+    try {
+        set log [run_ngspice [file dirname $base] $base.sp]
+    } finally {
+        cd $here
     }
-    set values [compare_figures [read_file $base.out "ngspice output"] [deck_figures $text]]
+    set values [compare_figures $log [deck_figures $text]]
 
-    set channel [open $base.txt w]
-    puts $channel "[file tail $deck] at $corner_name, from [file join $out [file tail $base].sp]"
+    set lines [list "[file tail $deck] at $corner_name, from [file join $out [file tail $base].sp]"]
     dict for {name value} $values {
-        puts $channel [format "%-20s %.3f" $name $value]
+        lappend lines [format "%-20s %.3f" $name $value]
     }
-    close $channel
-    puts [read_file $base.txt "report"]
+    write_file $base.txt [join $lines \n]\n
+    puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,7 +5,7 @@
 # pfets, C next to VPWR. The keeper nfet is th22_1's 0.42/2.0, and the keeper
 # pfet is 0.42/0.15: it only fights the set network, and its short gate takes
 # load off Z. On the CDL schematic at ss, 1.60 V, -40 C the slowest set took
-# 0.40 ns and the slowest reset 0.40 ns (library manual, Cell descriptions,
+# 0.417 ns and the slowest reset 0.446 ns (library manual, Cell descriptions,
 # th23_1).
 return {
     name th23_1

@@ -9,24 +9,6 @@ foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
     source [file join [file dirname [file dirname [file normalize [info script]]]] $part]
 }
 
-proc otkeep::run_ngspice {folder deck} {
-    global env
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    set env(OMP_NUM_THREADS) 1
-    set log [file join $folder ngspice.log]
-    set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail "ngspice exited with status [lindex $code 2]; see $log"
-        }
-        fail "ngspice did not run: $message"
-    }
-    return [read_file $log "ngspice log"]
-}
-
 proc otkeep::characterise {arguments} {
     variable repository
     variable limits

@@ -82,3 +82,16 @@ proc otkeep::find_corner {corners name} {
     }
     fail "corner '$name' is not in the limits file (it has [join [lmap corner $corners {dict get $corner name}] {, }])"
 }
+
+# the combined model library of the kit, which every deck reads
+proc otkeep::model_library {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        fail "no models at $models"
+    }
+    return $models
+}

@@ -117,18 +117,11 @@ proc otkeep::deck_text {plan} {
     variable leak_gmin
     variable tran_gmin
     variable step_ns
-    global env
 
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
     set grid [dict get $plan grid]
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        fail "no models at $models"
-    }
+    set models [model_library]
 
     set lines {}
     lappend lines "* otkeep characterisation, corner [dict get $corner name]"
@@ -273,4 +266,23 @@ proc otkeep::deck_text {plan} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# runs a deck that lies in folder, from that folder, into folder/ngspice.log
+proc otkeep::run_ngspice {folder deck} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on PATH"
+    }
+    set env(OMP_NUM_THREADS) 1
+    set log [file join $folder ngspice.log]
+    set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            fail "ngspice exited with status [lindex $code 2]; see $log"
+        }
+        fail "ngspice did not run: $message"
+    }
+    return [read_file $log "ngspice log"]
 }

@@ -121,6 +121,34 @@ test char-1.6 {the grid of ss runs from 10 ps to 5 ns and 0.5 fF to 0.2548 pF} -
         [format %.7f [lindex [dict get $grid loads] 1]] [format %.6f [lindex [dict get $grid loads] end]]
 } -result {0.028173 5.0 0.0014131 0.254832}
 
+# the kit's model library
+proc with_pdk_root {value body} {
+    global env
+    set saved [expr {[info exists env(PDK_ROOT)] ? [list $env(PDK_ROOT)] : {}}]
+    if {$value eq ""} {
+        unset -nocomplain env(PDK_ROOT)
+    } else {
+        set env(PDK_ROOT) $value
+    }
+    set failed [catch {uplevel 1 $body} result]
+    if {[llength $saved]} {
+        set env(PDK_ROOT) [lindex $saved 0]
+    } else {
+        unset -nocomplain env(PDK_ROOT)
+    }
+    return [list $failed $result]
+}
+
+test char-1.7 {the model library lies under PDK_ROOT} -body {
+    lassign [otkeep::model_library] path
+    list [file tail $path] [file readable $path]
+} -result {sky130.lib.spice 1}
+
+test char-1.8 {no PDK_ROOT, or one without the models, is refused} -body {
+    list [with_pdk_root "" {otkeep::model_library}] \
+        [with_pdk_root $scratch {otkeep::model_library}]
+} -result [list {1 {PDK_ROOT is not set}} [list 1 "no models at [file join $scratch sky130A libs.tech combined sky130.lib.spice]"]]
+
 # states and arcs of th22_1
 test char-2.1 {th22_1 has six states, two of each hysteresis vector} -body {
     set walk [otkeep::walk_states $cell]

@@ -207,10 +207,12 @@ test plan-5.7 {where both rows have a long gate the pad climbs to the p tracks o
     list [dict get $pad wide] [dict get $pad wide_n]
 } -result {1 0}
 
-test plan-5.8 {a gate just short of the climbing length gives no climb} -body {
-    set sequences [dict create p {} n [list [dict create id n0 row n gate g l 555 w 420 index 0 device n0]]]
-    dict get [lindex [otkeep::gate_groups $sequences {} {n0 1000}] 0] wide_n
-} -result {}
+test plan-5.8 {a gate 5 nm short of the climbing length gives no climb, one of 560 nm does} -body {
+    lmap l {555 560} {
+        set sequences [dict create p {} n [list [dict create id n0 row n gate g l $l w 420 index 0 device n0]]]
+        dict get [lindex [otkeep::gate_groups $sequences {} {n0 1000}] 0] wide_n
+    }
+} -result {{} {{1280 1280}}}
 
 # the stages of the plan, each alone
 test plan-6.1 {placement gives th22_1 thirteen sites and one pad for each gate group} -body {
