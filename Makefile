@@ -6,6 +6,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RETARGETER := otkeep/common.tcl otkeep/fold.tcl otkeep/tracks.tcl otkeep/plan.tcl otkeep/draw.tcl otkeep/emit.tcl
 CHARACTERISER := char/char.tcl char/corners.tcl char/arcs.tcl char/plan.tcl char/deck.tcl \
   char/results.tcl char/liberty.tcl otkeep/common.tcl otkeep/logic.tcl
+MERGER := char/merge.tcl otkeep/common.tcl
+# characterisation sessions run side by side, one per core
+JOBS := $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -40,16 +43,31 @@ $(GDS): | build
 build:
 	mkdir -p build
 
-# extraction and characterisation; the corners run side by side
+# Extraction and characterisation: one ngspice session per cell and corner,
+# in build/char/CORNER/CELL/, writes a library of that cell alone, and the
+# corner's Liberty joins them in the order of CELLS, whatever order the
+# sessions end in.
 lib:
-	$(MAKE) -j2 $(LIBS)
+	$(MAKE) -j$(JOBS) $(LIBS)
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/otkeep.toml $*
 
-build/lib/otkeep_%.lib: $(EXTRACTED) $(GDS) $(CELLS:%=cells/%.tcl) $(CHARACTERISER) signoff/otkeep.limits.toml
-	@mkdir -p build/lib
-	tclsh char/char.tcl $* $@ $(CELLS)
+# kept after the run, for the sign-off and make compare
+.SECONDARY: $(EXTRACTED)
+
+# the rules of one corner (1) whose Liberty goes to folder (2): build/lib
+# for the corners that are signed off; further corners take another folder,
+# so that the rebuilt check of lib/ pairs the committed files with theirs
+define corner_rules
+build/char/$(1)/%.lib: build/extracted/%.spice build/gds/%.gds cells/%.tcl $$(CHARACTERISER) signoff/otkeep.limits.toml
+	tclsh char/char.tcl $(1) $$* $$@
+
+$(2)/otkeep_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $$(MERGER)
+	@mkdir -p $(2)
+	tclsh char/merge.tcl $$@ $(CELLS:%=build/char/$(1)/%.lib)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib)))
 
 # copy rebuilt views over the committed ones; the models are remade from
 # the Liberty just copied

@@ -1,4 +1,8 @@
-# tclsh char/char.tcl CORNER OUT.lib CELL ...
+# tclsh char/char.tcl CORNER CELL OUT.lib
+#
+# Characterises one cell at one corner in its own ngspice session, in the run
+# folder build/char/CORNER/CELL/, and writes a library of that cell alone.
+# char/merge.tcl joins such libraries into the corner's Liberty.
 
 namespace eval otkeep {
     variable limits signoff/otkeep.limits.toml
@@ -12,36 +16,35 @@ foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
 proc otkeep::characterise {arguments} {
     variable repository
     variable limits
-    if {[llength $arguments] < 3} {
-        fail "usage: tclsh char/char.tcl CORNER OUT.lib CELL ..."
+    if {[llength $arguments] != 3} {
+        fail "usage: tclsh char/char.tcl CORNER CELL OUT.lib"
     }
-    set cells [lassign $arguments corner_name out]
+    lassign $arguments corner_name name out
     set out [file normalize $out]
     file delete -- $out
     cd $repository
 
     set corner [find_corner [read_corners $limits] $corner_name]
-    set entries {}
-    set areas {}
-    foreach name $cells {
-        set cell [load_cell cells/$name.tcl]
-        lappend entries [list $cell [file normalize build/extracted/$name.spice]]
-        dict set areas $name [lef_area build/lef/$name.lef $name]
-    }
-    set plan [corner_plan $corner $entries]
+    set cell [load_cell cells/$name.tcl]
+    set areas [dict create $name [lef_area build/lef/$name.lef $name]]
+    set plan [corner_plan $corner [list [list $cell [file normalize build/extracted/$name.spice]]]]
 
-    set folder [file normalize build/char/$corner_name]
+    set folder [file normalize build/char/$corner_name/$name]
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder deck.sp]
     write_file $deck [deck_text $plan]
     set pwd [pwd]
     cd $folder
+    set start [clock milliseconds]
     try {
         set log [run_ngspice $folder $deck]
     } finally {
         cd $pwd
     }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set runs [regexp -all -line {^tran } [read_file $deck "deck"]]
+    puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $runs transients"
 
     set results [read_results $plan $log]
     lassign [lib_text $plan $results $areas] text notes

@@ -95,3 +95,55 @@ proc otkeep::model_library {} {
     }
     return $models
 }
+
+# The lines that the model library's section of a process holds, each include
+# made absolute. A deck that names the library with .lib makes ngspice read
+# every section of it, which took 8 s of each session here (2026-12-20, a
+# deck of one nfet); the same section's files included directly load the
+# same models in under half a second. Any other kind of line in the section
+# is refused, so that a change of the kit's library can't pass unseen.
+proc otkeep::model_lines {process} {
+    set library [model_library]
+    set text [read_file $library "model library"]
+    set where "model library $library"
+    set lines {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> name] && $name eq $process} {
+                set inside 1
+            }
+            continue
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl(?:\s+(\S+))?$} $line -> name]} {
+            if {$name ne "" && $name ne $process} {
+                fail "$where line $number: section $process ends with '$line'"
+            }
+            if {![llength $lines]} {
+                fail "$where: section $process includes no models"
+            }
+            return $lines
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $line -> path]} {
+            set path [file join [file dirname $library] $path]
+            if {![file readable $path]} {
+                fail "$where line $number: section $process includes $path, which can't be read"
+            }
+            lappend lines ".include $path"
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } else {
+            fail "$where line $number: '$line' in section $process is neither .include nor .param"
+        }
+    }
+    if {$inside} {
+        fail "$where: section $process has no .endl"
+    }
+    fail "$where: no section $process"
+}

@@ -1,12 +1,13 @@
-# the ngspice deck of one corner
+# the ngspice deck of one cell at one corner
 #
-# Each cell is instantiated a few times side by side (its pool), with one
+# The cell is instantiated a few times side by side (its pool), with one
 # supply, one PWL source per input and one load per output for every
 # instance. The .control block loads the models once and re-programs the
 # sources with alter: first the leakage operating point, then the pin
 # capacitance transients, then one transient per table point. A pool no
 # larger than its largest phase keeps idle devices out of the 49 table runs,
-# which cost six times as long with every instance kept apart.
+# which cost six times as long with every instance kept apart. A plan of
+# several cells gives one deck with a pool of each.
 
 namespace eval otkeep {
     # time after the input ramp for the output and the supply current to
@@ -15,6 +16,10 @@ namespace eval otkeep {
     variable settle_ns_per_pf {tt 50 ss 100 ff 40 sf 60 fs 60}
     variable leak_gmin 1e-15
     variable tran_gmin 1e-12
+    # truncation error control of the transients (ngspice's defaults are
+    # 1e-3 and 7); the operating point keeps the default reltol
+    variable tran_reltol 1e-5
+    variable tran_trtol 1
 }
 
 proc otkeep::seconds {ns} {
@@ -29,9 +34,15 @@ proc otkeep::node {cell slot pin} {
     return [string tolower ${cell}_p${slot}_$pin]
 }
 
-# The time window of one transient and its largest step, in ns. The step
-# follows the output edge expected at this load: steps of 50 ps moved the
+# The time window of one transient and its step, in ns. The step follows
+# the output edge expected at this load: forced steps of 50 ps moved the
 # 20 % to 80 % time of a 150 ps output edge by 3 %, and 10 ps steps by 0.1 %.
+# The capacitance transients force it over their window. The table
+# transients take it as their first step only and leave the others to
+# ngspice's truncation error control, which takes short steps across the
+# edges and long ones through the walk and the settling, none longer than a
+# fiftieth of the window: forced over the whole window, most of the steps
+# fell where nothing moved.
 proc otkeep::run_window {plan slew load} {
     variable settle_base_ns
     variable settle_ns_per_pf
@@ -41,6 +52,11 @@ proc otkeep::run_window {plan slew load} {
     set stop [expr {[dict get $plan edge_ns] + $ramp + $settle_base_ns + $rate * $load}]
     set step [expr {min(0.02, max(0.002, (0.1 + $rate / 4.0 * $load) / 15.0))}]
     return [list $stop $step]
+}
+
+# a transient with its first step, its end and its largest step, in ns
+proc otkeep::tran_line {step stop largest} {
+    return "tran [seconds $step] [seconds $stop] 0 [seconds $largest]"
 }
 
 # PWL points of one input of one instance; slew in ns, or "" for a leakage
@@ -116,16 +132,17 @@ proc otkeep::program_pool {plan name info ids vdd slew load} {
 proc otkeep::deck_text {plan} {
     variable leak_gmin
     variable tran_gmin
+    variable tran_reltol
+    variable tran_trtol
     variable step_ns
 
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
     set grid [dict get $plan grid]
-    set models [model_library]
 
     set lines {}
     lappend lines "* otkeep characterisation, corner [dict get $corner name]"
-    lappend lines ".lib $models [dict get $corner process]"
+    lappend lines {*}[model_lines [dict get $corner process]]
     lappend lines ".temp [dict get $corner temp]"
 
     # pools, each slot starting in its leakage state
@@ -192,10 +209,32 @@ proc otkeep::deck_text {plan} {
             lappend lines "echo \"[join $words]\""
         }
     }
-    lappend lines "option gmin=$tran_gmin"
+    lappend lines "option gmin=$tran_gmin reltol=$tran_reltol trtol=$tran_trtol"
 
-    # pin capacitance: charge from the input source over a quiet edge, in
-    # as many rounds as the largest pool needs
+    # The transients keep only the pins' voltages and the sources' currents,
+    # which is all that they measure. With every node kept, th22r1_1 took
+    # 95 s at ss instead of 71 s, most of it in the measurements.
+    set kept {}
+    dict for {name info} [dict get $plan cells] {
+        set cell [dict get $info cell]
+        for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
+            lappend kept "i(v[node $name $slot pwr])"
+            foreach pin [input_pins $cell] {
+                lappend kept "v([node $name $slot $pin])" "i(v[node $name $slot $pin])"
+            }
+            foreach output [output_pins $cell] {
+                lappend kept "v([node $name $slot $output])"
+            }
+        }
+    }
+    lappend lines "save [join $kept]"
+
+    # Pin capacitance: charge from the input source over a quiet edge, in
+    # as many rounds as the largest pool needs. The step stays forced here:
+    # the source current jumps at each end of the ramp, and the first step
+    # after a breakpoint, a tenth of the step before it, takes half of that
+    # jump into the sum. With the largest step at a fiftieth of the window
+    # the charge came out 1.7 % high against a step four times finer.
     set edge [dict get $plan edge_ns]
     set slew [dict get $plan cap_slew]
     lassign [run_window $plan $slew 0] stop step
@@ -222,7 +261,7 @@ proc otkeep::deck_text {plan} {
                 lappend measures "echo \"otk cap $name $id \$&$charge\""
             }
         }
-        lappend lines "tran [seconds $step] [seconds [expr {max($stop, $to)}]] 0 [seconds $step]"
+        lappend lines [tran_line $step [expr {max($stop, $to)}] $step]
         lappend lines {*}$measures
     }
 
@@ -260,7 +299,7 @@ proc otkeep::deck_text {plan} {
                     lappend measures "echo \"otk delay $name $id $i $j \$&d_$tag \$&s_$tag \$&q_$tag \$&e_$tag\""
                 }
             }
-            lappend lines "tran [seconds $step] [seconds $stop] 0 [seconds $step]"
+            lappend lines [tran_line $step $stop [expr {$stop / 50.0}]]
             lappend lines {*}$measures
         }
     }

@@ -10,11 +10,25 @@ the sign-off simulates again. The models are those of
 Characterisation
 ----------------
 
-``make lib`` extracts every cell and runs ``char/char.tcl`` once per corner
-of the locked limits file, both corners side by side. Each corner is one
-ngspice session in ``build/char/CORNER/`` that loads the models once and
-runs on one thread. The results go to ``build/lib/otkeep_CORNER.lib``, and
-``make views`` copies them to ``lib/``.
+``make lib`` extracts every cell and runs ``char/char.tcl`` once for each
+cell and each corner of the locked limits file, as many at once as the
+machine has cores (``make -j`` with the count of ``nproc``). Each run is one
+ngspice session in ``build/char/CORNER/CELL/`` that loads the models once,
+runs on one thread and writes a library of that cell alone,
+``build/char/CORNER/CELL.lib``. ``char/merge.tcl`` joins these into
+``build/lib/otkeep_CORNER.lib`` in the order of the cell list of the
+Makefile, whatever order the sessions end in. It refuses parts whose headers
+differ, a part with no cell or with two, and a cell that comes twice. An edit
+to one cell runs that cell's sessions again and the merges, and no other
+session. ``make views`` copies the results to ``lib/``.
+
+The deck does not name the model library with ``.lib``: ngspice then reads
+every section of the library, which took 8 s of each session. It includes
+instead, by their paths under ``PDK_ROOT``, the files that the library's
+section for the corner's process includes, with that section's ``.param``
+lines, which loads the same models in under half a second. Any other line in
+the section, an include that can't be read, and a section that is missing,
+empty or not closed stop the characteriser.
 
 The arcs are found from the function entries, not from the circuit. The
 characteriser walks every state that the function can reach through single
@@ -73,13 +87,22 @@ operating point, the capacitance transients and one transient per table point.
 The pool of instances is as large as the larger of the arc and leakage sets,
 because every idle instance is simulated in each of the 49 table runs.
 
-The time step of each run follows the output edge expected at its load, from
-2 ps to 20 ps, and each run lasts long enough for the output to settle at its
-load. The results reader refuses an output that ends further than 1 % of vdd from its rail, a
+Each run lasts long enough for the output to settle at its load. Its step
+follows the output edge expected at that load, from 2 ps to 20 ps. The
+capacitance runs force this step over their whole window. The table runs
+take it as their first step only and leave the rest to ngspice's truncation
+error control, with ``reltol`` 1e-5 and ``trtol`` 1 (ngspice's defaults are
+1e-3 and 7) and no step longer than a fiftieth of the run; the operating
+points keep the default tolerances. A step forced over a whole table run put
+most of its points into the walk and the settling, where nothing moves. The
+runs keep only the pins' voltages and the sources' currents, which is all
+that they measure.
+
+The results reader refuses an output that ends further than 1 % of vdd from its rail, a
 leakage state whose output is further than 10 % of vdd from its rail, a
 missing, repeated or garbled measurement line, and any error that ngspice
 prints. A delay or transition table that falls as the load grows is written as
-measured and reported in ``build/char/CORNER/notes.txt`` and on the terminal.
+measured and reported in ``build/char/CORNER/CELL/notes.txt`` and on the terminal.
 
 Verilog models
 --------------

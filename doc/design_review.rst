@@ -342,8 +342,8 @@ Second round of the architecture review
 
 The second round (Design review of the architecture, second round) covers the
 pin access rule, one characterisation session per cell and corner, and the
-datasheets. Rows S3 and S4 are built with the pin access check. S1 and S2
-belong to the characteriser and are open on ``signoff/pending``.
+datasheets. Rows S3 and S4 are built with the pin access check, and S1 and
+S2 with the characterisation session of each cell and corner.
 
 .. list-table::
    :header-rows: 1
@@ -359,17 +359,32 @@ belong to the characteriser and are open on ``signoff/pending``.
        splitting the sessions by cell runs the same transients with fewer
        instances each, so splitting alone does not cut the time on two cores.
      - medium
-     - Open. Each session must also be cheaper, with the step forced only
-       around the measured edge and a short walk to the side state.
-     - ``plan:review:characterisation_time`` on ``signoff/pending``.
+     - One session per cell and corner, run by ``make -j`` with the count of
+       cores, each cheaper than before: the models are included from the
+       library's section instead of through ``.lib`` (8 s less per session),
+       the table runs leave the step to ngspice's truncation error control
+       with tighter tolerances instead of forcing it over the whole window,
+       and the runs keep only the vectors that they measure. The walk to the
+       side state is unchanged: input edges 0.25 ns apart instead of 2 ns
+       moved delays by up to 1.7 % (th22r1_1 at ss). See Timing views, Time
+       and accuracy of the characteriser.
+     - ``tests/char.test`` char-9.1 to 9.4 (includes, forced and free steps,
+       tolerances, kept vectors) and char-11.1 to 11.5 (sections of the model
+       library). The time is measured in the closing note of the change, not
+       by a test.
    * - S2
      - With six more corners in ``build/lib/`` the ``rebuilt`` entry for Liberty
        pairs two committed files with eight built ones, and cells merged in the
        order in which their sessions end give a different file on each run.
      - medium
-     - Open. Further corners go to ``build/corners/`` and cells are merged in
-       the order of the library's cell list.
-     - ``plan:review:liberty_merge`` on ``signoff/pending``.
+     - ``char/merge.tcl`` joins the cells in the order of the Makefile's cell
+       list. The Makefile's rules of a corner take the folder of its Liberty,
+       ``build/lib`` for tt and ss; ``make corners`` is to give its corners
+       ``build/corners`` when it is written.
+     - ``tests/char.test`` char-10.1 to 10.8: the committed Liberty cut into
+       cells merges back into the same bytes, the order given is the order
+       written, and mismatched headers, two cells in a part, a cell twice, a
+       part cut short and a missing part are refused.
    * - S3
      - The pin access check was placed in the wiring step, where it has no LEF
        and no sky130hd site, would refuse the relaxed333 source emission and

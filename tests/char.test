@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {otkeep/common.tcl otkeep/logic.tcl otkeep/liberty.tcl char/corners.tcl char/arcs.tcl
-        char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
+        char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl char/merge.tcl} {
     source [file join $root $part]
 }
 
@@ -424,6 +424,209 @@ test char-8.7 {the reset pin keeps one internal_power group with both edges} -bo
     }
     set found
 } -result {{1 1}}
+
+# the deck of one cell
+set deck_lines [split [otkeep::deck_text $plan] \n]
+
+test char-9.1 {the deck includes the files of the kit's section and names no .lib} -body {
+    set models [otkeep::model_lines tt]
+    list [expr {[lrange $deck_lines 1 [llength $models]] eq $models}] \
+        [llength [lsearch -all -regexp $deck_lines {^\.lib\s}]]
+} -result {1 0}
+
+# tran lines as {step stop largest} in ns
+proc tran_runs {lines} {
+    set runs {}
+    foreach line $lines {
+        if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop largest]} {
+            lappend runs [list [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$largest * 1e9}]]
+        }
+    }
+    return $runs
+}
+
+test char-9.2 {capacitance runs force their step, and table runs leave it free up to a fiftieth of the window} -body {
+    set info [dict get $plan cells th22_1]
+    set size [otkeep::pool_size $info]
+    set rounds [expr {([llength [otkeep::instances_of $info cap]] + $size - 1) / $size}]
+    set runs [tran_runs $deck_lines]
+    set forced 0
+    set free 0
+    foreach run $runs {
+        lassign $run step stop largest
+        if {abs($largest - $step) < 1e-9 * $step} {
+            incr forced
+        } elseif {abs($largest - $stop / 50.0) < 1e-6 * $largest} {
+            incr free
+        }
+    }
+    list [llength $runs] $rounds $forced $free [expr {[lindex [lsearch -all -exact -index 0 [lmap run $runs {expr {[lindex $run 2] == [lindex $run 0]}}] 1] end] + 1}]
+} -result {51 2 2 49 2}
+
+test char-9.3 {the transients keep every vector that a measurement reads} -body {
+    set kept {}
+    set read {}
+    foreach line $deck_lines {
+        if {[string match "save *" $line]} {
+            lappend kept {*}[lrange $line 1 end]
+        }
+        if {[string match "meas *" $line] || [string match "let e_*" $line]} {
+            lappend read {*}[regexp -all -inline {[vi]\([a-z0-9_]+\)} $line]
+        }
+    }
+    set read [lsort -unique $read]
+    list [llength $read] [llength [lmap vector $read {if {$vector in $kept} continue; set vector}]]
+} -result {20 0}
+
+test char-9.4 {the operating point keeps the default tolerances and the transients run tighter} -body {
+    set op [lsearch -exact $deck_lines op]
+    set option [lsearch -glob $deck_lines "option gmin=1e-12 *"]
+    set first [lsearch -glob $deck_lines "tran *"]
+    list [expr {$op < $option && $option < $first}] [lrange [lindex $deck_lines $option] 1 end] \
+        [lsearch -all -glob [lrange $deck_lines 0 $op] "*reltol*"]
+} -result {1 {gmin=1e-12 reltol=1e-5 trtol=1} {}}
+
+# Parts of a library of several cells, as char/char.tcl would write them
+# one cell at a time: the header and one cell group each, by cell name.
+proc split_lib {text} {
+    set starts [regexp -all -indices -inline "\n\n  cell \\(" $text]
+    set header [string range $text 0 [expr {[lindex $starts 0 0] - 1}]]
+    set parts {}
+    foreach start $starts next [lrange $starts 1 end] {
+        set from [lindex $start 0]
+        set to [expr {$next eq "" ? [string length $text] - 4 : [lindex $next 0] - 1}]
+        set group [string range $text $from $to]
+        regexp {cell \(([^)]*)\)} $group -> name
+        dict set parts $name "$header$group\n\}\n"
+    }
+    return $parts
+}
+
+proc cells_of {text} {
+    lmap match [regexp -all -inline -line {^  cell \(([^)]*)\)} $text] {
+        if {[string match "  cell*" $match]} continue
+        set match
+    }
+}
+
+set committed [otkeep::read_file [file join $root lib otkeep_tt.lib] "Liberty"]
+set parts [split_lib $committed]
+
+test char-10.1 {the parts of the committed tt Liberty merge back into the same bytes} -body {
+    list [dict keys $parts] [expr {[otkeep::lib_merge $parts] eq $committed}]
+} -result {{th22_1 th22r0_1 th22r1_1 th23_1} 1}
+
+test char-10.2 {cells come in the order given, and the same order gives the same bytes} -body {
+    set reversed {}
+    foreach name [lreverse [dict keys $parts]] {
+        dict set reversed $name [dict get $parts $name]
+    }
+    set text [otkeep::lib_merge $reversed]
+    list [cells_of $text] [expr {$text eq [otkeep::lib_merge $reversed]}] [expr {$text eq $committed}]
+} -result {{th23_1 th22r1_1 th22r0_1 th22_1} 1 0}
+
+test char-10.3 {a part whose header differs from the first is refused, in either order} -body {
+    set other [string map {"nom_temperature : 27;" "nom_temperature : 28;"} [dict get $parts th22r0_1]]
+    list [catch {otkeep::lib_merge [dict create a [dict get $parts th22_1] b $other]} first] $first \
+        [catch {otkeep::lib_merge [dict create b $other a [dict get $parts th22_1]]} second] $second
+} -result {1 {library b: its header differs from that of a} 1 {library a: its header differs from that of b}}
+
+test char-10.4 {a part with two cells is refused} -body {
+    set two [otkeep::lib_merge [dict create a [dict get $parts th22_1] b [dict get $parts th23_1]]]
+    list [catch {otkeep::lib_merge [dict create both $two]} message] $message
+} -result {1 {library both: more than one cell group}}
+
+test char-10.5 {a cell that comes twice is refused} -body {
+    list [catch {otkeep::lib_merge [dict create a [dict get $parts th22_1] b [dict get $parts th22_1]]} message] $message
+} -result {1 {library b: cell th22_1 comes a second time}}
+
+test char-10.6 {a part cut short, one with no cell, and no part at all are refused} -body {
+    set short [string range [dict get $parts th22_1] 0 end-2]
+    set header [string range $committed 0 [string first "\n\n  cell (" $committed]]
+    list [catch {otkeep::lib_merge [dict create short $short]} first] $first \
+        [catch {otkeep::lib_merge [dict create none "$header\}\n"]} second] $second \
+        [catch {otkeep::lib_merge {}} third] $third
+} -result {1 {library short: does not end with the close of its cell and its library} 1 {library none: no cell group} 1 {no library to merge}}
+
+# the command lines of the characteriser and the merge
+proc run_tool {args} {
+    global root
+    set status [catch {exec tclsh {*}$args 2>@1} output]
+    set lines [split $output \n]
+    if {$status && [lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return [list $status [lindex $lines end]]
+}
+
+test char-10.7 {the merge refuses too few arguments, a missing part and a part named twice} -body {
+    set part [write_text [dict get $parts th22_1] [file join $scratch parts th22_1.lib]]
+    set out [file join $scratch parts out.lib]
+    list [run_tool [file join $root char merge.tcl] $out] \
+        [run_tool [file join $root char merge.tcl] $out [file join $scratch parts none.lib]] \
+        [run_tool [file join $root char merge.tcl] $out $part $part] [file exists $out]
+} -result [list {1 {merge: usage: tclsh char/merge.tcl OUT.lib PART.lib ...}} \
+    [list 1 "merge: library [file join $scratch parts none.lib]: no such file"] \
+    [list 1 "merge: library [file join $scratch parts th22_1.lib] is named twice"] 0]
+
+test char-10.8 {the merge of one part writes that part} -body {
+    set part [write_text [dict get $parts th22r1_1] [file join $scratch parts th22r1_1.lib]]
+    set out [file join $scratch parts one.lib]
+    list [run_tool [file join $root char merge.tcl] $out $part] \
+        [expr {[otkeep::read_file $out out] eq [dict get $parts th22r1_1]}]
+} -result {{0 {}} 1}
+
+test char-10.9 {the characteriser takes a corner, a cell and an output, and refuses others before ngspice} -body {
+    set out [file join $scratch parts char.lib]
+    list [run_tool [file join $root char char.tcl] tt th22_1] \
+        [run_tool [file join $root char char.tcl] ff th22_1 $out] \
+        [run_tool [file join $root char char.tcl] tt th99_1 $out] [file exists $out]
+} -result [list {1 {char: usage: tclsh char/char.tcl CORNER CELL OUT.lib}} \
+    {1 {char: corner 'ff' is not in the limits file (it has tt, ss)}} \
+    {1 {char: cell cells/th99_1.tcl: no such file}} 0]
+
+# sections of a model library
+set case_root [file join $root tests cases models]
+set case_library [file join $case_root sky130A libs.tech combined]
+
+test char-11.1 {the kit's tt and ss sections give their own parameters and only files that exist} -body {
+    set found {}
+    foreach process {tt ss} {
+        set lines [otkeep::model_lines $process]
+        set includes [lmap line $lines {
+            if {![string match ".include *" $line]} continue
+            lindex $line 1
+        }]
+        lappend found [file tail [lindex $includes 0]] \
+            [llength [lmap path $includes {if {[file readable $path]} continue; set path}]]
+    }
+    set found
+} -result {parameters_fet_tt.spice 0 parameters_fet_ss.spice 0}
+
+test char-11.2 {a section gives its parameters and its includes with their paths made whole} -body {
+    with_pdk_root $case_root {otkeep::model_lines good}
+} -result [list 0 [list {.param MC_MM_SWITCH=0} \
+    ".include [file join $case_library continuous parameters.spice]" \
+    ".include [file join $case_library continuous models.spice]"]]
+
+test char-11.3 {a section that names another library is refused} -body {
+    with_pdk_root $case_root {otkeep::model_lines nested}
+} -result [list 1 "model library [file join $case_library sky130.lib.spice] line 15: '.lib ../other.lib.spice tt' in section nested is neither .include nor .param"]
+
+test char-11.4 {a section that includes a missing file is refused} -body {
+    with_pdk_root $case_root {otkeep::model_lines missing}
+} -result [list 1 "model library [file join $case_library sky130.lib.spice] line 20: section missing includes [file join $case_library continuous no_such_file.spice], which can't be read"]
+
+test char-11.5 {an empty section, one closed under another name, one never closed and a missing one are refused} -body {
+    set path [file join $case_library sky130.lib.spice]
+    list [with_pdk_root $case_root {otkeep::model_lines empty}] \
+        [with_pdk_root $case_root {otkeep::model_lines wrong_end}] \
+        [with_pdk_root $case_root {otkeep::model_lines unclosed}] \
+        [with_pdk_root $case_root {otkeep::model_lines ff}]
+} -result [list [list 1 "model library [file join $case_library sky130.lib.spice]: section empty includes no models"] \
+    [list 1 "model library [file join $case_library sky130.lib.spice] line 29: section wrong_end ends with '.endl good'"] \
+    [list 1 "model library [file join $case_library sky130.lib.spice]: section unclosed has no .endl"] \
+    [list 1 "model library [file join $case_library sky130.lib.spice]: no section ff"]]
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,1 @@
+* models of the case library: none

@@ -1,0 +1,1 @@
+* parameters of the case library: none

@@ -31,7 +31,7 @@ make         # build the library and sign it off with signoff run signoff/otkeep
 make test    # unit tests in tests/, the pin access check, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract` and characterises the tt and ss corners side by side, one ngspice session each, into `build/lib/`. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make compare` extracts th23_1 and the kit's sky130_fd_sc_hd__maj3_1 with `signoff extract` and runs both in one ngspice session at ss (`benches/maj3_1.sp`, run by `benches/compare.tcl`); it is not part of CI.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in an ngspice session of its own, as many at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make compare` extracts th23_1 and the kit's sky130_fd_sc_hd__maj3_1 with `signoff extract` and runs both in one ngspice session at ss (`benches/maj3_1.sp`, run by `benches/compare.tcl`); it is not part of CI.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
