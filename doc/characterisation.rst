@@ -104,6 +104,89 @@ missing, repeated or garbled measurement line, and any error that ngspice
 prints. A delay or transition table that falls as the load grows is written as
 measured and reported in ``build/char/CORNER/CELL/notes.txt`` and on the terminal.
 
+Time and accuracy of the characteriser
+--------------------------------------
+
+On 2026-12-20 the characteriser of one session per corner (commit 750151c)
+and this one each ran ``make lib`` on two cores of the same machine
+(``taskset -c 0,1``), after ``make cells``, one after the other:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Characteriser
+     - ``make lib``
+     - Notes
+   * - one session per corner
+     - 922 s
+     - tt written after 764 s, ss after 919 s
+   * - one session per cell and corner
+     - 157 s
+     - eight sessions, two at a time
+
+The time that each session of the second run spent in ngspice, as
+``char/char.tcl`` prints it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - tt (s)
+     - ss (s)
+   * - th22_1
+     - 11.5
+     - 13.0
+   * - th22r0_1
+     - 28.4
+     - 29.6
+   * - th22r1_1
+     - 47.2
+     - 51.9
+   * - th23_1
+     - 47.2
+     - 56.7
+
+A second run of the new characteriser on six cores wrote byte-equal Liberty
+files for both corners. In a separate run of th22r1_1's deck at ss, 67 s of
+71 s went into the transients themselves, most of it in evaluating the
+device models.
+
+The settings were chosen against a reference made once on the same day and
+not kept in the repository: the deck of the old characteriser for one cell
+and corner at a time with every forced step divided by four. The largest
+difference from it over both corners and the four cells, as a share of the
+entry:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - one session per corner
+     - one session per cell and corner
+   * - delay
+     - 0.52 %
+     - 0.11 %
+   * - slew
+     - 0.61 %
+     - 0.45 %
+   * - pin capacitance
+     - 0.29 %
+     - 0.18 %
+   * - leakage
+     - 0.09 %
+     - 0.03 %
+   * - internal energy, largest step
+     - 0.0012 pJ
+     - 0.00075 pJ
+
+Internal energy is given as a step in pJ because its entries cross zero,
+where a share means little. Between the two ``make lib`` runs the Liberty
+moved by at most 0.53 % in delay, 0.55 % in slew, 0.40 % in pin capacitance,
+0.10 % in leakage and 0.0014 pJ in internal energy.
+
 Verilog models
 --------------
 
@@ -145,7 +228,7 @@ th22_1 at one table point
 -------------------------
 
 The figures below are from ``lib/otkeep_tt.lib`` and ``lib/otkeep_ss.lib`` as
-written by ``make lib`` on 2026-12-19, arc A to Z at the third slew and load,
+written by ``make lib`` on 2026-12-20, arc A to Z at the third slew and load,
 beside sky130_fd_sc_hd__and2_1 in the kit's Liberty at the same point. The
 kit's tables were not made from the combined models with ngspice and lie 5 to
 22 % from them, so the ratio is a rough one.

@@ -50,9 +50,9 @@ module th22r1_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.236556, 0.247156);
-        (B => Z) = (0.250106, 0.216226);
-        (SET_B => Z) = (0.320861, 0.296403);
+        (A => Z) = (0.236549, 0.247264);
+        (B => Z) = (0.250151, 0.216311);
+        (SET_B => Z) = (0.320925, 0.296362);
     endspecify
 endmodule
 `endcelldefine

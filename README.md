@@ -92,14 +92,14 @@ th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR tak
 
 | th22_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| A to Z rise / fall at the third slew and load of the table | 0.222 / 0.247 ns | 0.373 / 0.613 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-19 |
+| A to Z rise / fall at the third slew and load of the table | 0.222 / 0.247 ns | 0.373 / 0.613 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20 |
 | sky130_fd_sc_hd__and2_1, A to X, same points | 0.117 / 0.139 ns | 0.238 / 0.307 ns | the kit's Liberty (tt_025C_1v80, ss_n40C_1v60) |
 | overpower, set and reset, worst of six cases | 0.300 ns | 0.646 ns | `th22_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 
 | reset cell figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-19 |
-| th22r1_1 SET_B to Z rise (preset), third slew and load | 0.321 ns | 0.530 ns | the same files of `make lib`, 2026-12-20 |
+| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20 |
+| th22r1_1 SET_B to Z rise (preset), third slew and load | 0.321 ns | 0.531 ns | the same files of the same run |
 | th22r0_1 overpower, worst of eight cases | 0.339 ns | 0.538 ns | `th22r0_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 | th22r1_1 overpower, worst of eight cases | 0.390 ns | 0.628 ns | `th22r1_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 
