@@ -7,8 +7,9 @@ RETARGETER := otkeep/common.tcl otkeep/fold.tcl otkeep/tracks.tcl otkeep/plan.tc
 CHARACTERISER := char/char.tcl char/corners.tcl char/arcs.tcl char/plan.tcl char/deck.tcl \
   char/results.tcl char/liberty.tcl otkeep/common.tcl otkeep/logic.tcl
 MERGER := char/merge.tcl otkeep/common.tcl
-# characterisation sessions run side by side, one per core
-JOBS := $(shell nproc)
+# characterisation sessions run side by side, one per core (one where the
+# count can't be read, since make -j with no count sets no bound)
+JOBS := $(or $(shell nproc 2>/dev/null),1)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
