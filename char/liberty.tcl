@@ -303,4 +303,3 @@ proc otkeep::lib_text {plan results areas} {
     lappend lines "\}"
     return [list "[join $lines \n]\n" $notes]
 }
-

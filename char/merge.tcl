@@ -13,7 +13,6 @@ proc otkeep::lib_merge {texts} {
     if {![dict size $texts]} {
         fail "no library to merge"
     }
-    set header ""
     set groups {}
     set cells {}
     dict for {part text} $texts {
@@ -28,13 +27,13 @@ proc otkeep::lib_merge {texts} {
             fail "library $part: does not end with the close of its cell and its library"
         }
         set head [string range $text 0 [expr {$start - 1}]]
-        if {![regexp {^\n\n  cell \(([^)]*)\) \{\n} [string range $text $start end] -> name]} {
+        if {![regexp {^\n\n  cell \(([^()\s]+)\) \{\n} [string range $text $start end] -> name]} {
             fail "library $part: garbled cell group"
         }
         if {$name in $cells} {
             fail "library $part: cell $name comes a second time"
         }
-        if {$header eq ""} {
+        if {![info exists first]} {
             set header $head
             set first $part
         } elseif {$head ne $header} {

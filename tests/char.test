@@ -548,6 +548,13 @@ test char-10.6 {a part cut short, one with no cell, and no part at all are refus
         [catch {otkeep::lib_merge {}} third] $third
 } -result {1 {library short: does not end with the close of its cell and its library} 1 {library none: no cell group} 1 {no library to merge}}
 
+test char-10.10 {a garbled cell line, and a part with no header beside one with a header, are refused} -body {
+    set garbled [string map {"  cell (th22_1) \{" "  cell (th22_1 \{"} [dict get $parts th22_1]]
+    set bare [string range [dict get $parts th22r0_1] [string first "\n\n  cell (" [dict get $parts th22r0_1]] end]
+    list [catch {otkeep::lib_merge [dict create garbled $garbled]} first] $first \
+        [catch {otkeep::lib_merge [dict create bare $bare whole [dict get $parts th22_1]]} second] $second
+} -result {1 {library garbled: garbled cell group} 1 {library whole: its header differs from that of bare}}
+
 # the command lines of the characteriser and the merge
 proc run_tool {args} {
     global root
