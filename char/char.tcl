@@ -33,7 +33,8 @@ proc otkeep::characterise {arguments} {
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder deck.sp]
-    write_file $deck [deck_text $plan]
+    set spice [deck_text $plan]
+    write_file $deck $spice
     set pwd [pwd]
     cd $folder
     set start [clock milliseconds]
@@ -43,7 +44,7 @@ proc otkeep::characterise {arguments} {
         cd $pwd
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set runs [regexp -all -line {^tran } [read_file $deck "deck"]]
+    set runs [regexp -all -line {^tran } $spice]
     puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $runs transients"
 
     set results [read_results $plan $log]

@@ -370,8 +370,8 @@ S2 with the characterisation session of each cell and corner.
        and accuracy of the characteriser.
      - ``tests/char.test`` char-9.1 to 9.4 (includes, forced and free steps,
        tolerances, kept vectors) and char-11.1 to 11.5 (sections of the model
-       library). The time is measured in the closing note of the change, not
-       by a test.
+       library). The time is a measurement in Timing views, Time and
+       accuracy of the characteriser, not a test.
    * - S2
      - With six more corners in ``build/lib/`` the ``rebuilt`` entry for Liberty
        pairs two committed files with eight built ones, and cells merged in the
@@ -381,10 +381,11 @@ S2 with the characterisation session of each cell and corner.
        list. The Makefile's rules of a corner take the folder of its Liberty,
        ``build/lib`` for tt and ss; ``make corners`` is to give its corners
        ``build/corners`` when it is written.
-     - ``tests/char.test`` char-10.1 to 10.8: the committed Liberty cut into
-       cells merges back into the same bytes, the order given is the order
-       written, and mismatched headers, two cells in a part, a cell twice, a
-       part cut short and a missing part are refused.
+     - ``tests/char.test`` char-10.1 to 10.10: the committed Liberty cut
+       into cells merges back into the same bytes, the order given is the
+       order written, and mismatched headers, a part with no header, two
+       cells in a part, a cell twice, a garbled cell line, a part cut short
+       and a missing part are refused.
    * - S3
      - The pin access check was placed in the wiring step, where it has no LEF
        and no sky130hd site, would refuse the relaxed333 source emission and

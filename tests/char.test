@@ -450,18 +450,18 @@ test char-9.2 {capacitance runs force their step, and table runs leave it free u
     set size [otkeep::pool_size $info]
     set rounds [expr {([llength [otkeep::instances_of $info cap]] + $size - 1) / $size}]
     set runs [tran_runs $deck_lines]
-    set forced 0
+    set forced {}
     set free 0
-    foreach run $runs {
+    foreach run $runs index [lsearch -all $runs *] {
         lassign $run step stop largest
         if {abs($largest - $step) < 1e-9 * $step} {
-            incr forced
+            lappend forced $index
         } elseif {abs($largest - $stop / 50.0) < 1e-6 * $largest} {
             incr free
         }
     }
-    list [llength $runs] $rounds $forced $free [expr {[lindex [lsearch -all -exact -index 0 [lmap run $runs {expr {[lindex $run 2] == [lindex $run 0]}}] 1] end] + 1}]
-} -result {51 2 2 49 2}
+    list [llength $runs] $rounds $forced $free
+} -result {51 2 {0 1} 49}
 
 test char-9.3 {the transients keep every vector that a measurement reads} -body {
     set kept {}
