@@ -1,4 +1,4 @@
-CELLS := th22_1 th22r0_1 th22r1_1 th23_1
+CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1
 TARGET := hd272
 CORNERS := tt ss
 
@@ -71,8 +71,8 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib)))
 
 # copy rebuilt views over the committed ones; the models are remade from
-# the Liberty just copied
-views: cells lib
+# the Liberty just copied, so a new cell needs no model before its first
+views: $(GDS) $(CDL) lib
 	mkdir -p cdl lef lib verilog
 	cp $(CDL) cdl/
 	cp $(CELLS:%=build/lef/%.lef) lef/
@@ -80,10 +80,13 @@ views: cells lib
 	$(MAKE) $(VERILOG)
 	cp $(VERILOG) verilog/
 
-# th23_1 beside the kit's maj3_1, both extracted the same way, at ss
-compare: build/extracted/th23_1.spice
-	signoff extract signoff/otkeep.toml sky130_fd_sc_hd__maj3_1
+# th23_1 beside the kit's maj3_1 at ss, and drlatr_1 beside dlrtp_1 at ss
+# and tt, each pair extracted the same way
+compare: build/extracted/th23_1.spice build/extracted/drlatr_1.spice
+	signoff extract signoff/otkeep.toml sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlrtp_1
 	tclsh benches/compare.tcl benches/maj3_1.sp ss build/compare
+	tclsh benches/compare.tcl benches/dlrtp_1.sp ss build/compare
+	tclsh benches/compare.tcl benches/dlrtp_1.sp tt build/compare
 
 # pin access of each cell between kit cells in an N and an FS row, with
 # OpenROAD; the LEFs are written with the GDS

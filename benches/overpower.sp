@@ -209,6 +209,104 @@ Vth23_1_reset_c_last th23_1_reset_c_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} 
 Xth23_1_reset_c th23_1_reset_c_early th23_1_reset_c_early th23_1_reset_c_last 0 0 vpwr vpwr th23_1_reset_c_z th23_1
 Cth23_1_reset_c th23_1_reset_c_z 0 10f
 
+
+* drlatr_1: each rail, with the other rail's data input held low. Port order
+* RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q; only the measured rail's
+* output is loaded. RESET_B is held high but in the reset pin and release cases.
+Vdrlatr_1_rb_high drlatr_1_rb_high 0 {vdd}
+
+* drlatr_1 t rail set, t_d and ki together
+Vdrlatr_1_t_set_dk_last drlatr_1_t_set_dk_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_t_set_dk drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_set_dk_fq drlatr_1_t_set_dk_last drlatr_1_t_set_dk_ko drlatr_1_t_set_dk_last drlatr_1_t_set_dk_q drlatr_1
+Cdrlatr_1_t_set_dk drlatr_1_t_set_dk_q 0 10f
+
+* drlatr_1 t rail set, t_d last
+Vdrlatr_1_t_set_d_early drlatr_1_t_set_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_t_set_d_last drlatr_1_t_set_d_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_t_set_d drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_set_d_fq drlatr_1_t_set_d_early drlatr_1_t_set_d_ko drlatr_1_t_set_d_last drlatr_1_t_set_d_q drlatr_1
+Cdrlatr_1_t_set_d drlatr_1_t_set_d_q 0 10f
+
+* drlatr_1 t rail set, ki last
+Vdrlatr_1_t_set_k_early drlatr_1_t_set_k_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_t_set_k_last drlatr_1_t_set_k_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_t_set_k drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_set_k_fq drlatr_1_t_set_k_last drlatr_1_t_set_k_ko drlatr_1_t_set_k_early drlatr_1_t_set_k_q drlatr_1
+Cdrlatr_1_t_set_k drlatr_1_t_set_k_q 0 10f
+
+* drlatr_1 t rail reset, t_d and ki together
+Vdrlatr_1_t_reset_dk_last drlatr_1_t_reset_dk_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_t_reset_dk drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_reset_dk_fq drlatr_1_t_reset_dk_last drlatr_1_t_reset_dk_ko drlatr_1_t_reset_dk_last drlatr_1_t_reset_dk_q drlatr_1
+Cdrlatr_1_t_reset_dk drlatr_1_t_reset_dk_q 0 10f
+
+* drlatr_1 t rail reset, t_d last
+Vdrlatr_1_t_reset_d_early drlatr_1_t_reset_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vdrlatr_1_t_reset_d_last drlatr_1_t_reset_d_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_t_reset_d drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_reset_d_fq drlatr_1_t_reset_d_early drlatr_1_t_reset_d_ko drlatr_1_t_reset_d_last drlatr_1_t_reset_d_q drlatr_1
+Cdrlatr_1_t_reset_d drlatr_1_t_reset_d_q 0 10f
+
+* drlatr_1 t rail reset, ki last
+Vdrlatr_1_t_reset_k_early drlatr_1_t_reset_k_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vdrlatr_1_t_reset_k_last drlatr_1_t_reset_k_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_t_reset_k drlatr_1_rb_high 0 0 vpwr vpwr 0 drlatr_1_t_reset_k_fq drlatr_1_t_reset_k_last drlatr_1_t_reset_k_ko drlatr_1_t_reset_k_early drlatr_1_t_reset_k_q drlatr_1
+Cdrlatr_1_t_reset_k drlatr_1_t_reset_k_q 0 10f
+
+* drlatr_1 t rail pin: RESET_B falls while t_d and ki hold t_q at 1
+Vdrlatr_1_t_pin_dk drlatr_1_t_pin_dk 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_t_pin_last drlatr_1_t_pin_last 0 PWL(0 {vdd} {second} {vdd} {second+ramp} 0)
+Xdrlatr_1_t_pin drlatr_1_t_pin_last 0 0 vpwr vpwr 0 drlatr_1_t_pin_fq drlatr_1_t_pin_dk drlatr_1_t_pin_ko drlatr_1_t_pin_dk drlatr_1_t_pin_q drlatr_1
+Cdrlatr_1_t_pin drlatr_1_t_pin_q 0 10f
+
+* drlatr_1 t rail release: RESET_B rises while t_d and ki are high
+Vdrlatr_1_t_release_dk drlatr_1_t_release_dk 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_t_release_last drlatr_1_t_release_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_t_release drlatr_1_t_release_last 0 0 vpwr vpwr 0 drlatr_1_t_release_fq drlatr_1_t_release_dk drlatr_1_t_release_ko drlatr_1_t_release_dk drlatr_1_t_release_q drlatr_1
+Cdrlatr_1_t_release drlatr_1_t_release_q 0 10f
+
+* drlatr_1 f rail set, f_d and ki together
+Vdrlatr_1_f_set_dk_last drlatr_1_f_set_dk_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_f_set_dk drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_set_dk_last drlatr_1_f_set_dk_q drlatr_1_f_set_dk_last drlatr_1_f_set_dk_ko 0 drlatr_1_f_set_dk_tq drlatr_1
+Cdrlatr_1_f_set_dk drlatr_1_f_set_dk_q 0 10f
+
+* drlatr_1 f rail set, f_d last
+Vdrlatr_1_f_set_d_early drlatr_1_f_set_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_f_set_d_last drlatr_1_f_set_d_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_f_set_d drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_set_d_last drlatr_1_f_set_d_q drlatr_1_f_set_d_early drlatr_1_f_set_d_ko 0 drlatr_1_f_set_d_tq drlatr_1
+Cdrlatr_1_f_set_d drlatr_1_f_set_d_q 0 10f
+
+* drlatr_1 f rail set, ki last
+Vdrlatr_1_f_set_k_early drlatr_1_f_set_k_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_f_set_k_last drlatr_1_f_set_k_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_f_set_k drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_set_k_early drlatr_1_f_set_k_q drlatr_1_f_set_k_last drlatr_1_f_set_k_ko 0 drlatr_1_f_set_k_tq drlatr_1
+Cdrlatr_1_f_set_k drlatr_1_f_set_k_q 0 10f
+
+* drlatr_1 f rail reset, f_d and ki together
+Vdrlatr_1_f_reset_dk_last drlatr_1_f_reset_dk_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_f_reset_dk drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_reset_dk_last drlatr_1_f_reset_dk_q drlatr_1_f_reset_dk_last drlatr_1_f_reset_dk_ko 0 drlatr_1_f_reset_dk_tq drlatr_1
+Cdrlatr_1_f_reset_dk drlatr_1_f_reset_dk_q 0 10f
+
+* drlatr_1 f rail reset, f_d last
+Vdrlatr_1_f_reset_d_early drlatr_1_f_reset_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vdrlatr_1_f_reset_d_last drlatr_1_f_reset_d_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_f_reset_d drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_reset_d_last drlatr_1_f_reset_d_q drlatr_1_f_reset_d_early drlatr_1_f_reset_d_ko 0 drlatr_1_f_reset_d_tq drlatr_1
+Cdrlatr_1_f_reset_d drlatr_1_f_reset_d_q 0 10f
+
+* drlatr_1 f rail reset, ki last
+Vdrlatr_1_f_reset_k_early drlatr_1_f_reset_k_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vdrlatr_1_f_reset_k_last drlatr_1_f_reset_k_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xdrlatr_1_f_reset_k drlatr_1_rb_high 0 0 vpwr vpwr drlatr_1_f_reset_k_early drlatr_1_f_reset_k_q drlatr_1_f_reset_k_last drlatr_1_f_reset_k_ko 0 drlatr_1_f_reset_k_tq drlatr_1
+Cdrlatr_1_f_reset_k drlatr_1_f_reset_k_q 0 10f
+
+* drlatr_1 f rail pin: RESET_B falls while f_d and ki hold f_q at 1
+Vdrlatr_1_f_pin_dk drlatr_1_f_pin_dk 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_f_pin_last drlatr_1_f_pin_last 0 PWL(0 {vdd} {second} {vdd} {second+ramp} 0)
+Xdrlatr_1_f_pin drlatr_1_f_pin_last 0 0 vpwr vpwr drlatr_1_f_pin_dk drlatr_1_f_pin_q drlatr_1_f_pin_dk drlatr_1_f_pin_ko 0 drlatr_1_f_pin_tq drlatr_1
+Cdrlatr_1_f_pin drlatr_1_f_pin_q 0 10f
+
+* drlatr_1 f rail release: RESET_B rises while f_d and ki are high
+Vdrlatr_1_f_release_dk drlatr_1_f_release_dk 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vdrlatr_1_f_release_last drlatr_1_f_release_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xdrlatr_1_f_release drlatr_1_f_release_last 0 0 vpwr vpwr drlatr_1_f_release_dk drlatr_1_f_release_q drlatr_1_f_release_dk drlatr_1_f_release_ko 0 drlatr_1_f_release_tq drlatr_1
+Cdrlatr_1_f_release drlatr_1_f_release_q 0 10f
+
 .control
 tran 1p 10n 0 5p
 
@@ -342,6 +440,58 @@ echo th23_1_delay_ns = $&th23_1_reset_abc_ns
 echo th23_1_delay_ns = $&th23_1_reset_a_ns
 echo th23_1_delay_ns = $&th23_1_reset_b_ns
 echo th23_1_delay_ns = $&th23_1_reset_c_ns
+
+* drlatr_1 set, reset, reset pin and release of each rail
+meas tran drlatr_1_t_set_dk trig v(drlatr_1_t_set_dk_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_set_dk_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_t_set_d trig v(drlatr_1_t_set_d_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_set_d_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_t_set_k trig v(drlatr_1_t_set_k_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_set_k_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_t_reset_dk trig v(drlatr_1_t_reset_dk_last) val=$&half td=$&third fall=1 targ v(drlatr_1_t_reset_dk_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_t_reset_d trig v(drlatr_1_t_reset_d_last) val=$&half td=$&third fall=1 targ v(drlatr_1_t_reset_d_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_t_reset_k trig v(drlatr_1_t_reset_k_last) val=$&half td=$&third fall=1 targ v(drlatr_1_t_reset_k_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_t_pin trig v(drlatr_1_t_pin_last) val=$&half td=$&second fall=1 targ v(drlatr_1_t_pin_q) val=$&half td=$&second fall=1
+meas tran drlatr_1_t_release trig v(drlatr_1_t_release_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_release_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_f_set_dk trig v(drlatr_1_f_set_dk_last) val=$&half td=$&second rise=1 targ v(drlatr_1_f_set_dk_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_f_set_d trig v(drlatr_1_f_set_d_last) val=$&half td=$&second rise=1 targ v(drlatr_1_f_set_d_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_f_set_k trig v(drlatr_1_f_set_k_last) val=$&half td=$&second rise=1 targ v(drlatr_1_f_set_k_q) val=$&half td=$&second rise=1
+meas tran drlatr_1_f_reset_dk trig v(drlatr_1_f_reset_dk_last) val=$&half td=$&third fall=1 targ v(drlatr_1_f_reset_dk_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_f_reset_d trig v(drlatr_1_f_reset_d_last) val=$&half td=$&third fall=1 targ v(drlatr_1_f_reset_d_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_f_reset_k trig v(drlatr_1_f_reset_k_last) val=$&half td=$&third fall=1 targ v(drlatr_1_f_reset_k_q) val=$&half td=$&third fall=1
+meas tran drlatr_1_f_pin trig v(drlatr_1_f_pin_last) val=$&half td=$&second fall=1 targ v(drlatr_1_f_pin_q) val=$&half td=$&second fall=1
+meas tran drlatr_1_f_release trig v(drlatr_1_f_release_last) val=$&half td=$&second rise=1 targ v(drlatr_1_f_release_q) val=$&half td=$&second rise=1
+
+* drlatr_1 figures in ns
+let drlatr_1_t_set_dk_ns = drlatr_1_t_set_dk*1e9
+let drlatr_1_t_set_d_ns = drlatr_1_t_set_d*1e9
+let drlatr_1_t_set_k_ns = drlatr_1_t_set_k*1e9
+let drlatr_1_t_reset_dk_ns = drlatr_1_t_reset_dk*1e9
+let drlatr_1_t_reset_d_ns = drlatr_1_t_reset_d*1e9
+let drlatr_1_t_reset_k_ns = drlatr_1_t_reset_k*1e9
+let drlatr_1_t_pin_ns = drlatr_1_t_pin*1e9
+let drlatr_1_t_release_ns = drlatr_1_t_release*1e9
+let drlatr_1_f_set_dk_ns = drlatr_1_f_set_dk*1e9
+let drlatr_1_f_set_d_ns = drlatr_1_f_set_d*1e9
+let drlatr_1_f_set_k_ns = drlatr_1_f_set_k*1e9
+let drlatr_1_f_reset_dk_ns = drlatr_1_f_reset_dk*1e9
+let drlatr_1_f_reset_d_ns = drlatr_1_f_reset_d*1e9
+let drlatr_1_f_reset_k_ns = drlatr_1_f_reset_k*1e9
+let drlatr_1_f_pin_ns = drlatr_1_f_pin*1e9
+let drlatr_1_f_release_ns = drlatr_1_f_release*1e9
+echo drlatr_1_delay_ns = $&drlatr_1_t_set_dk_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_set_d_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_set_k_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_reset_dk_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_reset_d_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_reset_k_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_pin_ns
+echo drlatr_1_delay_ns = $&drlatr_1_t_release_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_set_dk_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_set_d_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_set_k_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_reset_dk_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_reset_d_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_reset_k_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_pin_ns
+echo drlatr_1_delay_ns = $&drlatr_1_f_release_ns
 .endc
 
 .end

@@ -150,7 +150,9 @@ proc otkeep::edge_move {walk edge} {
 #   (the state keys before the edge that make the output move so)
 # and, per pin and output, the timing sense, under the key senses.
 proc otkeep::timing_arcs {cell walk} {
+    set states [dict get $walk states]
     set arcs {}
+    set kinds {}
     foreach edge [dict get $walk edges] {
         lassign [edge_move $walk $edge] pin direction from to
         dict for {output before} [dict get $from outputs] {
@@ -159,8 +161,23 @@ proc otkeep::timing_arcs {cell walk} {
                 continue
             }
             set out [expr {$after ? "rise" : "fall"}]
-            dict lappend arcs [list $pin $output $direction $out] [dict get $edge from]
+            set key [list $pin $output $direction $out]
+            set side [dict get $edge from]
+            set kind [side_kind $cell $pin $output $from $to]
+            # one side state of each kind: the one with the shortest walk
+            if {[dict exists $kinds $key $kind]} {
+                set other [dict get $kinds $key $kind]
+                set here [llength [dict get $states $side path]]
+                set there [llength [dict get $states $other path]]
+                if {$here > $there || ($here == $there && [lsort -dictionary [list $side $other]] ne [list $side $other])} {
+                    continue
+                }
+            }
+            dict set kinds $key $kind $side
         }
+    }
+    dict for {key found} $kinds {
+        dict set arcs $key [dict values $found]
     }
 
     set result {}
@@ -176,6 +193,43 @@ proc otkeep::timing_arcs {cell walk} {
         dict set senses [list $pin $output] $sense
     }
     return [dict create arcs $result senses $senses]
+}
+
+# The kind of a side state of an arc: the values of the pin, of the output
+# and of what the output reads, and through each output that it reads and
+# that moves in the same edge, of what that one reads. Side states of one
+# kind differ only in inputs and held outputs that the arc does not read,
+# such as the other rail of a dual-rail cell for an arc to one rail, and
+# are timed once. In a cell of one output every side state is its own kind.
+proc otkeep::side_kind {cell pin output from to} {
+    set names [list $pin]
+    set queue [list $output]
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        if {$name in $names} {
+            continue
+        }
+        lappend names $name
+        if {![dict exists $cell function $name]} {
+            continue
+        }
+        # an output that holds still is read at its held level only
+        if {$name ne $output && [dict get $to outputs $name] == [dict get $from outputs $name]} {
+            continue
+        }
+        foreach key {set hold1} {
+            lappend queue {*}[expr_names [expr_parse [dict get $cell function $name $key]]]
+        }
+    }
+    set kind {}
+    foreach name [lsort $names] {
+        if {[dict exists $from vector $name]} {
+            dict set kind $name [dict get $from vector $name]
+        } else {
+            dict set kind $name [dict get $from outputs $name]
+        }
+    }
+    return $kind
 }
 
 # Input edges that move no output, per pin and edge: the states for pin
@@ -199,22 +253,70 @@ proc otkeep::quiet_edges {cell walk} {
     return $quiet
 }
 
-# Asynchronous pins: an input whose one value sets a stored output to one
-# level whatever the other inputs and the held value are, as RESET_B and
-# SET_B do. Returns a dict from {pin output} to {value level}.
+# An output whose hold1 is the constant 0 follows its set term alone and
+# stores nothing, as ko of drlatr_1 does; every other output is stored.
+proc otkeep::combinational {cell output} {
+    return [expr {[expr_parse [dict get $cell function $output hold1]] eq {const 0}}]
+}
+
+proc otkeep::stored_outputs {cell} {
+    set found {}
+    foreach output [dict keys [dict get $cell function]] {
+        if {![combinational $cell $output]} {
+            lappend found $output
+        }
+    }
+    return $found
+}
+
+# every held state of the stored outputs, each a dict of 0 and 1, the
+# first output slowest
+proc otkeep::held_states {cell} {
+    set states {{}}
+    foreach output [stored_outputs $cell] {
+        set longer {}
+        foreach state $states {
+            foreach value {0 1} {
+                lappend longer [dict merge $state [list $output $value]]
+            }
+        }
+        set states $longer
+    }
+    return $states
+}
+
+# the statetable's node of each stored output: IQ where there is one, else
+# IQ_ and the output's name
+proc otkeep::state_nodes {cell} {
+    set stored [stored_outputs $cell]
+    set nodes {}
+    foreach output $stored {
+        dict set nodes $output [expr {[llength $stored] == 1 ? "IQ" : "IQ_$output"}]
+    }
+    return $nodes
+}
+
+# Asynchronous pins: an input whose one value sets an output to one level
+# whatever the other inputs and the held values are, as RESET_B and SET_B
+# do. Returns a dict from {pin output} to {value level}.
 proc otkeep::forcing_pins {cell} {
     set vectors [legal_vectors $cell]
+    set unknown {}
+    foreach output [dict keys [dict get $cell function]] {
+        dict set unknown $output x
+    }
     set result {}
     foreach pin [input_pins $cell] {
-        dict for {output entry} [dict get $cell function] {
+        foreach output [dict keys [dict get $cell function]] {
             foreach value {0 1} {
                 set levels {}
                 foreach vector $vectors {
                     if {[dict get $vector $pin] != $value} {
                         continue
                     }
-                    foreach held {0 1} {
-                        lappend levels [next_value $cell $output [dict merge $vector [list $output $held]]]
+                    foreach held [held_states $cell] {
+                        set settled [settle $cell $vector [dict merge $unknown $held]]
+                        lappend levels [dict get $settled $output]
                     }
                 }
                 set levels [lsort -unique $levels]
@@ -227,30 +329,57 @@ proc otkeep::forcing_pins {cell} {
     return $result
 }
 
-# statetable rows of a cell with one stored output
+# Statetable rows over the stored outputs. A row gives each node a level,
+# or N where the node holds; where a node's next level depends on the held
+# levels in another way, the vector takes one row per held state.
 proc otkeep::statetable_rows {cell} {
-    set outputs [dict keys [dict get $cell function]]
-    if {[llength $outputs] != 1} {
-        fail "cell [dict get $cell name]: the statetable is written for one output so far, and the cell has [llength $outputs]"
+    set stored [stored_outputs $cell]
+    if {![llength $stored]} {
+        fail "cell [dict get $cell name]: no output is stored, so there is no statetable"
     }
-    set output [lindex $outputs 0]
     set letters {0 L 1 H}
     set rows {}
     foreach vector [legal_vectors $cell] {
-        set low [next_value $cell $output [dict merge $vector [list $output 0]]]
-        set high [next_value $cell $output [dict merge $vector [list $output 1]]]
         set inputs [join [lmap value [dict values $vector] {dict get $letters $value}]]
-        if {$low eq $high && $low in {0 1}} {
-            lappend rows "$inputs : - : [dict get $letters $low]"
-        } elseif {$low eq "0" && $high eq "1"} {
-            lappend rows "$inputs : - : N"
-        } else {
-            foreach held {0 1} value [list $low $high] {
+        set nexts {}
+        foreach held [held_states $cell] {
+            set next {}
+            foreach output $stored {
+                dict set next $output [next_value $cell $output [dict merge $vector $held]]
+            }
+            lappend nexts $held $next
+        }
+        set tokens {}
+        foreach output $stored {
+            set values [lsort -unique [lmap {held next} $nexts {dict get $next $output}]]
+            set holds 1
+            foreach {held next} $nexts {
+                if {[dict get $next $output] ne [dict get $held $output]} {
+                    set holds 0
+                }
+            }
+            if {[llength $values] == 1 && $values in {0 1}} {
+                lappend tokens [dict get $letters $values]
+            } elseif {$holds} {
+                lappend tokens N
+            } else {
+                set tokens ""
+                break
+            }
+        }
+        if {$tokens ne ""} {
+            lappend rows "$inputs : [join [lrepeat [llength $stored] -]] : [join $tokens]"
+            continue
+        }
+        foreach {held next} $nexts {
+            dict for {output value} $next {
                 if {$value ni {0 1}} {
                     fail "cell [dict get $cell name]: [vector_text $vector] gives $output = $value"
                 }
-                lappend rows "$inputs : [dict get $letters $held] : [dict get $letters $value]"
             }
+            set now [join [lmap value [dict values $held] {dict get $letters $value}]]
+            set then [join [lmap value [dict values $next] {dict get $letters $value}]]
+            lappend rows "$inputs : $now : $then"
         }
     }
     return $rows

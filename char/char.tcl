@@ -1,7 +1,8 @@
 # tclsh char/char.tcl CORNER CELL OUT.lib
 #
-# Characterises one cell at one corner in its own ngspice session, in the run
-# folder build/char/CORNER/CELL/, and writes a library of that cell alone.
+# Characterises one cell at one corner in the run folder build/char/CORNER/CELL/,
+# in two ngspice sessions (the states deck and the tables deck, each with
+# its log), and writes a library of that cell alone.
 # char/merge.tcl joins such libraries into the corner's Liberty.
 
 namespace eval otkeep {
@@ -32,19 +33,24 @@ proc otkeep::characterise {arguments} {
     set folder [file normalize build/char/$corner_name/$name]
     file delete -force $folder
     file mkdir $folder
-    set deck [file join $folder deck.sp]
-    set spice [deck_text $plan]
-    write_file $deck $spice
-    set pwd [pwd]
-    cd $folder
-    set start [clock milliseconds]
-    try {
-        set log [run_ngspice $folder $deck]
-    } finally {
-        cd $pwd
+    set log ""
+    set seconds 0.0
+    set runs 0
+    foreach part {states tables} {
+        set deck [file join $folder $part.sp]
+        set spice [deck_text $plan $part]
+        write_file $deck $spice
+        set pwd [pwd]
+        cd $folder
+        set start [clock milliseconds]
+        try {
+            append log [run_ngspice $folder $deck $part.log]
+        } finally {
+            cd $pwd
+        }
+        set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
+        incr runs [regexp -all -line {^tran } $spice]
     }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set runs [regexp -all -line {^tran } $spice]
     puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $runs transients"
 
     set results [read_results $plan $log]

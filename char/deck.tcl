@@ -1,13 +1,25 @@
-# the ngspice deck of one cell at one corner
+# the ngspice decks of one cell at one corner
 #
 # The cell is instantiated a few times side by side (its pool), with one
 # supply, one PWL source per input and one load per output for every
 # instance. The .control block loads the models once and re-programs the
-# sources with alter: first the leakage operating point, then the pin
-# capacitance transients, then one transient per table point. A pool no
-# larger than its largest phase keeps idle devices out of the 49 table runs,
-# which cost six times as long with every instance kept apart. A plan of
-# several cells gives one deck with a pool of each.
+# sources with alter. A cell and corner take two decks, each its own
+# ngspice session:
+#
+#   states  the leakage operating point of every reachable state and the
+#           pin capacitance transients, whose instances walk to their
+#           states through real input edges
+#   tables  one transient per table point, whose instances start in their
+#           side states at the operating point, with the held outputs
+#           given as nodesets as the leakage states have them
+#
+# A walk to the side state in every table run took two thirds of the time
+# points of drlatr_1's fastest run, 49 times over; the walk is the states
+# deck's, and the results reader checks that every output ends at its new
+# level, so an instance that started in the wrong state fails. A pool no
+# larger than its largest phase keeps idle devices out of the 49 table
+# runs, which cost six times as long with every instance kept apart. A plan
+# of several cells gives one deck with a pool of each.
 
 namespace eval otkeep {
     # time after the input ramp for the output and the supply current to
@@ -20,6 +32,8 @@ namespace eval otkeep {
     # 1e-3 and 7); the operating point keeps the default reltol
     variable tran_reltol 1e-5
     variable tran_trtol 1
+    # the measured edge of a table run, after the operating point
+    variable table_edge_ns 0.1
 }
 
 proc otkeep::seconds {ns} {
@@ -95,17 +109,34 @@ proc otkeep::instances_of {info kind} {
     return $found
 }
 
-proc otkeep::pool_size {info} {
-    return [expr {max(1, [llength [instances_of $info delay]], [llength [instances_of $info leak]])}]
+# slots of a cell's pool in a deck: one per leakage state in the states
+# deck, one per delay instance in the tables deck
+proc otkeep::pool_size {info part} {
+    set kind [dict get {states leak tables delay} $part]
+    return [expr {max(1, [llength [instances_of $info $kind]])}]
+}
+
+# the plan as the tables deck runs it: each delay instance holds the last
+# vector of its walk from the start, and the edge follows the operating point
+proc otkeep::table_plan {plan} {
+    variable table_edge_ns
+    dict for {name info} [dict get $plan cells] {
+        foreach id [instances_of $info delay] {
+            set path [dict get $info instances $id path]
+            dict set plan cells $name instances $id path [list [lindex $path end]]
+        }
+    }
+    dict set plan edge_ns $table_edge_ns
+    return $plan
 }
 
 # alter lines that give every instance of a pool its waves; ids maps a slot
 # to the instance that it runs, and a free slot holds its first leakage state
-proc otkeep::program_pool {plan name info ids vdd slew load} {
+proc otkeep::program_pool {plan part name info ids vdd slew load} {
     set cell [dict get $info cell]
     set idle [dict get $info instances [lindex [instances_of $info leak] 0]]
     set lines {}
-    for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
+    for {set slot 1} {$slot <= [pool_size $info $part]} {incr slot} {
         if {[dict exists $ids $slot]} {
             set instance [dict get $info instances [dict get $ids $slot]]
             set ramp $slew
@@ -129,30 +160,36 @@ proc otkeep::program_pool {plan name info ids vdd slew load} {
     return $lines
 }
 
-proc otkeep::deck_text {plan} {
+proc otkeep::deck_text {plan part} {
     variable leak_gmin
     variable tran_gmin
     variable tran_reltol
     variable tran_trtol
     variable step_ns
 
+    if {$part ni {states tables}} {
+        fail "deck part '$part' is neither states nor tables"
+    }
+    if {$part eq "tables"} {
+        set plan [table_plan $plan]
+    }
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
     set grid [dict get $plan grid]
 
     set lines {}
-    lappend lines "* otkeep characterisation, corner [dict get $corner name]"
+    lappend lines "* otkeep characterisation, corner [dict get $corner name], $part"
     lappend lines {*}[model_lines [dict get $corner process]]
     lappend lines ".temp [dict get $corner temp]"
 
-    # pools, each slot starting in its leakage state
+    # pools, each slot starting in its leakage state or its side state
     set nodesets {}
     dict for {name info} [dict get $plan cells] {
         lappend lines "" ".include [dict get $info extracted]"
         set cell [dict get $info cell]
-        set leaks [instances_of $info leak]
-        for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
-            set id [lindex $leaks [expr {min($slot, [llength $leaks]) - 1}]]
+        set starts [instances_of $info [dict get {states leak tables delay} $part]]
+        for {set slot 1} {$slot <= [pool_size $info $part]} {incr slot} {
+            set id [lindex $starts [expr {min($slot, [llength $starts]) - 1}]]
             set instance [dict get $info instances $id]
             set supply [node $name $slot pwr]
             set nodes {}
@@ -172,7 +209,7 @@ proc otkeep::deck_text {plan} {
             foreach output [output_pins $cell] {
                 lappend lines "c[node $name $slot $output] [node $name $slot $output] 0 0"
             }
-            if {$slot <= [llength $leaks]} {
+            if {$slot <= [llength $starts]} {
                 dict for {output value} [dict get $instance outputs] {
                     if {[dict exists $cell pins $output]} {
                         lappend nodesets "v([node $name $slot $output])=[expr {$value * $vdd}]"
@@ -186,8 +223,42 @@ proc otkeep::deck_text {plan} {
     }
 
     lappend lines "" ".control" "set num_threads=1"
+    if {$part eq "states"} {
+        lappend lines {*}[leakage_lines $plan]
+    }
+    lappend lines "option gmin=$tran_gmin reltol=$tran_reltol trtol=$tran_trtol"
 
-    # leakage: the power of every source at the operating point
+    # The transients keep only the pins' voltages and the sources' currents,
+    # which is all that they measure. With every node kept, th22r1_1 took
+    # 95 s at ss instead of 71 s, most of it in the measurements.
+    set kept {}
+    dict for {name info} [dict get $plan cells] {
+        set cell [dict get $info cell]
+        for {set slot 1} {$slot <= [pool_size $info $part]} {incr slot} {
+            lappend kept "i(v[node $name $slot pwr])"
+            foreach pin [input_pins $cell] {
+                lappend kept "v([node $name $slot $pin])" "i(v[node $name $slot $pin])"
+            }
+            foreach output [output_pins $cell] {
+                lappend kept "v([node $name $slot $output])"
+            }
+        }
+    }
+    lappend lines "save [join $kept]"
+    if {$part eq "states"} {
+        lappend lines {*}[capacitance_lines $plan]
+    } else {
+        lappend lines {*}[table_lines $plan]
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# leakage: the power of every source at the operating point
+proc otkeep::leakage_lines {plan} {
+    variable leak_gmin
+    set vdd [dict get $plan corner vdd]
+    set lines {}
     lappend lines "option gmin=$leak_gmin" "op"
     dict for {name info} [dict get $plan cells] {
         set cell [dict get $info cell]
@@ -209,51 +280,39 @@ proc otkeep::deck_text {plan} {
             lappend lines "echo \"[join $words]\""
         }
     }
-    lappend lines "option gmin=$tran_gmin reltol=$tran_reltol trtol=$tran_trtol"
+    return $lines
+}
 
-    # The transients keep only the pins' voltages and the sources' currents,
-    # which is all that they measure. With every node kept, th22r1_1 took
-    # 95 s at ss instead of 71 s, most of it in the measurements.
-    set kept {}
-    dict for {name info} [dict get $plan cells] {
-        set cell [dict get $info cell]
-        for {set slot 1} {$slot <= [pool_size $info]} {incr slot} {
-            lappend kept "i(v[node $name $slot pwr])"
-            foreach pin [input_pins $cell] {
-                lappend kept "v([node $name $slot $pin])" "i(v[node $name $slot $pin])"
-            }
-            foreach output [output_pins $cell] {
-                lappend kept "v([node $name $slot $output])"
-            }
-        }
-    }
-    lappend lines "save [join $kept]"
-
-    # Pin capacitance: charge from the input source over a quiet edge, in
-    # as many rounds as the largest pool needs. The step stays forced here:
-    # the source current jumps at each end of the ramp, and the first step
-    # after a breakpoint, a tenth of the step before it, takes half of that
-    # jump into the sum. With the largest step at a fiftieth of the window
-    # the charge came out 1.7 % high against a step four times finer.
+# Pin capacitance: charge from the input source over a quiet edge, in as
+# many rounds as the largest pool needs. The step stays forced here: the
+# source current jumps at each end of the ramp, and the first step after a
+# breakpoint, a tenth of the step before it, takes half of that jump into
+# the sum. With the largest step at a fiftieth of the window the charge came
+# out 1.7 % high against a step four times finer.
+proc otkeep::capacitance_lines {plan} {
+    variable step_ns
+    set vdd [dict get $plan corner vdd]
+    set lines {}
     set edge [dict get $plan edge_ns]
     set slew [dict get $plan cap_slew]
     lassign [run_window $plan $slew 0] stop step
     set to [expr {$edge + $slew / 0.6 + $step_ns}]
     set rounds 0
     dict for {name info} [dict get $plan cells] {
-        set need [expr {([llength [instances_of $info cap]] + [pool_size $info] - 1) / [pool_size $info]}]
+        set size [pool_size $info states]
+        set need [expr {([llength [instances_of $info cap]] + $size - 1) / $size}]
         set rounds [expr {max($rounds, $need)}]
     }
     for {set round 0} {$round < $rounds} {incr round} {
         set measures {}
         lappend lines ""
         dict for {name info} [dict get $plan cells] {
-            set size [pool_size $info]
+            set size [pool_size $info states]
             set ids {}
             foreach id [lrange [instances_of $info cap] [expr {$round * $size}] [expr {($round + 1) * $size - 1}]] {
                 dict set ids [expr {[dict size $ids] + 1}] $id
             }
-            lappend lines {*}[program_pool $plan $name $info $ids $vdd $slew ""]
+            lappend lines {*}[program_pool $plan states $name $info $ids $vdd $slew ""]
             dict for {slot id} $ids {
                 set source v[node $name $slot [dict get $info instances $id pin]]
                 set charge q_[node $name $slot cap]
@@ -264,8 +323,16 @@ proc otkeep::deck_text {plan} {
         lappend lines [tran_line $step [expr {max($stop, $to)}] $step]
         lappend lines {*}$measures
     }
+    return $lines
+}
 
-    # delay, slew and energy at every table point
+# delay, slew and energy at every table point, from a plan that table_plan
+# has made
+proc otkeep::table_lines {plan} {
+    set vdd [dict get $plan corner vdd]
+    set grid [dict get $plan grid]
+    set edge [dict get $plan edge_ns]
+    set lines {}
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
     set low [expr {0.2 * $vdd}]
@@ -282,7 +349,7 @@ proc otkeep::deck_text {plan} {
                 foreach id [instances_of $info delay] {
                     dict set ids [expr {[dict size $ids] + 1}] $id
                 }
-                lappend lines {*}[program_pool $plan $name $info $ids $vdd $slew $load]
+                lappend lines {*}[program_pool $plan tables $name $info $ids $vdd $slew $load]
                 dict for {slot id} $ids {
                     set instance [dict get $info instances $id]
                     set input [node $name $slot [dict get $instance pin]]
@@ -303,18 +370,17 @@ proc otkeep::deck_text {plan} {
             lappend lines {*}$measures
         }
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
-# runs a deck that lies in folder, from that folder, into folder/ngspice.log
-proc otkeep::run_ngspice {folder deck} {
+# runs a deck that lies in folder, from that folder, into folder/LOG
+proc otkeep::run_ngspice {folder deck {name ngspice.log}} {
     global env
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }
     set env(OMP_NUM_THREADS) 1
-    set log [file join $folder ngspice.log]
+    set log [file join $folder $name]
     set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message options]
     if {$status} {
         set code [dict get $options -errorcode]

@@ -102,13 +102,41 @@ proc otkeep::lib_table {plan name template rows indent} {
     return $lines
 }
 
+# Liberty function of an output: the node that stores it, or the set term
+# of a combinational output, with each stored output read from its node
+proc otkeep::lib_function {cell output nodes} {
+    if {[dict exists $nodes $output]} {
+        return [dict get $nodes $output]
+    }
+    return [lib_tree [expr_parse [dict get $cell function $output set]] $nodes]
+}
+
+proc otkeep::lib_tree {tree nodes} {
+    switch -- [lindex $tree 0] {
+        name {
+            set name [lindex $tree 1]
+            return [expr {[dict exists $nodes $name] ? [dict get $nodes $name] : $name}]
+        }
+        const {return [lindex $tree 1]}
+        not {return "![lib_tree [lindex $tree 1] $nodes]"}
+        and - or - xor {
+            # each operation in parentheses: Liberty binds ^ tighter than &
+            set symbol [dict get {and & or | xor ^} [lindex $tree 0]]
+            return "([lib_tree [lindex $tree 1] $nodes] $symbol [lib_tree [lindex $tree 2] $nodes])"
+        }
+    }
+    fail "expression tree '$tree' is malformed"
+}
+
 # Returns {text notes}. areas maps each cell to its area in um2.
 proc otkeep::lib_text {plan results areas} {
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
     set slews [dict get $plan grid slews]
     set loads [dict get $plan grid loads]
-    set edge [dict get $plan edge_ns]
+    # the table runs' window, over which the energy is integrated
+    set tables [table_plan $plan]
+    set edge [dict get $tables edge_ns]
     set library otkeep_[dict get $corner name]
     set notes {}
 
@@ -180,7 +208,8 @@ proc otkeep::lib_text {plan results areas} {
         }
 
         set inputs [input_pins $cell]
-        lappend lines "    statetable (\"[join $inputs]\", \"IQ\") \{"
+        set nodes [state_nodes $cell]
+        lappend lines "    statetable (\"[join $inputs]\", \"[join [dict values $nodes]]\") \{"
         lappend lines "      table : \"[join [dict get $info statetable] ", \\\n               "]\";"
         lappend lines "    \}"
 
@@ -207,11 +236,9 @@ proc otkeep::lib_text {plan results areas} {
 
         # outputs: one timing group and one internal_power group per input
         set outputs [output_pins $cell]
-        if {[llength $outputs] != 1} {
-            fail "cell $name: the Liberty writer handles one output so far, and the cell has [llength $outputs]"
-        }
         foreach output $outputs {
-            lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"IQ\";" \
+            lappend lines "    pin ($output) \{" "      direction : output;" \
+                "      function : \"[lib_function $cell $output $nodes]\";" \
                 "      max_capacitance : [lib_number [lindex $loads end]];" \
                 "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
             set power_lines {}
@@ -286,7 +313,7 @@ proc otkeep::lib_text {plan results areas} {
                             fail "cell $name: no leakage state $when for arc $pin to $output"
                         }
                         set load [lindex $loads $j]
-                        lassign [run_window $plan [lindex $slews $i] $load] stop
+                        lassign [run_window $tables [lindex $slews $i] $load] stop
                         set leakage [expr {[dict get $leaks $when] * 1e-9 * ($stop - $edge) * 1e-9}]
                         set joules [expr {[dict get $point energy] - $leakage - 0.5 * $load * 1e-12 * $vdd * $vdd}]
                         dict set points $key internal $joules

@@ -10,7 +10,8 @@ proc otkeep::cdl_number {value} {
 
 proc otkeep::cdl_text {cell template source} {
     set name [dict get $cell name]
-    set pins [lsort -dictionary [dict keys [dict get $cell pins]]]
+    # the order of the port labels of the layout, which the LEF follows
+    set pins [lsort [dict keys [dict get $cell pins]]]
     set letters {input I output O inout B}
     set pininfo {}
     foreach pin $pins {

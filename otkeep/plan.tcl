@@ -23,6 +23,7 @@ namespace eval otkeep {
         via_half_y    115
         wire_half      70
         met_space     140
+        mcon_space    190
         wide_margin   195
     }
 }
@@ -120,8 +121,9 @@ proc otkeep::orient_row {cell folds row} {
     return $fingers
 }
 
-# left edges of every gate, both rows swept together
-proc otkeep::sweep {sequences extra frame} {
+# left edges of every gate, both rows swept together; rails are the power
+# and ground nets
+proc otkeep::sweep {sequences extra frame {rails {}}} {
     set gx {}
     set pairs {}
     set index {p 0 n 0}
@@ -159,6 +161,16 @@ proc otkeep::sweep {sequences extra frame} {
         if {[dict size $next] == 2} {
             lassign [dict get $next p] fp xp
             lassign [dict get $next n] fn xn
+            set early [early_pair $sequences $index $fp $fn $rails]
+            if {$early ne ""} {
+                # the other row's next finger of this device ends on the
+                # signal net that this one's diffusion ends on; they pair
+                set row $early
+                lassign [dict get $next $row] finger x
+                dict set gx [dict get $finger id] $x
+                dict incr index $row
+                continue
+            }
             if {[dict get $fp gate] eq [dict get $fn gate]} {
                 # gates of one net share a column, right edges aligned, so
                 # that the shorter one's left diffusion is the one stretched
@@ -189,6 +201,37 @@ proc otkeep::sweep {sequences extra frame} {
         dict incr index $row
     }
     return [list $gx $pairs]
+}
+
+# Of two fingers of one gate that the sweep would pair, the row whose
+# finger goes first alone, or "". A finger whose diffusion ends on a signal
+# net, with a break before the next finger of its row, waits for the next
+# finger of the same device in the other row where that one ends on the
+# same net and this one does not: the two regions of the net then lie one
+# above the other and can meet in a crossing. Where the net continues into
+# the next finger, or is a rail, the first fingers pair as before.
+proc otkeep::early_pair {sequences index fp fn rails} {
+    if {[dict get $fp gate] ne [dict get $fn gate]} {
+        return ""
+    }
+    foreach {row finger other_row other} [list n $fn p $fp p $fp n $fn] {
+        set net [dict get $finger right]
+        if {$net in $rails || [dict get $other right] eq $net} {
+            continue
+        }
+        set k [dict get $index $row]
+        set after [lindex [dict get $sequences $row] [expr {$k + 1}]]
+        if {$after ne "" && [dict get $after left] eq $net} {
+            continue
+        }
+        set j [dict get $index $other_row]
+        set later [lindex [dict get $sequences $other_row] [expr {$j + 1}]]
+        if {$later ne "" && [dict get $later device] eq [dict get $other device]
+                && [dict get $later right] eq $net} {
+            return $other_row
+        }
+    }
+    return ""
 }
 
 # whether a finger of the same gate net lies among the fingers given
@@ -400,9 +443,38 @@ proc otkeep::gate_groups {sequences pairs gx} {
         }
         dict set groups $root $group
     }
-    return [lsort -command {apply {{a b} {
+    set sorted [lsort -command {apply {{a b} {
         expr {[dict get $a x0] - [dict get $b x0]}
     }}} [dict values $groups]]
+
+    # Neighbouring groups of one net with no other gate between them are
+    # joined by a poly bar, as a keeper's gate and the gate beside it that
+    # its output also drives, and take one pad.
+    set joined {}
+    foreach group $sorted {
+        set last [lindex $joined end]
+        if {$last ne "" && [dict get $last net] eq [dict get $group net]} {
+            set between 0
+            foreach other $sorted {
+                if {[dict get $other net] ne [dict get $group net]
+                        && [dict get $other x0] < [dict get $group x0]
+                        && [dict get $other x1] > [dict get $last x1]} {
+                    set between 1
+                }
+            }
+            if {!$between} {
+                dict lappend last fingers {*}[dict get $group fingers]
+                dict lappend last columns {*}[dict get $group columns]
+                dict lappend last wide {*}[dict get $group wide]
+                dict lappend last wide_n {*}[dict get $group wide_n]
+                dict set last x1 [expr {max([dict get $last x1], [dict get $group x1])}]
+                lset joined end $last
+                continue
+            }
+        }
+        lappend joined $group
+    }
+    return $joined
 }
 
 # a li1 strap through the channel where an n and a p region of one net meet
@@ -708,7 +780,7 @@ proc otkeep::plan_placement {plan} {
     set sequences [dict get $plan sequences]
     set extra {}
     for {set attempt 0} {$attempt < 200} {incr attempt} {
-        lassign [sweep $sequences $extra $frame] gx pairs
+        lassign [sweep $sequences $extra $frame [dict get $plan rails]] gx pairs
         set regions {}
         foreach row {p n} {
             dict set regions $row [regions [dict get $sequences $row] $gx $frame]
@@ -1039,10 +1111,30 @@ proc otkeep::net_segments {plan} {
         if {$hub eq ""} {
             fail "cell $name: net $net has n and p diffusions but no column where they meet"
         }
+        # spokes from the crossing; parts that one track reaches together
+        # share a spoke, so that the net takes no two vias at the crossing
+        set spokes {}
         foreach part $parts {
-            if {$part ne $hub} {
-                lappend segments [segment $net [llength $segments] [list $hub $part]]
+            if {$part eq $hub} {
+                continue
             }
+            set placed 0
+            for {set k 0} {$k < [llength $spokes]} {incr k} {
+                set together [concat [lindex $spokes $k] [list $part]]
+                set reach [lmap member $together {dict get $member reach}]
+                foreach track $tracks {
+                    if {!$placed && [track_reaches $track $reach]} {
+                        lset spokes $k $together
+                        set placed 1
+                    }
+                }
+            }
+            if {!$placed} {
+                lappend spokes [list $hub $part]
+            }
+        }
+        foreach spoke $spokes {
+            lappend segments [segment $net [llength $segments] $spoke]
         }
     }
     return $segments
@@ -1054,7 +1146,15 @@ proc otkeep::check_vias {name vias} {
         foreach second $vias {
             lassign $first y1 x1 n1
             lassign $second y2 x2 n2
-            if {$n1 eq $n2 || $y1 >= $y2} {
+            if {$y1 >= $y2} {
+                continue
+            }
+            if {$n1 eq $n2} {
+                # met1 of one net merges, but its mcons keep their spacing
+                set reach [expr {2 * [r licon_half] + [r mcon_space]}]
+                if {$y2 - $y1 < $reach && abs($x2 - $x1) < $reach} {
+                    fail "cell $name: vias of $n1 at x [um $x1] and [um $x2] um crowd each other on neighbouring tracks"
+                }
                 continue
             }
             if {$y2 - $y1 < 2 * [r via_half_y] + [r met_space] && abs($x2 - $x1) < 2 * [r via_half_x] + [r met_space]} {

@@ -30,7 +30,10 @@ proc otkeep::track_reaches {track reach} {
 # the intervals that a segment takes on a track: its wire there, and where
 # the track has via_y, a stub at each part on every met1 track from via_y up
 proc otkeep::segment_claims {segment track tracks} {
-    set claims [list [list [dict get $track name] [dict get $segment x0] [dict get $segment x1]]]
+    # a li1 wire ends at its contacts, a met1 wire at its via pads
+    set inset [expr {[dict get $track layer] eq "li1" ? [r via_half_x] - [r licon_half] : 0}]
+    set claims [list [list [dict get $track name] [expr {[dict get $segment x0] + $inset}] \
+        [expr {[dict get $segment x1] - $inset}]]]
     if {![dict exists $track via_y]} {
         return $claims
     }

@@ -145,4 +145,15 @@ test cdl-3.2 {stale netlist replaced on success} -body {
 } -result 1
 
 file delete -force $scratch
+# the port order is that of the layout's port labels, which the LEF keeps:
+# upper case before lower case
+test cdl-4.1 {drlatr_1's ports come in the order of its LEF pins} -body {
+    set folder [out_folder]
+    cdl [file join $root cells drlatr_1.tcl] $template_path [file join $folder drlatr_1.cdl]
+    set subckt [lindex [split [read_text [file join $folder drlatr_1.cdl]] \n] 1]
+    set lef [read_text [file join $root lef drlatr_1.lef]]
+    set pins [lmap {- pin} [regexp -all -inline -line {^\s*PIN (\S+)} $lef] {set pin}]
+    list [lrange $subckt 2 end] [expr {[lrange $subckt 2 end] eq $pins}]
+} -result {{RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q} 1}
+
 cleanupTests

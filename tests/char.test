@@ -35,7 +35,9 @@ proc fake_log {plan} {
         dict for {id instance} [dict get $info instances] {
             switch -- [dict get $instance kind] {
                 leak {
-                    set outputs [lmap value [dict values [dict get $instance outputs]] {expr {$value * $vdd}}]
+                    set outputs [lmap output [otkeep::output_pins [dict get $info cell]] {
+                        expr {[dict get $instance outputs $output] * $vdd}
+                    }]
                     lappend lines "otk leak $name $id [format %g [expr {(3 + [string range $id 1 end]) * 1e-12}]] [join $outputs]"
                 }
                 cap {
@@ -425,14 +427,17 @@ test char-8.7 {the reset pin keeps one internal_power group with both edges} -bo
     set found
 } -result {{1 1}}
 
-# the deck of one cell
-set deck_lines [split [otkeep::deck_text $plan] \n]
+# the two decks of one cell
+set states_lines [split [otkeep::deck_text $plan states] \n]
+set tables_lines [split [otkeep::deck_text $plan tables] \n]
+set deck_lines [concat $states_lines $tables_lines]
 
-test char-9.1 {the deck includes the files of the kit's section and names no .lib} -body {
+test char-9.1 {each deck includes the files of the kit's section and names no .lib} -body {
     set models [otkeep::model_lines tt]
-    list [expr {[lrange $deck_lines 1 [llength $models]] eq $models}] \
+    list [expr {[lrange $states_lines 1 [llength $models]] eq $models}] \
+        [expr {[lrange $tables_lines 1 [llength $models]] eq $models}] \
         [llength [lsearch -all -regexp $deck_lines {^\.lib\s}]]
-} -result {1 0}
+} -result {1 1 0}
 
 # tran lines as {step stop largest} in ns
 proc tran_runs {lines} {
@@ -445,11 +450,9 @@ proc tran_runs {lines} {
     return $runs
 }
 
-test char-9.2 {capacitance runs force their step, and table runs leave it free up to a fiftieth of the window} -body {
-    set info [dict get $plan cells th22_1]
-    set size [otkeep::pool_size $info]
-    set rounds [expr {([llength [otkeep::instances_of $info cap]] + $size - 1) / $size}]
-    set runs [tran_runs $deck_lines]
+# indices of the runs whose largest step is their first, and the count of
+# those whose largest step is a fiftieth of the window
+proc run_steps {runs} {
     set forced {}
     set free 0
     foreach run $runs index [lsearch -all $runs *] {
@@ -460,31 +463,88 @@ test char-9.2 {capacitance runs force their step, and table runs leave it free u
             incr free
         }
     }
-    list [llength $runs] $rounds $forced $free
-} -result {51 2 {0 1} 49}
+    list $forced $free
+}
 
-test char-9.3 {the transients keep every vector that a measurement reads} -body {
-    set kept {}
-    set read {}
-    foreach line $deck_lines {
-        if {[string match "save *" $line]} {
-            lappend kept {*}[lrange $line 1 end]
+test char-9.2 {capacitance runs force their step, and table runs leave it free up to a fiftieth of the window} -body {
+    set info [dict get $plan cells th22_1]
+    set size [otkeep::pool_size $info states]
+    set rounds [expr {([llength [otkeep::instances_of $info cap]] + $size - 1) / $size}]
+    list $rounds [llength [tran_runs $states_lines]] {*}[run_steps [tran_runs $states_lines]] \
+        [llength [tran_runs $tables_lines]] {*}[run_steps [tran_runs $tables_lines]]
+} -result {2 2 {0 1} 0 49 {} 49}
+
+test char-9.3 {the transients of each deck keep every vector that a measurement reads} -body {
+    set found {}
+    foreach lines [list $states_lines $tables_lines] {
+        set kept {}
+        set read {}
+        foreach line $lines {
+            if {[string match "save *" $line]} {
+                lappend kept {*}[lrange $line 1 end]
+            }
+            if {[string match "meas *" $line] || [string match "let e_*" $line]} {
+                lappend read {*}[regexp -all -inline {[vi]\([a-z0-9_]+\)} $line]
+            }
         }
-        if {[string match "meas *" $line] || [string match "let e_*" $line]} {
-            lappend read {*}[regexp -all -inline {[vi]\([a-z0-9_]+\)} $line]
-        }
+        set read [lsort -unique $read]
+        lappend found [llength $read] [llength [lmap vector $read {if {$vector in $kept} continue; set vector}]]
     }
-    set read [lsort -unique $read]
-    list [llength $read] [llength [lmap vector $read {if {$vector in $kept} continue; set vector}]]
-} -result {20 0}
+    set found
+} -result {8 0 12 0}
 
 test char-9.4 {the operating point keeps the default tolerances and the transients run tighter} -body {
-    set op [lsearch -exact $deck_lines op]
-    set option [lsearch -glob $deck_lines "option gmin=1e-12 *"]
-    set first [lsearch -glob $deck_lines "tran *"]
-    list [expr {$op < $option && $option < $first}] [lrange [lindex $deck_lines $option] 1 end] \
-        [lsearch -all -glob [lrange $deck_lines 0 $op] "*reltol*"]
-} -result {1 {gmin=1e-12 reltol=1e-5 trtol=1} {}}
+    set op [lsearch -exact $states_lines op]
+    set option [lsearch -glob $states_lines "option gmin=1e-12 *"]
+    set first [lsearch -glob $states_lines "tran *"]
+    list [expr {$op < $option && $option < $first}] [lrange [lindex $states_lines $option] 1 end] \
+        [lsearch -all -glob [lrange $states_lines 0 $op] "*reltol*"] \
+        [lsearch -all -exact $tables_lines op] \
+        [lrange [lindex $tables_lines [lsearch -glob $tables_lines "option gmin=1e-12 *"]] 1 end]
+} -result {1 {gmin=1e-12 reltol=1e-5 trtol=1} {} {} {gmin=1e-12 reltol=1e-5 trtol=1}}
+
+# the waves of one slot's input in the first table run: {level before the
+# edge, number of points}
+proc table_wave {lines slot pin} {
+    set line [lsearch -inline -glob $lines "alter @vth22_1_p${slot}_[string tolower $pin]\\\[pwl\\\] = *"]
+    regexp {\[ (.*) \]$} $line -> points
+    list [lindex $points 1] [llength $points]
+}
+
+test char-9.5 {table runs start each instance at its side vector, with its held output as a nodeset} -body {
+    set info [dict get $plan cells th22_1]
+    set found {}
+    set slot 0
+    foreach id [otkeep::instances_of $info delay] {
+        incr slot
+        set instance [dict get $info instances $id]
+        set side [lindex [dict get $instance path] end]
+        set moved [dict get $instance pin]
+        set waves {}
+        foreach pin {A B} {
+            lassign [table_wave $tables_lines $slot $pin] level count
+            lappend waves [expr {$level == [dict get $side $pin] * 1.8}] [expr {$count == ($pin eq $moved ? 6 : 2)}]
+        }
+        set nodeset [lsearch -inline -glob $tables_lines ".nodeset *"]
+        set wanted "v(th22_1_p${slot}_z)=[expr {[dict get $instance outputs Z] * 1.8}]"
+        lappend found [concat $waves [expr {$wanted in [lrange $nodeset 1 end]}]]
+    }
+    lsort -unique $found
+} -result {{1 1 1 1 1}}
+
+test char-9.6 {a table run's edge comes just after the operating point, and the capacitance runs' after the longest walk} -body {
+    set edges {}
+    foreach lines [list $states_lines $tables_lines] key {from td} {
+        set line [lsearch -inline -glob $lines "meas tran * $key=*"]
+        regexp "$key=(\\S+)" $line -> at
+        lappend edges [format %.4f [expr {$at * 1e9}]]
+    }
+    list $edges [dict get $plan edge_ns] $otkeep::table_edge_ns
+} -result {{4.0000 0.0990} 4.0 0.1}
+
+test char-9.7 {a deck part other than states and tables is refused} -body {
+    otkeep::deck_text $plan leakage
+} -returnCodes error -result {deck part 'leakage' is neither states nor tables}
 
 # Parts of a library of several cells, as char/char.tcl would write them
 # one cell at a time: the header and one cell group each, by cell name.
@@ -514,7 +574,7 @@ set parts [split_lib $committed]
 
 test char-10.1 {the parts of the committed tt Liberty merge back into the same bytes} -body {
     list [dict keys $parts] [expr {[otkeep::lib_merge $parts] eq $committed}]
-} -result {{th22_1 th22r0_1 th22r1_1 th23_1} 1}
+} -result {{th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1} 1}
 
 test char-10.2 {cells come in the order given, and the same order gives the same bytes} -body {
     set reversed {}
@@ -523,7 +583,7 @@ test char-10.2 {cells come in the order given, and the same order gives the same
     }
     set text [otkeep::lib_merge $reversed]
     list [cells_of $text] [expr {$text eq [otkeep::lib_merge $reversed]}] [expr {$text eq $committed}]
-} -result {{th23_1 th22r1_1 th22r0_1 th22_1} 1 0}
+} -result {{drlatr_1 th23_1 th22r1_1 th22r0_1 th22_1} 1 0}
 
 test char-10.3 {a part whose header differs from the first is refused, in either order} -body {
     set other [string map {"nom_temperature : 27;" "nom_temperature : 28;"} [dict get $parts th22r0_1]]
@@ -636,4 +696,81 @@ test char-11.5 {an empty section, one closed under another name, one never close
     [list 1 "model library [file join $case_library sky130.lib.spice]: no section ff"]]
 
 file delete -force $scratch
+# cells of more than one output: drlatr_1's two stored rails and ko
+set drlatr [otkeep::load_cell [file join $root cells drlatr_1.tcl]]
+
+test char-12.1 {ko, whose hold1 is 0, stores nothing; the rails and Z are stored, each in its own node} -body {
+    list [otkeep::stored_outputs $drlatr] [otkeep::combinational $drlatr ko] \
+        [otkeep::state_nodes $drlatr] [otkeep::state_nodes $cell]
+} -result {{t_q f_q} 1 {t_q IQ_t_q f_q IQ_f_q} {Z IQ}}
+
+test char-12.2 {statetable of drlatr_1: one row per legal vector, each rail set, held or cleared} -body {
+    otkeep::statetable_rows $drlatr
+} -result {{L L L L : - - : L L} {L L L H : - - : L L} {L L H L : - - : L L} {L L H H : - - : N L} {L H L L : - - : L L} {L H L H : - - : L L} {L H H L : - - : N N} {L H H H : - - : H N} {H L L L : - - : L L} {H L H L : - - : L N} {H H L L : - - : L L} {H H H L : - - : N H}}
+
+test char-12.3 {an output whose next level reads another's held level takes a row per held state} -body {
+    set pair [dict create name pair_1 pins {A {direction input use signal} Y {direction output use signal} Z {direction output use signal}} \
+        function {Z {set A hold1 A} Y {set {A & Z} hold1 1}}]
+    otkeep::statetable_rows $pair
+} -result {{L : - - : L N} {H : L L : H L} {H : L H : H H} {H : H L : H H} {H : H H : H H}}
+
+test char-12.4 {a cell whose every output follows its set term alone has no statetable} -body {
+    set gate [dict create name gate_1 pins {A {direction input use signal} Y {direction output use signal}} \
+        function {Y {set {!A} hold1 0}}]
+    otkeep::statetable_rows $gate
+} -returnCodes error -result {cell gate_1: no output is stored, so there is no statetable}
+
+test char-12.5 {RESET_B low clears both rails of drlatr_1 and presets ko} -body {
+    otkeep::forcing_pins $drlatr
+} -result {{RESET_B t_q} {0 0} {RESET_B f_q} {0 0} {RESET_B ko} {0 1}}
+
+test char-12.6 {Liberty functions: a stored output reads its node, ko the nodes of both rails} -body {
+    set nodes [otkeep::state_nodes $drlatr]
+    set mixed [dict create function {Y {set {A ^ B & !C | D} hold1 0}}]
+    list [otkeep::lib_function $drlatr t_q $nodes] [otkeep::lib_function $drlatr ko $nodes] \
+        [otkeep::lib_function $cell Z [otkeep::state_nodes $cell]] [otkeep::lib_function $mixed Y {}]
+} -result {IQ_t_q {!(IQ_t_q | IQ_f_q)} IQ {((A ^ (B & !C)) | D)}}
+
+test char-12.7 {an arc to one rail is timed once for each state of that rail, whatever the other rail holds} -body {
+    set timing [otkeep::timing_arcs $drlatr [otkeep::walk_states $drlatr]]
+    set found {}
+    foreach arc [dict get $timing arcs] {
+        if {[dict get $arc pin] eq "t_d" && [dict get $arc edge] eq "rise"} {
+            lappend found [list [dict get $arc output] [llength [dict get $arc sides]]]
+        }
+    }
+    set found
+} -result {{ko 1} {t_q 1}}
+
+test char-12.8 {an arc to ko is timed for each state of both rails that the edge moves} -body {
+    set timing [otkeep::timing_arcs $drlatr [otkeep::walk_states $drlatr]]
+    set found {}
+    foreach arc [dict get $timing arcs] {
+        if {[dict get $arc pin] eq "ki" && [dict get $arc output] eq "ko"} {
+            lappend found [list [dict get $arc edge] [lmap side [dict get $arc sides] {otkeep::state_when {*}$side}]]
+        }
+    }
+    set found
+} -result {{fall {!f_d&ki&RESET_B&!t_d&!t_q&f_q&!ko !f_d&ki&RESET_B&!t_d&t_q&!f_q&!ko !f_d&ki&RESET_B&!t_d&t_q&f_q&!ko}} {rise {!f_d&!ki&RESET_B&t_d&!t_q&!f_q&ko f_d&!ki&RESET_B&!t_d&!t_q&!f_q&ko}}}
+
+# the Liberty of drlatr_1 from a whole fake log
+proc drlatr_lib {} {
+    global scratch corners drlatr
+    set ports [write_text ".subckt drlatr_1 RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q\n.ends drlatr_1\n" \
+        [file join $scratch drlatr_1.spice]]
+    set drlatr_plan [otkeep::corner_plan [otkeep::find_corner $corners tt] [list [list $drlatr $ports]]]
+    set results [otkeep::read_results $drlatr_plan [fake_log $drlatr_plan]]
+    lindex [otkeep::lib_text $drlatr_plan $results {drlatr_1 40.0384}] 0
+}
+
+test char-12.9 {drlatr_1's Liberty: a statetable of both rails, ko as their NOR, and RESET_B clearing the rails and presetting ko} -body {
+    set text [drlatr_lib]
+    set library [otkeep::liberty_parse $text]
+    set lib_cell [otkeep::liberty_cell $library drlatr_1]
+    set table [lindex [otkeep::liberty_groups $lib_cell statetable] 0]
+    list [dict get $table args] \
+        [lmap pin {t_q f_q ko} {otkeep::liberty_attribute [otkeep::liberty_pin $lib_cell $pin] function}] \
+        [pin_groups $text drlatr_1 t_q RESET_B] [pin_groups $text drlatr_1 ko RESET_B]
+} -result {{{f_d ki RESET_B t_d} {IQ_t_q IQ_f_q}} {IQ_t_q IQ_f_q {!(IQ_t_q | IQ_f_q)}} {{clear positive_unate {cell_fall fall_transition}} {combinational positive_unate {cell_rise rise_transition}}} {{preset negative_unate {cell_rise rise_transition}} {combinational negative_unate {cell_fall fall_transition}}}}
+
 cleanupTests

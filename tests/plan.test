@@ -101,7 +101,7 @@ test plan-3.7 {th23_1's short keeper pfet ends where the long keeper nfet ends} 
 
 # the sweep: a finger whose gate comes later in the other row waits for it
 proc gate_finger {id row gate {l 150}} {
-    return [dict create id $id row $row gate $gate l $l w 420 left x$id right y$id]
+    return [dict create id $id device $id row $row gate $gate l $l w 420 left x$id right y$id]
 }
 
 test plan-4.1 {a later finger of the same gate is found, whatever its length} -body {
@@ -300,5 +300,113 @@ test plan-6.5 {the two pads of a net on one track give one segment} -body {
         pads [list $pad [dict replace $pad cx 1500]]]
     lmap segment [otkeep::net_segments $plan] {list [dict get $segment net] [dict get $segment x0] [dict get $segment x1]}
 } -result {{g 355 1645}}
+
+# the sweep: where a finger's diffusion ends on a signal net with a break
+# after it, it pairs with the finger of the other row that ends on that net
+proc net_finger {id device row gate left right} {
+    return [dict create id $id device $device row $row gate $gate l 150 w 420 left $left right $right]
+}
+
+test plan-7.1 {an n finger that ends on zn before a break waits for the p finger that ends on zn} -body {
+    set sequences [dict create \
+        p [list [net_finger p0 P p g zn sp] [net_finger p1 P p g sp zn] [net_finger p2 Q p h q VPWR]] \
+        n [list [net_finger n0 N n g sn zn] [net_finger n2 M n h VGND q]]]
+    lassign [otkeep::sweep $sequences {} $frame {VPWR VGND}] gx pairs
+    set pairs
+} -result {{p1 n0} {p2 n2}}
+
+test plan-7.2 {a p finger that ends on zn before a break waits for the n finger that ends on zn} -body {
+    set sequences [dict create \
+        n [list [net_finger n0 N n g zn sn] [net_finger n1 N n g sn zn] [net_finger n2 Q n h q VGND]] \
+        p [list [net_finger p0 P p g sp zn] [net_finger p2 M p h VPWR q]]]
+    lassign [otkeep::sweep $sequences {} $frame {VPWR VGND}] gx pairs
+    set pairs
+} -result {{p0 n1} {p2 n2}}
+
+test plan-7.3 {where the net continues into the next finger, or is a rail, the first fingers pair} -body {
+    set found {}
+    foreach {net after} {zn zn VGND q} {
+        set sequences [dict create \
+            p [list [net_finger p0 P p g $net sp] [net_finger p1 P p g sp $net] [net_finger p2 Q p h q VPWR]] \
+            n [list [net_finger n0 N n g sn $net] [net_finger n2 M n h $after q]]]
+        lassign [otkeep::sweep $sequences {} $frame {VPWR VGND}] gx pairs
+        lappend found [lindex $pairs 0]
+    }
+    set found
+} -result {{p0 n0} {p0 n0}}
+
+test plan-7.4 {without that finger in the other row the first fingers pair} -body {
+    set sequences [dict create \
+        p [list [net_finger p0 P p g sp zn] [net_finger p2 Q p h q VPWR]] \
+        n [list [net_finger n0 N n g sn zn] [net_finger n2 M n h VGND q]]]
+    lassign [otkeep::sweep $sequences {} $frame {VPWR VGND}] gx pairs
+    set pairs
+} -result {{p0 n0} {p2 n2}}
+
+# neighbouring gates of one net share a poly bar and a pad
+proc column {id net x {l 150}} {
+    return [dict create id $id device $id row n gate $net l $l w 420 index 0]
+}
+
+proc groups_of {fingers} {
+    set gx {}
+    foreach {finger x} $fingers {
+        dict set gx [dict get $finger id] $x
+    }
+    set sequences [dict create p {} n [dict keys $fingers]]
+    dict set sequences n [lmap {finger x} $fingers {set finger}]
+    lmap group [otkeep::gate_groups $sequences {} $gx] {
+        list [dict get $group net] [dict get $group x0] [dict get $group x1] [llength [dict get $group wide_n]]
+    }
+}
+
+test plan-8.1 {a keeper gate and the gate of one net beside it take one group, and its long gate lets the pad climb} -body {
+    groups_of [list [column a q 0 2000] 1000 [column b q 0] 3400 [column c z 0] 4000]
+} -result {{q 1000 3550 1} {z 4000 4150 0}}
+
+test plan-8.2 {gates of one net with another gate between them stay apart} -body {
+    groups_of [list [column a q 0] 1000 [column b z 0] 1500 [column c q 0] 2000]
+} -result {{q 1000 1150 0} {z 1500 1650 0} {q 2000 2150 0}}
+
+test plan-8.3 {a long gate of another net that reaches over the gap keeps them apart} -body {
+    set sequences [dict create p [list [dict create id p0 device p0 row p gate z l 2000 w 420 index 0]] \
+        n [list [column a q 0] [column b q 0]]]
+    lmap group [otkeep::gate_groups $sequences {} {a 1000 b 2500 p0 800}] {dict get $group net}
+} -result {z q q}
+
+# spokes from a crossing: parts that one track reaches share one
+test plan-9.1 {two p regions of a net take one spoke from its crossing, a pad its own} -body {
+    set crossing [dict create net t x0 2000 x1 2170 n {x0 1940} p {x0 1940}]
+    set region [dict create net t x0 1000 x1 1300 c0 1060 w 1000]
+    set plan [dict create name cell rails {VPWR VGND} template $hd272 crossings [dict create t $crossing] \
+        pads [list [dict create net t cx 2600 wide 0 wide_n 0]] \
+        regions [dict create n {} p [list $region [dict replace $region x0 3000 c0 3060]]]]
+    lmap segment [otkeep::net_segments $plan] {list [dict get $segment x0] [dict get $segment x1] [dict get $segment reach]}
+} -result {{1940 2745 {cross pad}} {1000 3290 {cross p p}}}
+
+test plan-9.2 {vias of one net keep the mcon space: 0.36 um apart they pass, 5 nm nearer they do not} -body {
+    set found {}
+    foreach dy {360 355} {
+        lappend found [catch {otkeep::check_vias cell [list [list 1870 2480 t] [list [expr {1870 + $dy}] 2480 t]]}]
+        lappend found [catch {otkeep::check_vias cell [list [list [expr {1870 + $dy}] 2480 t] [list 1870 2480 t]]}]
+    }
+    set found
+} -result {0 0 1 1}
+
+test plan-9.3 {the message of crowded vias of one net names the net} -body {
+    otkeep::check_vias drlatr_1 [list [list 1870 2480 t_zn] [list 2210 2480 t_zn]]
+} -returnCodes error -result {cell drlatr_1: vias of t_zn at x 2.480 and 2.480 um crowd each other on neighbouring tracks}
+
+# drlatr_1: two rails and the NOR between them in the listed tracks
+test plan-10.1 {drlatr_1 takes 32 sites, its state nodes cross at the stack ends and its keeper gates share a pad with the NOR} -body {
+    set drlatr [otkeep::load_cell [file join $root cells drlatr_1.tcl]]
+    set plan [otkeep::plan_placement [otkeep::plan_start $drlatr $hd272]]
+    set pads {}
+    foreach pad [dict get $plan pads] {
+        dict incr pads [dict get $pad net]
+    }
+    list [expr {[dict get $plan width] / 460}] [lsort [dict keys [dict get $plan crossings]]] \
+        [dict get $pads t_q] [dict get $pads f_q] [dict get $pads ki] [dict get $pads RESET_B]
+} -result {32 {f_q f_zn ko t_q t_zn} 1 1 2 2}
 
 cleanupTests

@@ -211,4 +211,23 @@ test tracks-5.2 {without the landings the wire of A in th23_1 runs over B and C}
     }
 } -result {{B A} {C A}}
 
+# a li1 wire ends at its contacts, a met1 wire at its via pads
+test tracks-6.1 {on li1 a segment claims its contacts only, on met1 its via pads} -body {
+    set segment [dict create id a net t x0 855 x1 3285 parts {} reach {{cross} {pad}}]
+    set tracks [dict get $hd272 tracks]
+    lmap name {ch_li m1_119} {
+        set track [lsearch -inline -index 1 $tracks $name]
+        lindex [otkeep::segment_claims $segment $track $tracks] 0
+    }
+} -result {{ch_li 915 3225} {m1_119 855 3285}}
+
+test tracks-6.2 {li1 of another net 0.17 um from a contact leaves the li1 track free, 5 nm nearer it does not} -body {
+    set found {}
+    foreach at {3395 3390} {
+        set segment [dict create id a net t x0 855 x1 3285 parts {} reach {{cross} {pad}}]
+        lappend found [dict get [otkeep::assign_tracks demo $hd272 [list $segment] [list ch_li [list [list $at [expr {$at + 170}] q]]]] a]
+    }
+    set found
+} -result {ch_li m1_119}
+
 cleanupTests

@@ -242,8 +242,9 @@ proc simulate {model cell count} {
 
 # lib text read with its own patterns, apart from the Liberty reader
 
-# timing groups of a lib as {related_pin body}, of one cell where a name is given
-proc lib_arcs {path {cell ""}} {
+# timing groups of a lib as {related_pin body}, of one cell where a name is
+# given, and of one output pin of it where that is given too
+proc lib_arcs {path {cell ""} {output ""}} {
     set text [read_text $path]
     if {$cell ne ""} {
         set start [string first "cell ($cell)" $text]
@@ -251,6 +252,14 @@ proc lib_arcs {path {cell ""}} {
             return -code error "no cell $cell in $path"
         }
         set end [string first "\n  cell (" $text $start]
+        set text [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+    }
+    if {$output ne ""} {
+        set start [string first "pin ($output)" $text]
+        if {$start < 0} {
+            return -code error "no pin $output in cell $cell of $path"
+        }
+        set end [string first "\n    pin (" $text $start]
         set text [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
     }
     set starts [lmap pair [regexp -all -indices -inline {(?:timing|internal_power)\s*\(\s*\)\s*\{} $text] {lindex $pair 0}]
@@ -317,12 +326,11 @@ proc check_delays {model} {
     if {![regexp {\nmodule (\w+) \(} [read_text $model] -> name]} {
         return -code error "no module in $model"
     }
-    set arcs [lib_arcs $path $name]
     set checked {}
     set wrong {}
     foreach arc [specify_arcs $model] {
         lassign $arc from to rise fall
-        set matches [lsearch -all -inline -index 0 $arcs $from]
+        set matches [lsearch -all -inline -index 0 [lib_arcs $path $name $to] $from]
         set found {}
         foreach kind {cell_rise cell_fall} {
             set bodies {}
@@ -775,6 +783,29 @@ test verilog-7.3 {a th23_1 model that holds on A and B only fails the same bench
     lassign [simulate [file join $folder th23_1.v] [source $th23_path] 3] seen applied differing
     list $seen $applied [expr {$differing > 0}]
 } -result {2048 2048 1}
+
+# drlatr_1: two stored rails and ko, which reads them
+set drlatr_path [file join $root cells drlatr_1.tcl]
+
+test verilog-8.1 {the committed drlatr_1 model has the stated entries of lib/otkeep_tt.lib for every output} -body {
+    set model [file join $root verilog drlatr_1.v]
+    list [lindex [stated_entry $model] 0] {*}[check_delays $model]
+} -result {lib/otkeep_tt.lib {{f_d f_q} {ki f_q} {RESET_B f_q} {f_d ko} {ki ko} {RESET_B ko} {t_d ko} {ki t_q} {RESET_B t_q} {t_d t_q}} {}}
+
+test verilog-8.2 {drlatr_1 follows its dict over every three-step sequence, ko included} -constraints icarus -body {
+    simulate [file join $root verilog drlatr_1.v] [source $drlatr_path] 3
+} -result {16384 16384 0}
+
+test verilog-8.3 {a drlatr_1 model whose false rail reads t_d for ki fails the same bench} -constraints icarus -body {
+    set cell [source $drlatr_path]
+    dict set cell function f_q set {f_d & t_d & RESET_B}
+    dict set cell function f_q hold1 {(f_d | t_d) & RESET_B}
+    set path [write_dict $cell [file join $scratch ki_swap drlatr_1.tcl]]
+    set folder [out_folder]
+    verilog $path [file join $root lib otkeep_tt.lib] [file join $folder drlatr_1.v]
+    lassign [simulate [file join $folder drlatr_1.v] [source $drlatr_path] 3] seen applied differing
+    list $seen $applied [expr {$differing > 0}]
+} -result {16384 16384 1}
 
 file delete -force $scratch
 cleanupTests
