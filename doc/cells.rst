@@ -87,9 +87,27 @@ and forces the output to 0, ``SET_B`` is active low and forces it to 1.
    * - th22r1_1
      - ``A & B | !SET_B``
      - ``A | B | !SET_B``
+   * - drlatr_1, ``t_q``
+     - ``t_d & ki & RESET_B``
+     - ``(t_d | ki) & RESET_B``
+   * - drlatr_1, ``f_q``
+     - ``f_d & ki & RESET_B``
+     - ``(f_d | ki) & RESET_B``
+   * - drlatr_1, ``ko``
+     - ``!(t_q | f_q)``
+     - ``0``
+
+An entry may read the other outputs. An output whose hold1 is ``0`` follows
+its set term alone and stores nothing: the Liberty writer gives it its set
+term as a function of the stored outputs' statetable nodes, and the Verilog
+model gives it a primitive that holds nothing. Each stored output has a node
+of its own in the statetable, ``IQ`` where the cell has one and ``IQ_`` and
+the output's name where it has more.
 
 Domino cells add ``precharge`` to their entries, and cells with dual-rail
-inputs add ``legal``.
+inputs add ``legal``: an expression of the inputs that every input vector
+the cell is given satisfies. The characteriser walks legal vectors only, and
+the cell's entry in the sign-off configuration states the same expression.
 
 drlatr_1
 ~~~~~~~~
@@ -102,10 +120,12 @@ has three entries. The true rail has set ``t_d & ki & RESET_B`` and hold1
 
 ``ko`` is the NOR of the two rail outputs, not of the state nodes. Because the
 state nodes are the inverted rails, a NOR of them would stay at 0 both at NULL
-and at DATA, and the pipeline would never request data. The hysteresis bench
-checks in addition that ko is 1 at NULL and 0 at DATA, independently of the
-function entry. These rules apply when drlatr_1 is described, and the case is
-held open on ``signoff/pending`` until then.
+and at DATA, and the pipeline would never request data. The ``logic`` check of
+the sign-off drives the extracted cell through its legal vectors and states
+and compares ``ko`` with the Liberty and Verilog function, which is 1 at NULL
+and 0 at DATA. The hysteresis bench, once written, is to check the same
+independently of the function entry. Both rails are never high together:
+``legal`` is ``!(t_d & f_d)`` on both rail entries.
 
 Roles
 -----
@@ -139,8 +159,8 @@ Roles
 Cells
 -----
 
-Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1 and
-th23_1 are drawn now.
+Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1,
+th23_1 and drlatr_1 are drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +189,7 @@ th23_1 are drawn now.
    * - drlatr_1
      - central
      - Dual-rail half-latch with ``ki`` and ``ko`` that resets to NULL
-     - planned
+     - drawn
    * - th33_1
      - further
      - 3-of-3 threshold gate
@@ -392,3 +412,87 @@ can close. The th23_1 figures of ``make compare`` equal its ``set_ab`` and
 ``reset_ab`` cases of the overpower bench in the sign-off run (0.473 and 0.535
 ns) within 2 ps, and the maj3_1 figures agree with the 0.38 and 0.35 ns of the
 capacitance-only Magic extraction in the specification calibration.
+
+drlatr_1
+--------
+
+drlatr_1 is the dual-rail half-latch. Each rail is th22r0_1's circuit: a
+C-element of the rail's data input and ``ki``, with th22r0_1's keeper (0.42/2.0
+um nfet and pfet) on the rail's state node (``t_zn``, ``f_zn``), its 2.0 um
+NULL-going pfets in two fingers, and ``RESET_B``, which turns on a 1.0 um pfet
+from VPWR to the state node and cuts the set stack. ``ko`` is a NOR of
+``t_q`` and ``f_q`` sized as sky130_fd_sc_hd__nor2_1: two 0.65 um nfets in
+parallel and two 1.0 um pfets in series. The cell has 24 devices.
+
+The true rail is drawn on the left with its stack turned so that its state
+node is at the stack's right end, the false rail mirrored on the right, and
+the NOR between the two keepers:
+
+.. code-block:: text
+
+   t_d  RESET_B  ki | t_O | t_K  NOR(t_q)  NOR(f_q)  f_K | f_O | ki  RESET_B  f_d
+
+Each output inverter stands alone between breaks in the diffusion, with its
+state node's crossing on one side and its output's crossing on the other, so
+that the wire from the crossing to the inverter's gate runs in the channel's
+li1 and passes no other pad. Each keeper gate and the NOR gate beside it that
+its rail also drives are one poly group with one pad, which the rail's output
+reaches over the long keeper gate on a p-row track. ``ki`` crosses the cell on
+the channel met1 track and ``RESET_B`` on the upper channel track, which is
+why each rail's ``ki`` column is the inner one: no other input's pad lies
+between the two ``ki`` pads. The cell is 32 sites, 14.72 by 2.72 um (40.04
+um2). The retargeter changes that this layout needed are in the library manual,
+Row layout.
+
+The sizes are th22r0_1's, so the overpower bench was run on the CDL
+schematic to confirm them before the layout (``signoff sim
+signoff/otkeep.toml overpower --schematic --corner ss``, 2026-12-20): its
+sixteen cases, set, reset, the reset pin and its release on each rail, took
+at most 0.474 ns, against th22r0_1's 0.449 ns, the rail outputs carrying the
+NOR's gates as well. After extraction the slowest case is the false rail's
+set with ``f_d`` and ``ki`` together, 0.596 ns at ss and 0.376 ns at tt; the
+true rail's is 0.584 ns at ss (``drlatr_1_overpower`` of ``signoff run
+signoff/otkeep.toml``, 2026-12-20). The limit is 0.8 ns.
+
+Beside dlrtp_1
+~~~~~~~~~~~~~~
+
+sky130_fd_sc_hd__dlrtp_1 is one rail of storage with reset: a D latch whose
+GATE plays the part of ``ki``. Both cells were extracted with ``signoff
+extract`` and run in one ngspice session by ``make compare``
+(``benches/dlrtp_1.sp``), with a 150 ps ramp and 10 fF on ``t_q``, ``ko`` and
+Q, each cell reset until 1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - drlatr_1
+     - dlrtp_1
+     - Corner
+   * - Area
+     - 40.04 um2 (32 sites), two rails
+     - 16.27 um2, one rail
+     -
+   * - ``t_d`` to ``t_q`` rising, ``ki`` high; D to Q, GATE high
+     - 0.572 ns
+     - 0.918 ns
+     - ss
+   * - ``ki`` to ``t_q`` rising, ``t_d`` high; GATE to Q, D high
+     - 0.576 ns
+     - 0.832 ns
+     - ss
+   * - ``t_q`` rising to ``ko`` falling
+     - 0.247 ns
+     -
+     - ss
+   * - ``t_d`` to ``t_q``, ``ki`` to ``t_q``, ``t_q`` to ``ko``
+     - 0.355, 0.365, 0.130 ns
+     - 0.447, 0.415 ns
+     - tt
+
+The ``t_d`` and ``ki`` figures at ss agree within 1 % with the ss Liberty's
+``cell_rise`` tables of those arcs, read between the table points at a 90 ps
+slew and 10 fF (0.576 and 0.574 ns). Two dlrtp_1 cells hold a dual-rail bit
+in 32.54 um2, and they would still need a completion gate for ``ko``.

@@ -12,9 +12,11 @@ Characterisation
 
 ``make lib`` extracts every cell and runs ``char/char.tcl`` once for each
 cell and each corner of the locked limits file, as many at once as the
-machine has cores (``make -j`` with the count of ``nproc``). Each run is one
-ngspice session in ``build/char/CORNER/CELL/`` that loads the models once,
-runs on one thread and writes a library of that cell alone,
+machine has cores (``make -j`` with the count of ``nproc``). Each run works in
+``build/char/CORNER/CELL/`` with two ngspice sessions on one thread each, the
+states deck (``states.sp``: leakage and pin capacitance) and the tables deck
+(``tables.sp``: one transient per table point), each of which loads the
+models once, and writes a library of that cell alone,
 ``build/char/CORNER/CELL.lib``. ``char/merge.tcl`` joins these into
 ``build/lib/otkeep_CORNER.lib`` in the order of the cell list of the
 Makefile, whatever order the sessions end in. It refuses parts whose headers
@@ -36,8 +38,26 @@ input edges, starting from the input vectors that set each output whatever it
 held before. Each input edge that moves an output is an arc, and the state
 before the edge is its side state. Where several side states give the same
 arc, the slowest at each table point is written, with the slew and energy of
-that state. A bench reaches each state through the real input edges of the
-walk, 2 ns apart, so the held nodes are never set by ``.ic``.
+that state.
+
+Side states of one arc that differ only in what the arc does not read are
+timed once, with the one of the shortest walk. What an arc reads is its pin,
+its output and the names in the output's entry, and, through each output that
+the entry reads and that moves in the same edge, the names in that output's
+entry. An arc to one rail of drlatr_1 therefore does not read the other rail,
+and an arc to ``ko`` reads both. In a cell of one output every side state is
+read. drlatr_1 keeps 36 of its 48 delay instances.
+
+The held nodes are never set by ``.ic``. The capacitance transients reach
+their states through the real input edges of the walk, 2 ns apart. The
+leakage states and the table transients start at the operating point of their
+vector, with the held outputs given as nodesets; the reader checks each
+leakage output against its state and each table output against its new level
+at the end of the run, so an instance that started in the other state fails.
+The walk in every table run took two thirds of the time points of drlatr_1's
+fastest table run (378 of 553), 49 times over. Against the walk, starting from
+the operating point moved the committed delays of th22_1 and th22r1_1 at tt
+by at most 1.3 %, slews by 0.3 % and internal energy by 2.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +76,18 @@ walk, 2 ns apart, so the held nodes are never set by ``.ic``.
        of sky130_fd_sc_hd__and2_1 in the kit's Liberty of the nearest corner
        (1.5 ns and 0.1584 pF at tt, 5.0 ns and 0.2548 pF at ss)
    * - Function
-     - ``statetable`` over the inputs with internal node ``IQ``, and
-       ``function : "IQ"`` on the output
+     - ``statetable`` over the legal input vectors with one internal node per
+       stored output (``IQ`` for one, ``IQ_t_q`` and ``IQ_f_q`` for
+       drlatr_1's rails), ``function`` of a stored output its node, and of an
+       output whose hold1 is 0 its set term over the nodes
+       (``!(IQ_t_q | IQ_f_q)`` for ``ko``)
    * - Reset arcs
-     - an input one of whose values sets a stored output to one level from
-       every input vector and held value (``RESET_B`` and ``SET_B``) gets a
+     - an input one of whose values sets an output to one level from every
+       legal input vector and held value (``RESET_B`` and ``SET_B``) gets a
        ``clear`` or ``preset`` timing group for the edge that forces the
        output, and a ``combinational`` group for its other edge where that
-       moves the output (the release of ``RESET_B`` with A and B high sets Z)
+       moves the output (the release of ``RESET_B`` with A and B high sets Z);
+       drlatr_1's ``RESET_B`` clears both rails and presets ``ko``
    * - Leakage
      - power of every source at the operating point of each reachable state,
        with gmin at 1e-15 S; ``cell_leakage_power`` is the mean of the states
@@ -81,11 +105,15 @@ walk, 2 ns apart, so the held nodes are never set by ``.ic``.
 Input pins carry no internal power of their own, so the energy of an input
 edge that moves no output is not in the views.
 
-The session instantiates each cell a few times side by side and gives the
+Each session instantiates the cell a few times side by side and gives the
 instances new input waves with ``alter`` for each analysis: the leakage
-operating point, the capacitance transients and one transient per table point.
-The pool of instances is as large as the larger of the arc and leakage sets,
-because every idle instance is simulated in each of the 49 table runs.
+operating point and the capacitance transients in the states deck, one
+transient per table point in the tables deck. The states deck has one
+instance per leakage state and the tables deck one per delay instance,
+because every idle instance is simulated in each run. An arc to an output is
+timed with that output loaded and the others unloaded, and each arc's energy
+is that of the whole cell, so that an edge that moves a rail and ``ko`` carries
+its energy in the groups of both, as the kit's flip-flops with Q and Q_N do.
 
 Each run lasts long enough for the output to settle at its load. Its step
 follows the output edge expected at that load, from 2 ps to 20 ps. The
@@ -186,6 +214,38 @@ Internal energy is given as a step in pJ because its entries cross zero,
 where a share means little. Between the two ``make lib`` runs the Liberty
 moved by at most 0.53 % in delay, 0.55 % in slew, 0.40 % in pin capacitance,
 0.10 % in leakage and 0.0014 pJ in internal energy.
+
+With drlatr_1 in the library and the table runs started from the operating
+point, ``make lib`` took 424 s on two cores (``taskset -c 0,1``, after ``make
+cells``, 2026-12-20), and wrote Liberty files byte-equal to those of a run on
+eight cores. The time in ngspice of each cell's two sessions, as
+``char/char.tcl`` prints it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - tt (s)
+     - ss (s)
+   * - th22_1
+     - 5.4
+     - 4.7
+   * - th22r0_1
+     - 11.7
+     - 14.7
+   * - th22r1_1
+     - 23.1
+     - 25.0
+   * - th23_1
+     - 23.7
+     - 23.6
+   * - drlatr_1
+     - 316.6
+     - 325.1
+
+drlatr_1 takes three quarters of the time: its 36 delay instances of 24
+devices each are simulated in each of the 49 table runs.
 
 Verilog models
 --------------

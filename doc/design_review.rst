@@ -120,8 +120,12 @@ that will cover them.
      - ``function`` holds one entry per output over the inputs, the reset pin
        and named state nodes, with ``legal`` and ``precharge`` as extra keys.
        See also case 1 of the second review.
-     - Later step, with drlatr_1 and the domino cells ddand2_1 and ddor2_1
-       (their logic and hysteresis rows).
+     - Built for drlatr_1: its three entries, ``legal`` on both rails, and
+       the statetable, Liberty function and Verilog model of each output
+       (``tests/char.test`` char-12.1 to 12.9, ``tests/verilog.test``
+       verilog-8.1 to 8.3, and the logic rows of drlatr_1 in the sign-off
+       run). ``precharge`` comes with the domino cells ddand2_1 and ddor2_1,
+       and the hysteresis rows with their bench.
    * - R9
      - The block netlist used th33_1 and the later cells while CI routed it
        after the central cells, so Yosys stopped on a missing cell.
@@ -197,8 +201,12 @@ for them.
        is the NOR of the two rail outputs, not of the state nodes. The
        hysteresis bench adds an absolute check that ko is 1 at NULL and 0 at
        DATA.
-     - Open. drlatr_1 is not built yet, so the case stands on
-       ``signoff/pending`` as ``plan:review:ko_at_null``.
+     - Closed for the entry and the circuit: drlatr_1's ``ko`` is the NOR of
+       ``t_q`` and ``f_q``, and the ``logic`` check of ``signoff run
+       signoff/otkeep.toml`` on 2026-12-20 drove the extracted cell through
+       108 steps of legal vectors at tt and at ss and found ``ko`` as the
+       Liberty and Verilog function say, 1 at NULL and 0 at DATA. The
+       absolute check of the hysteresis bench comes with that bench.
    * - 2
      - CI runs tt and ss only, and the ff, sf and fs corners run only under
        ``make corners``, which no release step called. A change that breaks
@@ -309,9 +317,16 @@ the plan and is kept here with its cover.
        ``make lib`` took 561 s on two cores in a clean clone, against 205 s
        for the three cells before it; the ss corner took the longest.
      - medium
-     - None yet. drlatr_1, with four inputs, will need the pool or the table
-       runs cut before it joins.
-     - CI stage times in the closing note of each landing.
+     - With drlatr_1 (four inputs, three outputs, 24 devices) a table run of
+       its 48 delay instances took 20 s of analysis, two thirds of its time
+       points in the walk to the side states, and the session was on course
+       for about 40 minutes a corner. The table runs now start from the
+       operating point with the held outputs as nodesets, in a session of
+       their own, and side states that differ only in what an arc does not
+       read are timed once (36 instances). See Timing views,
+       Characterisation.
+     - ``tests/char.test`` char-9.2 to 9.7 and 12.7 to 12.8; the time is a
+       measurement in Timing views, Time and accuracy of the characteriser.
    * - B9
      - Cell met1 ran over the li1 pads of input pins: in th23_1 the met1 wire
        that joins the two pads of A crossed the pads of B and C, and in
@@ -336,6 +351,42 @@ the plan and is kept here with its cover.
        and the net, stubs, and th23_1 planned without the landings, which must
        show A over B and C), ``tests/plan.test`` (plan-2.2, 5.3, 5.9 to 5.11),
        and the pin access check ``make access`` with ``tests/access.test``.
+
+   * - B10
+     - drlatr_1 did not fit the row. With the NOR between the output
+       inverters, ``ki`` and ``RESET_B`` cross the cell, and each state node's
+       wire to its inverter's gate crosses the keeper's pad, so eight tracks
+       were needed where six are listed. With the stacks side by side,
+       ``ko`` and the NOR's inner pfet node cross both rails, where each rail
+       already takes both p-row tracks. In the true rail, turned so that its
+       stack ends on ``t_zn``, the lone n finger of ``ki`` paired with the
+       first of its two p fingers, so ``t_zn`` had no n and p regions above
+       each other. Two vias of ``t_zn`` at one crossing on the neighbouring
+       p-row tracks broke the mcon spacing in Magic's and KLayout's DRC.
+     - medium
+     - Each output inverter stands alone beside its state node's crossing,
+       and the NOR stands between the keepers. A lone finger whose diffusion
+       ends on a signal net before a break waits for the other row's finger
+       that ends on that net. Neighbouring gate columns of one net take one
+       poly group and one pad. A net's parts that one track reaches share one
+       spoke from its crossing, and two vias of one net closer than the mcon
+       spacing are refused. A li1 wire claims its track from contact to
+       contact. The plans of the four earlier cells are unchanged.
+     - ``tests/plan.test`` plan-7.1 to 10.1, ``tests/tracks.test`` tracks-6.1
+       and 6.2, and drc, abutment, lvs and lef of drlatr_1 in the sign-off run.
+   * - B11
+     - Where two side states of an arc come within about 1 ps of each other at
+       a table point, the table takes the slew of the slower one, and the
+       slews of the two can differ: th22r0_1's ``RESET_B`` clear
+       ``fall_transition`` at tt moved from 0.135 to 0.168 ns at one entry
+       when the table runs started from the operating point, against 0.117 and
+       0.216 ns in the columns beside it, while the delay there moved by 1.5
+       ps.
+     - low
+     - None yet. The delay and slew of one table point come from one side
+       state. The ``arcs`` check of the sign-off passed 250 of 250 items on
+       these tables (2026-12-20).
+     - Named in the closing note of the landing that found it.
 
 Second round of the architecture review
 ---------------------------------------

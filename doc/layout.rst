@@ -55,6 +55,32 @@ of one net meet. The tracks are tried in the order of the table, so
 six met1 tracks of the router's 0.34 um grid between the rails, y 0.85 um is
 never used inside a cell.
 
+A net takes one crossing, the leftmost place where its n
+and p regions overlap; every other part of the net (a pad, or a region that
+the crossing does not reach) is joined to it. Where one track reaches all
+the parts, the net is one wire. Otherwise each part is a spoke from the
+crossing, and parts that one track reaches together share a spoke, so that
+the net takes no two vias at its crossing: two vias of one net on the
+neighbouring tracks at y 1.87 and 2.21 um, both at one crossing, break the
+mcon spacing of 0.19 um, and the retargeter refuses any pair of one net's
+vias that near. On the li1 track a wire claims its contacts only, 0.085 um
+either side of each part; on met1 it claims the 0.145 um half-width of its
+via pads.
+
+The sweep puts the gates of an n and a p finger of one net in one column.
+Where a device has more fingers in one row than in the other, the lone finger
+pairs with the first of them, unless its diffusion ends on a signal net with
+a break after it and the other row's finger that ends on that net comes
+later: it then waits for that one, so that the two regions of the net lie one
+above the other and can cross. drlatr_1's true rail needs this: its stack
+ends on ``t_zn`` before the break in front of its output inverter, and the
+n finger of ``ki`` would otherwise pair with the first of the two p fingers,
+whose right side is ``t_sp``. Neighbouring gate columns of one net with no
+other gate between them are joined by a poly bar in the channel and take one
+pad, as drlatr_1's keeper gates and the NOR gates beside them do. The plans
+of th22_1, th22r0_1, th22r1_1 and th23_1 are unchanged by these rules; their
+GDS was compared record by record, dates aside.
+
 Pin landings
 ------------
 
@@ -92,7 +118,8 @@ of the others. The table and the verdict are written to
 ``build/access/access.txt``.
 
 The counts of the committed LEFs are given below (``make access``,
-2026-12-20).
+2026-12-20). ``RESET_B`` and ``ki`` of drlatr_1 carry their met1 wires across
+the cell as pin shapes, which gives their many access points.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +161,14 @@ The counts of the committed LEFs are given below (``make access``,
      - Z
      - 8
      - 8
+   * - drlatr_1
+     - t_d, f_d, ki, RESET_B
+     - 4, 4, 26, 21
+     - 4, 4, 26, 21
+   * - drlatr_1
+     - t_q, f_q, ko
+     - 3, 4, 6
+     - 3, 4, 6
 
 The count is a weak test on its own, because two access points on one small
 pad lie within 0.16 um of each other and one met1 shape can block both. The

@@ -31,7 +31,7 @@ make         # build the library and sign it off with signoff run signoff/otkeep
 make test    # unit tests in tests/, the pin access check, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in an ngspice session of its own, as many at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make compare` extracts th23_1 and the kit's sky130_fd_sc_hd__maj3_1 with `signoff extract` and runs both in one ngspice session at ss (`benches/maj3_1.sp`, run by `benches/compare.tcl`); it is not part of CI.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`; it is not part of CI.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
@@ -43,7 +43,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
 | `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader |
 | `char/` | characteriser and Liberty writer |
-| `benches/` | specification benches (`overpower.sp`) and the comparison with the kit's maj3_1 (`maj3_1.sp`, `compare.tcl`) |
+| `benches/` | specification benches (`overpower.sp`) and the comparisons with the kit's maj3_1 and dlrtp_1 (`maj3_1.sp`, `dlrtp_1.sp`, `compare.tcl`) |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF views |
@@ -85,20 +85,22 @@ Figures are given with the run that made them.
 | th22r0_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22r0_1.area_um2` of the same run |
 | th22r1_1 | 19 sites, 8.74 um by 2.72 um | 23.77 um2 | `th22r1_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 | th23_1 | 17 sites, 7.82 um by 2.72 um | 21.27 um2 | `th23_1.area_um2` of the same run |
+| drlatr_1 | 32 sites, 14.72 um by 2.72 um | 40.04 um2 | `drlatr_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 | sky130_fd_sc_hd__maj3_1 | 8 sites, 3.68 um by 2.72 um | 10.01 um2 | the kit's LEF |
+| sky130_fd_sc_hd__dlrtp_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | the kit's LEF |
 
 th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR take places that th22_1's diffusion break and keeper left empty. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each, and its inverter is turned so that no wire runs over the SET_B pad, which costs one site (library manual, Row layout). th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
 
 | th22_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| A to Z rise / fall at the third slew and load of the table | 0.222 / 0.247 ns | 0.373 / 0.613 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20 |
+| A to Z rise / fall at the third slew and load of the table | 0.224 / 0.250 ns | 0.376 / 0.619 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20, with the table runs started from the operating point |
 | sky130_fd_sc_hd__and2_1, A to X, same points | 0.117 / 0.139 ns | 0.238 / 0.307 ns | the kit's Liberty (tt_025C_1v80, ss_n40C_1v60) |
 | overpower, set and reset, worst of six cases | 0.300 ns | 0.646 ns | `th22_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 
 | reset cell figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20 |
+| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20, with the table runs started from the operating point |
 | th22r1_1 SET_B to Z rise (preset), third slew and load | 0.321 ns | 0.531 ns | the same files of the same run |
 | th22r0_1 overpower, worst of eight cases | 0.339 ns | 0.538 ns | `th22r0_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 | th22r1_1 overpower, worst of eight cases | 0.390 ns | 0.628 ns | `th22r1_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
@@ -111,3 +113,13 @@ The kit's Liberty was not made with ngspice on the combined models and lies 5 to
 | overpower, worst of eleven cases, tt / ss | 0.354 / 0.589 ns | | `th23_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
 
 th23_1 is 2.1 times maj3_1's area and 1.24 and 1.55 times its rising and falling delay, against a target of maj3_1's area and 1.2 times its delay; both gaps stand on `signoff/pending`. The library manual, Cell descriptions, th23_1, gives the sizing runs and the reasons.
+
+| drlatr_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
+|---|---|---|---|
+| t_d to t_q rise, ki to t_q rise, third slew and load | 0.298, 0.300 ns | 0.483, 0.481 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20 |
+| RESET_B to t_q fall (clear), RESET_B to ko rise (preset), third slew and load | 0.238, 0.386 ns | 0.465, 0.776 ns | the same files of the same run |
+| t_d to t_q, ki to t_q, t_q to ko, 150 ps ramp, 10 fF | 0.355, 0.365, 0.130 ns | 0.572, 0.576, 0.247 ns | `make compare`, 2026-12-20, extracted with `signoff extract` |
+| sky130_fd_sc_hd__dlrtp_1, D to Q and GATE to Q, the same bench | 0.447, 0.415 ns | 0.918, 0.832 ns | the same run |
+| overpower, worst of sixteen cases | 0.376 ns | 0.596 ns | `drlatr_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
+
+drlatr_1 is two rails of th22r0_1 and a NOR for `ko` in one cell, 2.5 times dlrtp_1's area, where two dlrtp_1 cells for one dual-rail bit take 2.0 times and still need a gate for `ko` (library manual, Cell descriptions, drlatr_1).
