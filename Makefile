@@ -44,10 +44,10 @@ $(GDS): | build
 build:
 	mkdir -p build
 
-# Extraction and characterisation: one ngspice session per cell and corner,
-# in build/char/CORNER/CELL/, writes a library of that cell alone, and the
-# corner's Liberty joins them in the order of CELLS, whatever order the
-# sessions end in.
+# Extraction and characterisation: two ngspice sessions per cell and corner
+# (states, then tables), in build/char/CORNER/CELL/, write a library of that
+# cell alone, and the corner's Liberty joins them in the order of CELLS,
+# whatever order the sessions end in.
 lib:
 	$(MAKE) -j$(JOBS) $(LIBS)
 

@@ -53,7 +53,10 @@ proc otkeep::characterise {arguments} {
     }
     puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $runs transients"
 
-    set results [read_results $plan $log]
+    # the two logs are read as one, states first
+    if {[catch {read_results $plan $log} results]} {
+        fail "$results (states.log then tables.log of $folder, read as one text)"
+    }
     lassign [lib_text $plan $results $areas] text notes
     write_file [file join $folder notes.txt] [join $notes \n]\n
     foreach note $notes {

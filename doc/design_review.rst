@@ -150,8 +150,8 @@ that will cover them.
      - medium
      - Liberty is committed for tt and ss only. ``make corners`` writes the
        other corners under ``build/lib/``.
-     - ``make lib`` writes the tt and ss Liberty, both corners side by side
-       in one ngspice session each, and the CI stage times are given with each
+     - ``make lib`` writes the tt and ss Liberty, the sessions of each cell
+       and corner side by side, and the CI stage times are given with each
        landing.
    * - R12
      - Verilog delays copied from a rebuilt Liberty move in the last digit and
