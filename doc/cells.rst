@@ -494,5 +494,9 @@ Q, each cell reset until 1 ns.
 
 The ``t_d`` and ``ki`` figures at ss agree within 1 % with the ss Liberty's
 ``cell_rise`` tables of those arcs, read between the table points at a 90 ps
-slew and 10 fF (0.576 and 0.574 ns). Two dlrtp_1 cells hold a dual-rail bit
+slew and 10 fF (0.576 and 0.574 ns). The ss Liberty, in which an arc's other
+outputs are unloaded, gives 0.178 ns from ``t_q`` rising to ``ko`` falling
+(``t_d`` to ``ko``, 0.614 ns with 10 fF on ``ko``, less ``t_d`` to ``t_q``,
+0.436 ns with ``t_q`` at the table's least load); the bench's 0.247 ns is
+longer by the slower ``t_q`` edge under its 10 fF. Two dlrtp_1 cells hold a dual-rail bit
 in 32.54 um2, and they would still need a completion gate for ``ko``.
