@@ -56,8 +56,12 @@ leakage output against its state and each table output against its new level
 at the end of the run, so an instance that started in the other state fails.
 The walk in every table run took two thirds of the time points of drlatr_1's
 fastest table run (378 of 553), 49 times over. Against the walk, starting from
-the operating point moved the committed delays of th22_1 and th22r1_1 at tt
-by at most 1.3 %, slews by 0.3 % and internal energy by 2.2 %.
+the operating point moved the committed Liberty of the four earlier cells, at
+tt and ss, by at most 3.3 % in delay (th23_1's C to Z fall at tt), 0.0014 pJ
+in internal energy, and in slew by 20 % and 7.6 % at one entry each of
+th22r0_1's ``RESET_B`` clear at tt and at ss (design review, B11) and by at
+most 5.8 % elsewhere. Leakage and pin capacitance, which the states deck measures as
+before, did not move.
 
 .. list-table::
    :header-rows: 1
