@@ -109,11 +109,15 @@ proc otkeep::instances_of {info kind} {
     return $found
 }
 
-# slots of a cell's pool in a deck: one per leakage state in the states
-# deck, one per delay instance in the tables deck
+# the instances that start a deck's pool: leakage states in the states
+# deck, delay instances in the tables deck
+proc otkeep::pool_starts {info part} {
+    return [instances_of $info [dict get {states leak tables delay} $part]]
+}
+
+# slots of a cell's pool in a deck, one per instance that starts it
 proc otkeep::pool_size {info part} {
-    set kind [dict get {states leak tables delay} $part]
-    return [expr {max(1, [llength [instances_of $info $kind]])}]
+    return [expr {max(1, [llength [pool_starts $info $part]])}]
 }
 
 # the plan as the tables deck runs it: each delay instance holds the last
@@ -161,11 +165,9 @@ proc otkeep::program_pool {plan part name info ids vdd slew load} {
 }
 
 proc otkeep::deck_text {plan part} {
-    variable leak_gmin
     variable tran_gmin
     variable tran_reltol
     variable tran_trtol
-    variable step_ns
 
     if {$part ni {states tables}} {
         fail "deck part '$part' is neither states nor tables"
@@ -175,7 +177,6 @@ proc otkeep::deck_text {plan part} {
     }
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
-    set grid [dict get $plan grid]
 
     set lines {}
     lappend lines "* otkeep characterisation, corner [dict get $corner name], $part"
@@ -187,7 +188,7 @@ proc otkeep::deck_text {plan part} {
     dict for {name info} [dict get $plan cells] {
         lappend lines "" ".include [dict get $info extracted]"
         set cell [dict get $info cell]
-        set starts [instances_of $info [dict get {states leak tables delay} $part]]
+        set starts [pool_starts $info $part]
         for {set slot 1} {$slot <= [pool_size $info $part]} {incr slot} {
             set id [lindex $starts [expr {min($slot, [llength $starts]) - 1}]]
             set instance [dict get $info instances $id]

@@ -108,24 +108,7 @@ proc otkeep::lib_function {cell output nodes} {
     if {[dict exists $nodes $output]} {
         return [dict get $nodes $output]
     }
-    return [lib_tree [expr_parse [dict get $cell function $output set]] $nodes]
-}
-
-proc otkeep::lib_tree {tree nodes} {
-    switch -- [lindex $tree 0] {
-        name {
-            set name [lindex $tree 1]
-            return [expr {[dict exists $nodes $name] ? [dict get $nodes $name] : $name}]
-        }
-        const {return [lindex $tree 1]}
-        not {return "![lib_tree [lindex $tree 1] $nodes]"}
-        and - or - xor {
-            # each operation in parentheses: Liberty binds ^ tighter than &
-            set symbol [dict get {and & or | xor ^} [lindex $tree 0]]
-            return "([lib_tree [lindex $tree 1] $nodes] $symbol [lib_tree [lindex $tree 2] $nodes])"
-        }
-    }
-    fail "expression tree '$tree' is malformed"
+    return [expr_text [expr_parse [dict get $cell function $output set]] $nodes]
 }
 
 # Returns {text notes}. areas maps each cell to its area in um2.

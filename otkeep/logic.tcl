@@ -92,6 +92,28 @@ proc otkeep::expr_names {tree} {
     }
 }
 
+# Text of a tree that Liberty and Verilog both read: every operation in
+# parentheses, since Liberty binds ^ tighter than &. names maps a name to
+# the text written for it, constants the values 0 and 1 to theirs.
+proc otkeep::expr_text {tree {names {}} {constants {0 0 1 1}}} {
+    switch -- [lindex $tree 0] {
+        name {
+            set name [lindex $tree 1]
+            return [expr {[dict exists $names $name] ? [dict get $names $name] : $name}]
+        }
+        const {return [dict get $constants [lindex $tree 1]]}
+        not {
+            set inner [expr_text [lindex $tree 1] $names $constants]
+            return [expr {[string index $inner 0] eq "(" ? "!$inner" : "!($inner)"}]
+        }
+        and - or - xor {
+            set symbol [dict get {and & or | xor ^} [lindex $tree 0]]
+            return "([expr_text [lindex $tree 1] $names $constants] $symbol [expr_text [lindex $tree 2] $names $constants])"
+        }
+    }
+    fail "expression tree '$tree' is malformed"
+}
+
 # value of a tree; bindings maps each name to 0, 1 or x
 proc otkeep::expr_eval {tree bindings} {
     switch -- [lindex $tree 0] {

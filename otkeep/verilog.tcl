@@ -18,20 +18,7 @@ proc otkeep::verilog_expr {cell output key} {
             fail "cell [dict get $cell name] function $output: '$name' is no input or output pin"
         }
     }
-    return [verilog_tree $tree]
-}
-
-proc otkeep::verilog_tree {tree} {
-    switch -- [lindex $tree 0] {
-        name {return [lindex $tree 1]}
-        const {return 1'b[lindex $tree 1]}
-        not {return "!([verilog_tree [lindex $tree 1]])"}
-        and - or - xor {
-            set symbol [dict get {and & or | xor ^} [lindex $tree 0]]
-            return "([verilog_tree [lindex $tree 1]] $symbol [verilog_tree [lindex $tree 2]])"
-        }
-    }
-    fail "expression tree '$tree' is malformed"
+    return [expr_text $tree {} {0 1'b0 1 1'b1}]
 }
 
 # every assignment of 0, 1 and x to the names, the first name slowest

@@ -729,7 +729,7 @@ test char-12.6 {Liberty functions: a stored output reads its node, ko the nodes 
     set mixed [dict create function {Y {set {A ^ B & !C | D} hold1 0}}]
     list [otkeep::lib_function $drlatr t_q $nodes] [otkeep::lib_function $drlatr ko $nodes] \
         [otkeep::lib_function $cell Z [otkeep::state_nodes $cell]] [otkeep::lib_function $mixed Y {}]
-} -result {IQ_t_q {!(IQ_t_q | IQ_f_q)} IQ {((A ^ (B & !C)) | D)}}
+} -result {IQ_t_q {!(IQ_t_q | IQ_f_q)} IQ {((A ^ (B & !(C))) | D)}}
 
 test char-12.7 {an arc to one rail is timed once for each state of that rail, whatever the other rail holds} -body {
     set timing [otkeep::timing_arcs $drlatr [otkeep::walk_states $drlatr]]

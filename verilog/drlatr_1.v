@@ -87,7 +87,7 @@ module drlatr_1 (
     wire f_q_hold1;
     assign #0.001 f_q_hold1 = ((f_d | ki) & RESET_B);
     wire ko_set;
-    assign #0.001 ko_set = !((t_q | f_q));
+    assign #0.001 ko_set = !(t_q | f_q);
     wire ko_hold1;
     assign #0.001 ko_hold1 = 1'b0;
     wire t_q_set;
