@@ -18,10 +18,19 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/otkeep_%.lib)
 
-.PHONY: all cells lib views compare access test unit signoff clean
+# the routed block: OpenROAD-flow-scripts in build/block/flow, then the
+# timing session and the testbench on its SDF
+FLOW_DIR := build/block/flow
+ROUTED := $(FLOW_DIR)/results/sky130hd/ncl_pipe/base
+FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+  WORK_HOME=$(CURDIR)/$(FLOW_DIR) OTKEEP_CELLS="$(CELLS)"
+TIMING := build/block/timing/timing.txt
+TESTBENCH := build/block/testbench/testbench.txt
+
+.PHONY: all cells lib block picture views compare access test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: cells lib signoff
+all: cells lib block signoff
 
 cells: $(GDS) $(CDL) $(VERILOG)
 
@@ -70,6 +79,27 @@ $(2)/otkeep_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $$(MERGER)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib)))
 
+# The flow reads the committed tt Liberty, as any design that uses the
+# library would, and the LEF and GDS just built. It starts afresh each time,
+# because its own make rules do not see a changed cell.
+block: $(TIMING) $(TESTBENCH)
+
+$(ROUTED)/6_final.odb: block/ncl_pipe.v block/ncl_pipe.sdc block/config.mk lib/otkeep_tt.lib $(GDS)
+	rm -rf $(FLOW_DIR)
+	mkdir -p $(FLOW_DIR)
+	$(FLOW) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+
+$(TIMING): $(ROUTED)/6_final.odb otkeep/timing.tcl otkeep/timing_openroad.tcl otkeep/common.tcl
+	tclsh otkeep/timing.tcl build/block/timing $(ROUTED) block/ncl_pipe.sdc block/ncl_pipe.v lib/otkeep_tt.lib
+
+$(TESTBENCH): $(TIMING) tests/cases/block/ncl_pipe_tb.v otkeep/testbench.tcl $(CELLS:%=verilog/%.v)
+	tclsh otkeep/testbench.tcl build/block/testbench block/ncl_pipe.v build/block/timing/ncl_pipe.sdf
+
+# picture of the routed block for the library manual; not part of CI
+picture: $(ROUTED)/6_final.odb block/picture.py
+	klayout -zz -r block/picture.py -rd gds=$(ROUTED)/6_final.gds -rd png=doc/figures/ncl_pipe.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # copy rebuilt views over the committed ones; the models are remade from
 # the Liberty just copied, so a new cell needs no model before its first
 views: $(GDS) $(CDL) lib
@@ -96,14 +126,16 @@ access: $(GDS)
 unit:
 	tclsh tests/run.tcl
 
-signoff: cells lib
+signoff: cells lib block
 	signoff run signoff/otkeep.toml
 
-test: cells lib
-	tclsh tests/run.tcl; unit=$$?; tclsh otkeep/access.tcl build/access $(LEF); access=$$?; \
+# the characterisation sessions and the flow share the cores
+test: cells
+	$(MAKE) -j$(JOBS) $(LIBS) block; build=$$?; \
+	  tclsh tests/run.tcl; unit=$$?; tclsh otkeep/access.tcl build/access $(LEF); access=$$?; \
 	  signoff run signoff/otkeep.toml; sign=$$?; \
-	  echo "unit tests exit $$unit, access check exit $$access, signoff exit $$sign"; \
-	  test $$unit -eq 0 -a $$access -eq 0 -a $$sign -eq 0
+	  echo "build exit $$build, unit tests exit $$unit, access check exit $$access, signoff exit $$sign"; \
+	  test $$build -eq 0 -a $$unit -eq 0 -a $$access -eq 0 -a $$sign -eq 0
 
 clean:
 	rm -rf build

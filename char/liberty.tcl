@@ -111,6 +111,24 @@ proc otkeep::lib_function {cell output nodes} {
     return [expr_text [expr_parse [dict get $cell function $output set]] $nodes]
 }
 
+# Attribute lines of an output's function. The flow's synthesis reads each
+# Liberty again with -wb -ignore_miss_func and stops on a function that
+# names a statetable node, so an output that reads a node takes
+# state_function, and a stored output names its node in internal_node too.
+proc otkeep::lib_function_lines {cell output nodes} {
+    set text [lib_function $cell $output $nodes]
+    if {[dict exists $nodes $output]} {
+        return [list "      state_function : \"$text\";" "      internal_node : \"$text\";"]
+    }
+    set names [expr_names [expr_parse [dict get $cell function $output set]]]
+    foreach name $names {
+        if {[dict exists $nodes $name]} {
+            return [list "      state_function : \"$text\";"]
+        }
+    }
+    return [list "      function : \"$text\";"]
+}
+
 # Returns {text notes}. areas maps each cell to its area in um2.
 proc otkeep::lib_text {plan results areas} {
     set corner [dict get $plan corner]
@@ -221,7 +239,7 @@ proc otkeep::lib_text {plan results areas} {
         set outputs [output_pins $cell]
         foreach output $outputs {
             lappend lines "    pin ($output) \{" "      direction : output;" \
-                "      function : \"[lib_function $cell $output $nodes]\";" \
+                {*}[lib_function_lines $cell $output $nodes] \
                 "      max_capacitance : [lib_number [lindex $loads end]];" \
                 "      related_power_pin : VPWR;" "      related_ground_pin : VGND;"
             set power_lines {}

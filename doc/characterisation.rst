@@ -82,9 +82,13 @@ before, did not move.
    * - Function
      - ``statetable`` over the legal input vectors with one internal node per
        stored output (``IQ`` for one, ``IQ_t_q`` and ``IQ_f_q`` for
-       drlatr_1's rails), ``function`` of a stored output its node, and of an
-       output whose hold1 is 0 its set term over the nodes
-       (``!(IQ_t_q | IQ_f_q)`` for ``ko``)
+       drlatr_1's rails). A stored output names its node in
+       ``state_function`` and ``internal_node``, and an output whose hold1 is
+       0 gives its set term over the nodes in ``state_function``
+       (``!(IQ_t_q | IQ_f_q)`` for ``ko``). ``function`` is kept for an
+       output that reads input pins alone, because the flow's synthesis
+       reads each Liberty a second time with ``-wb -ignore_miss_func`` and
+       stops on a ``function`` that names a statetable node
    * - Reset arcs
      - an input one of whose values sets an output to one level from every
        legal input vector and held value (``RESET_B`` and ``SET_B``) gets a

@@ -465,3 +465,86 @@ S2 with the characterisation session of each cell and corner.
        fail, and one with two, which must pass. ``make access`` on the four
        cells.
 
+
+Third round of the architecture review
+--------------------------------------
+
+The third round (Design review of the architecture, third round) covers the
+Liberty form that the flow's synthesis reads and the routed block. All six
+rows are built with the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - T1
+     - The flow's synthesis reads each Liberty a second time with
+       ``read_liberty -unit_delay -wb -ignore_miss_func -ignore_buses`` and
+       stops with ``Can't resolve wire name IQ in th22_1`` on a ``function``
+       that names a statetable node.
+     - high
+     - A stored output names its node in ``state_function`` and
+       ``internal_node``, and ``ko`` gives ``!(IQ_t_q | IQ_f_q)`` in
+       ``state_function``. An output that reads input pins alone keeps
+       ``function``.
+     - ``tests/char.test`` char-12.9 to 12.12. ``make block``, whose
+       synthesis reads the committed tt Liberty in both of the flow's reads,
+       and the sign-off's liberty, logic and arcs checks on the same files.
+   * - T2
+     - An instance whose output drives nothing is removed by Yosys
+       (``opt_clean``) and again by the floorplan step, so ``routed`` finds
+       a listed cell with no instance.
+     - medium
+     - Every instance of ``block/ncl_pipe.v`` drives a port or another
+       instance. The timing step compares the instance count of each master
+       in the routed database with the netlist and fails on a difference.
+     - ``tests/block.test`` block-5.1 to 5.3 and block-7.5 (an instance
+       left out of the netlist is found), and the sign-off's ``routed``
+       check (``uses/CELL``).
+   * - T3
+     - With ``set_disable_timing -from ki`` on every register OpenSTA still
+       breaks loops at edges of its own choice, because it levelises before
+       it reads constraints, and a path through such an edge vanishes or
+       reads 0 ns in an SDF.
+     - high
+     - The SDC keeps the breaks with their reasons for the flow. The timing
+       step opens the routed database, takes each pin that the SDC disables
+       off its net, reads the SDC and the parasitics, and fails on any
+       ``loop`` in ``report_disabled_edges``. It enables the arcs of the cut
+       pins again before it writes the SDF, because the SDF gives an arc
+       that a constraint disables as 0 ns.
+     - ``tests/block.test`` block-2.1 to 2.6 (``constraint, loop`` is a
+       loop), block-7.1 and block-7.2 (a break left out of the SDC makes the
+       session fail).
+   * - T4
+     - The handshake period and the forward latency are different figures,
+       and the worst unconstrained path of the block is a reset path.
+     - medium
+     - The testbench gives the latency of the first DATA word after reset,
+       compared with OpenSTA's path from the data input ports to the output
+       ports of that word, and the DATA-to-DATA period, compared with the
+       sum of both phases of the slowest stage ring, timed from the
+       register's ``ki`` to the completion's output.
+     - ``tests/block.test`` block-8.3 and block-8.4, within 5 %, and
+       block-8.5 for the bound.
+   * - T5
+     - A 29 um core gives 62 sites by 10 rows, and PDN-0185 stops the power
+       grid on met4 and met5.
+     - medium
+     - The core is 64 sites by 11 rows (29.44 um by 29.92 um).
+     - ``make block`` in CI, and ``tests/block.test`` block-7.6 (core and
+       placed area against the row count and the cells' LEF sizes).
+   * - T6
+     - Icarus ignores ``specify`` without ``-gspecify``, and the period then
+       reads a few ps.
+     - medium
+     - The testbench runs with ``-gspecify`` and ``-ginterconnect`` and the
+       SDF of the timing step, and a test requires its period to exceed the
+       least time that the models' own delays allow round one stage ring.
+     - ``tests/block.test`` block-8.1 (the run without the SDF falls below
+       that floor) and block-8.2.

@@ -769,8 +769,30 @@ test char-12.9 {drlatr_1's Liberty: a statetable of both rails, ko as their NOR,
     set lib_cell [otkeep::liberty_cell $library drlatr_1]
     set table [lindex [otkeep::liberty_groups $lib_cell statetable] 0]
     list [dict get $table args] \
-        [lmap pin {t_q f_q ko} {otkeep::liberty_attribute [otkeep::liberty_pin $lib_cell $pin] function}] \
+        [lmap pin {t_q f_q ko} {otkeep::liberty_attribute [otkeep::liberty_pin $lib_cell $pin] state_function}] \
         [pin_groups $text drlatr_1 t_q RESET_B] [pin_groups $text drlatr_1 ko RESET_B]
 } -result {{{f_d ki RESET_B t_d} {IQ_t_q IQ_f_q}} {IQ_t_q IQ_f_q {!(IQ_t_q | IQ_f_q)}} {{clear positive_unate {cell_fall fall_transition}} {combinational positive_unate {cell_rise rise_transition}}} {{preset negative_unate {cell_rise rise_transition}} {combinational negative_unate {cell_fall fall_transition}}}}
+
+test char-12.10 {a stored output names its node in state_function and internal_node, ko reads both nodes in state_function alone} -body {
+    set nodes [otkeep::state_nodes $drlatr]
+    list [otkeep::lib_function_lines $drlatr t_q $nodes] [otkeep::lib_function_lines $drlatr ko $nodes]
+} -result {{{      state_function : "IQ_t_q";} {      internal_node : "IQ_t_q";}} {{      state_function : "!(IQ_t_q | IQ_f_q)";}}}
+
+test char-12.11 {an output that reads only input pins keeps function} -body {
+    set mixed [dict create function {Y {set {!A & B} hold1 0}}]
+    otkeep::lib_function_lines $mixed Y {}
+} -result {{      function : "(!(A) & B)";}}
+
+test char-12.12 {no output of a written cell has a function that names a statetable node} -body {
+    set text [drlatr_lib]
+    set library [otkeep::liberty_parse $text]
+    set lib_cell [otkeep::liberty_cell $library drlatr_1]
+    set found {}
+    foreach pin {t_q f_q ko} {
+        lappend found [llength [otkeep::liberty_find [otkeep::liberty_pin $lib_cell $pin] simple function]]
+    }
+    list $found [otkeep::liberty_attribute [otkeep::liberty_pin $lib_cell t_q] internal_node] \
+        [llength [otkeep::liberty_find [otkeep::liberty_pin $lib_cell ko] simple internal_node]]
+} -result {{0 0 0} IQ_t_q 0}
 
 cleanupTests

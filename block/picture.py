@@ -1,0 +1,40 @@
+# PNG of the routed block from its GDS, with the kit's layer properties
+#
+#   klayout -zz -r block/picture.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
+#
+# The fill and the met4 and met5 straps are hidden, so that the cells and
+# their wiring can be seen.
+
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+hidden = {(71, 20), (72, 20)}
+width = 1000
+
+for name in ("gds", "png", "lyp"):
+    if name not in globals():
+        sys.exit(f"picture: -rd {name}=PATH is missing")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+
+layout = view.cellview(index).layout()
+if layout.top_cell() is None or layout.top_cell().name != "ncl_pipe":
+    sys.exit(f"picture: {gds} has no top cell ncl_pipe")
+
+for entry in view.each_layer():
+    key = (entry.source_layer, entry.source_datatype)
+    if key in hidden or entry.source_datatype not in (20, 44, 16, 5, 0):
+        entry.visible = False
+
+view.zoom_fit()
+box = layout.top_cell().dbbox()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)

@@ -1,0 +1,213 @@
+Routed block
+============
+
+The library is placed and routed beside the kit's cells in a small block,
+``block/ncl_pipe.v``: a three-stage, two-bit, dual-rail NCL pipeline whose
+netlist is written cell by cell. OpenROAD-flow-scripts (platform sky130hd)
+takes it from Yosys to a GDS with the cells' GDS merged in, and the sign-off's
+``routed`` check runs DRC and LVS on that GDS.
+
+Design
+------
+
+Each stage is a register of two drlatr_1 cells, one per bit. A register's
+``ko`` outputs meet in a C-element, whose output is 1 when both bits are NULL
+and is the ``ki`` of the stage before. Between the first and second
+registers, bit 0 becomes ``a0 & a1`` and bit 1 becomes ``a0 | a1``. The
+second bit crosses to the third register with its rails exchanged, so the
+block gives ``z0 = a0 & a1`` and ``z1 = !(a0 | a1)``.
+
+The false rail of the AND is a 2-of-3 gate of both false rails and the OR of
+both true rails, and the true rail of the OR is built the same way from the
+other rails. Each therefore fires only when both input bits hold DATA, and
+holds until all three of its inputs are NULL. The OR gates are the kit's
+sky130_fd_sc_hd__or2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Instances
+     - Cell
+     - Role
+   * - ``r1_0``, ``r1_1``, ``r2_0``, ``r2_1``, ``r3_0``, ``r3_1``
+     - drlatr_1
+     - registers of the three stages, reset to NULL
+   * - ``c1``, ``c2``
+     - th22_1
+     - completion of the first and second registers
+   * - ``c3``
+     - th22r1_1
+     - completion of the third register, preset to 1 by ``RESET_B``
+   * - ``and_t``
+     - th22_1
+     - true rail of ``a0 & a1``
+   * - ``and_f``, ``or_t``
+     - th23_1
+     - false rail of ``a0 & a1``, true rail of ``a0 | a1``
+   * - ``or_f``
+     - th22r0_1
+     - false rail of ``a0 | a1``, cleared by ``RESET_B``
+   * - ``any_t``, ``any_f``
+     - sky130_fd_sc_hd__or2_1
+     - OR of the true rails and of the false rails of the first register
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - ``a0_t``, ``a0_f``, ``a1_t``, ``a1_f``
+     - input
+     - dual-rail data in
+   * - ``ko``
+     - output
+     - acknowledge to the sender, 1 when it asks for DATA
+   * - ``z0_t``, ``z0_f``, ``z1_t``, ``z1_f``
+     - output
+     - dual-rail data out
+   * - ``ki``
+     - input
+     - acknowledge from the receiver, 1 when it asks for DATA
+   * - ``RESET_B``
+     - input
+     - active low, clears the registers and the OR's false rail and
+       presets ``c3``
+
+Every instance drives a port or another instance. Yosys (``opt_clean``) and
+the flow's floorplan step both remove an instance whose output drives
+nothing.
+
+Flow
+----
+
+``make block`` runs the flow with ``block/config.mk`` in
+``build/block/flow``. Its synthesis reads the committed ``lib/otkeep_tt.lib``
+in the flow's own two reads, the second with ``-unit_delay -wb
+-ignore_miss_func -ignore_buses``, and the LEF and GDS that ``make cells``
+has just built. The block needs the following from the library and the
+configuration:
+
+- Each stored output of the Liberty names its statetable node in
+  ``state_function`` and ``internal_node``. A ``function`` that names the
+  node stops the second read with ``Can't resolve wire name IQ``.
+- The core is 64 sites by 11 rows (29.44 um by 29.92 um). The platform's
+  met4 and met5 straps need at least 63 sites by 11 rows, and 62 sites stop
+  the power grid with PDN-0185.
+- ``DONT_BUFFER_PORTS`` is set, so that the ports reach the cells' pins and
+  the netlist that the testbench simulates is the one that is routed. The
+  timing step checks this by counting the instances of each cell in the
+  routed database against the netlist.
+
+``block/ncl_pipe.sdc`` disables the arcs from ``ki`` of each register, which
+breaks each handshake ring of the block for the flow. The flow's scripts are
+used as installed.
+
+Timing
+------
+
+OpenSTA levelises the graph before it reads constraints and breaks each loop
+at an edge of its own choice, whatever the SDC disables, so the flow's own
+timing of the block is not used. The timing step (``otkeep/timing.tcl``)
+opens the routed database in a separate OpenROAD session and takes each pin
+that the SDC disables off its net, the list being read from the SDC, before
+it reads the SDC and the parasitics. It then enables the arcs from those pins
+again, because the SDF writer gives an arc that a constraint disables as 0 ns.
+``report_disabled_edges`` must list no edge with ``loop`` in its reason; the
+step fails otherwise, and the session stops at that point. The database is
+never written back. Reading the parasitics warns (STA-1651) for each cut pin
+that the SPEF still places on its net.
+
+The step writes to ``build/block/timing/``:
+
+- ``timing.txt``, the figures below,
+- ``ncl_pipe.sdf``, with ``-include_typ``, since Icarus reads the typical
+  value,
+- the disabled edges, the latency path and the ring paths as OpenSTA reports
+  them.
+
+The latency is OpenSTA's path from the inputs that rise for the first word
+of the testbench (``a0_f`` and ``a1_f``) to the outputs that answer it
+(``z0_f`` and ``z1_t``). Each stage ring is timed from the ``ki`` pins of a
+register to the output of the completion that drives them, with the other
+inputs of that register taken off their nets and an input and output delay
+of 0 on those pins. The DATA phase runs from ``ki`` rising to the completion
+falling, and the NULL phase the other way. The slowest ring is the one whose
+two phases add up to the longest time.
+
+Testbench
+---------
+
+``tests/cases/block/ncl_pipe_tb.v`` surrounds the block with a 4-phase
+sender and receiver that answer at once. The sender sends each of the four
+words twice, first in the order 00, 01, 10, 11 and then in the reverse order,
+and in the second pass raises and lowers bit 1 50 ps before bit 0. The
+receiver checks each word against the function above and that no bit has both
+rails high, lowers ``ki`` and raises it again once the outputs are NULL. An
+output rail that falls while ``ki`` asks for DATA is an error.
+
+``otkeep/testbench.tcl`` runs it twice with Icarus on the cells' Verilog
+models and the kit's model of or2_1: with the models' own delays, and with
+``-gspecify``, ``-ginterconnect`` and the SDF of the timing step. A run passes
+with eight words out, each right, and no error. Icarus refuses the empty
+typical values of the SDF header's ``VOLTAGE`` and ``TEMPERATURE``, and any
+other complaint of its SDF reader fails the run.
+
+Figures
+-------
+
+The figures are from ``make block`` in the work tree on 2026-12-20
+(``build/block/timing/timing.txt`` and
+``build/block/testbench/testbench.txt``), on the tree committed with this
+section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Figure
+     - Value
+   * - core
+     - 29.44 um by 29.92 um, 880.84 um2
+   * - area of the instances and the 13 tap cells
+     - 400.38 um2, 45.5 % of the core
+   * - instances in the netlist and in the routed database
+     - 6 drlatr_1, 3 th22_1, 1 th22r0_1, 1 th22r1_1, 2 th23_1 and 2
+       sky130_fd_sc_hd__or2_1 in both
+   * - latency of the first word, OpenSTA (``a1_f`` to ``z0_f``)
+     - 1.482 ns
+   * - latency of the first word, testbench with the SDF
+     - 1.480 ns
+   * - slowest ring (``r1`` to ``c2``), DATA and NULL phase, OpenSTA
+     - 1.514 ns and 1.553 ns, 3.067 ns in all
+   * - other ring (``r2`` to ``c3``), DATA and NULL phase, OpenSTA
+     - 1.005 ns and 1.011 ns
+   * - largest DATA-to-DATA period, testbench with the SDF
+     - 3.058 ns (between the second and third words)
+   * - DATA-to-DATA periods, testbench with the SDF
+     - 2.888, 3.058, 2.898, 2.715, 2.846, 3.035 and 2.989 ns
+   * - largest DATA-to-DATA period, testbench with the models' own delays
+     - 0.106 ns
+
+The two latency figures differ by the rounding of each SDF value to the
+testbench's 1 ps resolution. The testbench's period is that of the first
+ring, because the sender and the receiver answer at once and the other ring
+is faster. It lies below OpenSTA's sum because OpenSTA takes the slowest
+rails in each phase, while a pair of words passes the slowest DATA rails and
+the slowest NULL rails only where they follow each other. Both figures leave
+out the wire from each completion to the ``ki`` pins it drives and the load
+of those pins on it, and take the ``ki`` arcs at the zero slew of a pin that
+is off its net, so both understate the period of the routed block by that
+much. Without ``-gspecify`` the period reads a few ps, and a test requires
+the period of the SDF run to exceed the least time that the models' own
+delays allow round the first ring.
+
+A run of ``make block`` took 94 s on eight cores in the work tree, and the
+flow's stages add up to 48 s of it in the flow's log.
+
+.. figure:: figures/ncl_pipe.png
+
+   The routed block, drawn by ``block/picture.py`` (``make picture``) from the
+   GDS of the run above, without the fill and the met4 and met5 straps.

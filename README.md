@@ -12,13 +12,14 @@ Each cell is described once, as a Tcl dict of its devices, nets, column order, p
 | netgen | LVS, run by `signoff` |
 | ngspice 45 | benches and characterisation |
 | KLayout | DRC with the kit's deck, run by `signoff` |
-| Icarus Verilog 13 | simulation of the Verilog models in the unit tests |
-| OpenROAD 26Q2 | pin access check of each cell between kit cells (`make access`) |
+| Icarus Verilog 13 | simulation of the Verilog models and of the routed block's netlist in the unit tests |
+| OpenROAD 26Q2 | pin access check of each cell between kit cells (`make access`), timing session of the routed block |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, platform sky130hd, with Yosys 0.69 | the routed block (`make block`) |
 | Tcl 8.6 with tcllib | CDL, Verilog and Liberty writers, characteriser, unit tests |
 | GNU make | build targets |
 | `signoff` | sign-off of the library |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. The routed block of a later step also needs Yosys and OpenROAD-flow-scripts in `$FLOW_HOME`.
+`PDK_ROOT` must point at the folder that holds `sky130A`, and `FLOW_HOME` at the `flow` folder of OpenROAD-flow-scripts.
 
 `signoff` is the sign-off command installed on the build machines, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, which is not a sign-off.
 
@@ -27,11 +28,11 @@ Each cell is described once, as a Tcl dict of its devices, nets, column order, p
 On a fresh checkout these two commands do all the set-up:
 
 ```
-make         # build the library and sign it off with signoff run signoff/otkeep.toml
-make test    # unit tests in tests/, the pin access check, then the sign-off run
+make         # build the library and the routed block, and sign them off with signoff run signoff/otkeep.toml
+make test    # the same builds, unit tests in tests/, the pin access check, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`; it is not part of CI.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make block` routes the block `block/ncl_pipe.v` with OpenROAD-flow-scripts, times it in an OpenSTA session of its own and runs its testbench on the SDF of that session (library manual, Routed block); `make picture` draws the routed block into `doc/figures/ncl_pipe.png` and is not part of CI. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`; it is not part of CI.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
@@ -41,19 +42,20 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 |---|---|
 | `cells/` | one dict per cell |
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
-| `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader |
+| `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader, pin access check, timing session and testbench runner of the routed block |
 | `char/` | characteriser and Liberty writer |
 | `benches/` | specification benches (`overpower.sp`) and the comparisons with the kit's maj3_1 and dlrtp_1 (`maj3_1.sp`, `dlrtp_1.sp`, `compare.tcl`) |
+| `block/` | the routed block: netlist, SDC, flow configuration and the script of its picture |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF views |
 | `lib/` | committed Liberty for tt and ss |
 | `verilog/` | committed Verilog models |
-| `doc/` | library manual (cell descriptions, row layout, timing views) and design review table |
+| `doc/` | library manual (cell descriptions, row layout, timing views, routed block) and design review table |
 | `tests/` | unit tests, with `cases/` written for the project, `fixtures/` taken from elsewhere and `faults/` holding the fault patches |
 | `build/` | everything built, not committed |
 
-The hysteresis, hold and glitch benches and the routed block (`block/`) are added in later steps.
+The hysteresis, hold and glitch benches are added in a later step.
 
 ## Open items
 
