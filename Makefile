@@ -22,7 +22,7 @@ LIBS := $(CORNERS:%=build/lib/otkeep_%.lib)
 # timing session and the testbench on its SDF
 FLOW_DIR := build/block/flow
 ROUTED := $(FLOW_DIR)/results/sky130hd/ncl_pipe/base
-FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
   WORK_HOME=$(CURDIR)/$(FLOW_DIR) OTKEEP_CELLS="$(CELLS)"
 TIMING := build/block/timing/timing.txt
 TESTBENCH := build/block/testbench/testbench.txt
@@ -81,7 +81,8 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib)))
 
 # The flow reads the committed tt Liberty, as any design that uses the
 # library would, and the LEF and GDS just built. It starts afresh each time,
-# because its own make rules do not see a changed cell.
+# because its own make rules do not see a changed cell, and runs with -j1,
+# because its rules stop with "No rule to make target" under make -j.
 block: $(TIMING) $(TESTBENCH)
 
 $(ROUTED)/6_final.odb: block/ncl_pipe.v block/ncl_pipe.sdc block/config.mk lib/otkeep_tt.lib $(GDS)

@@ -126,8 +126,11 @@ proc otkeep::testbench_judge {figures} {
     if {[dict get $figures words_out] != $testbench_words} {
         lappend messages "[format %g [dict get $figures words_out]] of $testbench_words words out"
     }
-    if {[llength [dict get $figures periods]] != $testbench_words - 1} {
-        lappend messages "[llength [dict get $figures periods]] periods where [expr {$testbench_words - 1}] were expected"
+    set periods [dict get $figures periods]
+    if {[llength $periods] != $testbench_words - 1} {
+        lappend messages "[llength $periods] periods where [expr {$testbench_words - 1}] were expected"
+    } elseif {abs([tcl::mathfunc::max {*}$periods] - [dict get $figures largest_period_ns]) > 1e-9} {
+        lappend messages "the largest period is given as [dict get $figures largest_period_ns] ns, and the periods' largest is [tcl::mathfunc::max {*}$periods] ns"
     }
     return $messages
 }

@@ -306,5 +306,61 @@ test block-8.11 {a figure that is no number, or given twice, fails} -body {
         [catch {otkeep::testbench_parse "errors = 0\nerrors = 1\n"} message] $message
 } -result {1 {testbench line 1: '1.0.0' is not a number} 1 {testbench line 2: errors is given twice}}
 
+# figures of a clean run of three words, for the judge
+proc three_words {periods largest} {
+    dict create periods $periods messages {} latency_ns 1.0 words_out 3 errors 0 largest_period_ns $largest
+}
+
+test block-8.12 {the largest period must be the largest of the periods, in either order} -setup {
+    set saved $otkeep::testbench_words
+    set otkeep::testbench_words 3
+} -body {
+    list [otkeep::testbench_judge [three_words {2.0 3.0} 3.0]] [otkeep::testbench_judge [three_words {3.0 2.0} 3.0]] \
+        [otkeep::testbench_judge [three_words {2.0 3.0} 2.0]] [otkeep::testbench_judge [three_words {3.0 2.0} 2.0]]
+} -cleanup {
+    set otkeep::testbench_words $saved
+} -result {{} {} {{the largest period is given as 2.0 ns, and the periods' largest is 3.0 ns}} {{the largest period is given as 2.0 ns, and the periods' largest is 3.0 ns}}}
+
+test block-8.13 {an error that the testbench counts but does not print fails} -body {
+    set figures [dict create periods {1 1 1 1 1 1 1} messages {} latency_ns 1.0 words_out 8 errors 1 largest_period_ns 1]
+    otkeep::testbench_judge $figures
+} -result {{the testbench counted 1 errors and printed 0}}
+
+# a check that cannot run fails
+test block-9.1 {iverilog missing from PATH fails} -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch nothing]
+    # auto_execok keeps what it found before
+    array unset ::auto_execs
+    try {
+        otkeep::testbench_run [file join $scratch nopath] $netlist $models ""
+    } finally {
+        set env(PATH) $saved
+        array unset ::auto_execs
+    }
+} -returnCodes error -result {iverilog is not on PATH}
+
+test block-9.2 {openroad missing from PATH fails} -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch nothing]
+    # auto_execok keeps what it found before
+    array unset ::auto_execs
+    try {
+        otkeep::timing_main [file join $scratch nopath] $routed $sdc $netlist [list $lib]
+    } finally {
+        set env(PATH) $saved
+        array unset ::auto_execs
+    }
+} -returnCodes error -result {openroad is not on PATH}
+
+test block-9.3 {a missing SDF fails the testbench run} -body {
+    otkeep::testbench_run [file join $scratch nosdf] $netlist $models [file join $scratch none.sdf]
+} -returnCodes error -match glob -result {SDF */none.sdf: no such file}
+
+test block-9.4 {a netlist that Icarus cannot compile fails} -body {
+    set broken [write_case broken.v "module ncl_pipe (input a);\n  th22_1 c1 (.A(a), .B(a), .Z(nothing)\nendmodule\n"]
+    otkeep::testbench_run [file join $scratch broken] $broken $models ""
+} -returnCodes error -match glob -result {iverilog did not compile the testbench: *}
+
 file delete -force $scratch
 cleanupTests
