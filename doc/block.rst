@@ -158,10 +158,10 @@ other complaint of its SDF reader fails the run.
 Figures
 -------
 
-The figures are from ``make block`` in the work tree on 2026-12-20
-(``build/block/timing/timing.txt`` and
-``build/block/testbench/testbench.txt``), on the tree committed with this
-section.
+The figures are from ``build/block/timing/timing.txt`` and
+``build/block/testbench/testbench.txt`` of the ``.ci/run`` of commit eae6b72
+on a clean clone, on two cores (``taskset -c 0,1``), on 2026-12-20. A
+``make block`` in the work tree at d615413 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,11 @@ much. Without ``-gspecify`` the period reads a few ps, and a test requires
 the period of the SDF run to exceed the least time that the models' own
 delays allow round the first ring.
 
-A run of ``make block`` took 94 s on eight cores in the work tree, and the
-flow's stages add up to 48 s of it in the flow's log.
+In that CI run the flow's stages add up to 113 s in its log, and the flow
+took 2 min 49 s from its synthesis to its last report, beside the
+characterisation sessions on the same two cores. The timing step and the
+testbench take a few seconds each, and the sign-off's ``routed`` check took
+102 s.
 
 .. figure:: figures/ncl_pipe.png
 
