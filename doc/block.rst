@@ -192,7 +192,8 @@ on a clean clone, on two cores (``taskset -c 0,1``), on 2026-12-20. A
      - 0.106 ns
 
 The two latency figures differ by the rounding of each SDF value to the
-testbench's 1 ps resolution. The testbench's period is that of the first
+testbench's 1 ps resolution: the nine SDF values along OpenSTA's path add up
+to 1.4815 ns, and to 1.480 ns once each is rounded to 1 ps. The testbench's period is that of the first
 ring, because the sender and the receiver answer at once and the other ring
 is faster. It lies below OpenSTA's sum because OpenSTA takes the slowest
 rails in each phase, while a pair of words passes the slowest DATA rails and
