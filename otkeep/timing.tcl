@@ -164,6 +164,15 @@ proc otkeep::timing_parse {log} {
     return $parsed
 }
 
+# fails unless the session cut exactly the pins that the SDC breaks, in its order
+proc otkeep::check_cut {parsed breaks} {
+    set cut [lmap entry [dict get $parsed breaks] {lindex $entry 0}]
+    set wanted [lmap pair $breaks {join $pair /}]
+    if {$cut ne $wanted} {
+        fail "the session cut {[join $cut]} where the SDC breaks {[join $wanted]}"
+    }
+}
+
 proc otkeep::timing_run {out results sdc libs} {
     global env
     variable timing_script
@@ -206,6 +215,7 @@ proc otkeep::timing_run {out results sdc libs} {
     if {$status || ![dict get $parsed done]} {
         fail "openroad stopped before the end of the session; see $log"
     }
+    check_cut $parsed $breaks
     foreach key {core placed} {
         if {![dict exists $parsed $key]} {
             fail "the session gave no $key area; see $log"

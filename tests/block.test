@@ -180,6 +180,15 @@ test block-6.2 {errors of OpenROAD are collected} -body {
     dict get [otkeep::timing_parse "\[ERROR STA-2204\] get_property NULL is not an object.\nError: timing_openroad.tcl, 121 STA-2204\n"] errors
 } -result {{[ERROR STA-2204] get_property NULL is not an object.} {Error: timing_openroad.tcl, 121 STA-2204}}
 
+test block-6.3 {the session must cut each pin that the SDC breaks, and no other} -body {
+    set breaks {{r1_0 ki} {r1_1 ki}}
+    set both [otkeep::timing_parse "otkeep-timing break r1_0/ki k2 c2/Z\notkeep-timing break r1_1/ki k2 c2/Z\n"]
+    set one [otkeep::timing_parse "otkeep-timing break r1_0/ki k2 c2/Z\n"]
+    set other [otkeep::timing_parse "otkeep-timing break r1_0/ki k2 c2/Z\notkeep-timing break r2_0/ki k3 c3/Z\n"]
+    list [otkeep::check_cut $both $breaks] [catch {otkeep::check_cut $one $breaks} message] $message \
+        [catch {otkeep::check_cut $other $breaks} message] $message
+} -result {{} 1 {the session cut {r1_0/ki} where the SDC breaks {r1_0/ki r1_1/ki}} 1 {the session cut {r1_0/ki r2_0/ki} where the SDC breaks {r1_0/ki r1_1/ki}}}
+
 # the timing session on the routed block
 
 test block-7.1 {the routed block is timed with no loop, and its figures are written} -body {
