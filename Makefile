@@ -1,6 +1,8 @@
 CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1
 TARGET := hd272
 CORNERS := tt ss
+# corners of make corners, which CI does not run
+FURTHER := ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RETARGETER := otkeep/common.tcl otkeep/fold.tcl otkeep/tracks.tcl otkeep/plan.tcl otkeep/draw.tcl otkeep/emit.tcl
@@ -17,6 +19,8 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/otkeep_%.lib)
+MARGINS := $(addprefix build/benches/,hysteresis.sp hold.sp glitch.sp)
+FURTHER_LIBS := $(FURTHER:%=build/corners/otkeep_%.lib)
 
 # the routed block: OpenROAD-flow-scripts in build/block/flow, then the
 # timing session and the testbench on its SDF
@@ -27,12 +31,12 @@ FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=
 TIMING := build/block/timing/timing.txt
 TESTBENCH := build/block/testbench/testbench.txt
 
-.PHONY: all cells lib block picture views compare access test unit signoff clean
+.PHONY: all cells lib block picture views compare access corners test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lib block signoff
 
-cells: $(GDS) $(CDL) $(VERILOG)
+cells: $(GDS) $(CDL) $(VERILOG) $(MARGINS)
 
 # one Magic session per cell writes its .mag, GDS and LEF together
 build/gds/%.gds: cells/%.tcl templates/$(TARGET).tcl $(RETARGETER)
@@ -48,6 +52,11 @@ build/cdl/%.cdl: cells/%.tcl templates/$(TARGET).tcl otkeep/cdl.tcl otkeep/commo
 build/verilog/%.v: cells/%.tcl lib/otkeep_tt.lib otkeep/verilog.tcl otkeep/liberty.tcl otkeep/logic.tcl otkeep/common.tcl
 	@mkdir -p build/verilog
 	tclsh otkeep/verilog.tcl $< lib/otkeep_tt.lib $@
+
+# the hysteresis, hold and glitch decks, from the function and state
+# entries of every cell
+$(MARGINS) &: $(CELLS:%=cells/%.tcl) benches/margins.tcl otkeep/common.tcl otkeep/logic.tcl char/arcs.tcl
+	tclsh benches/margins.tcl build/benches $(CELLS:%=cells/%.tcl)
 
 $(GDS): | build
 build:
@@ -66,18 +75,20 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 # kept after the run, for the sign-off and make compare
 .SECONDARY: $(EXTRACTED)
 
-# the rules of one corner (1) whose Liberty goes to folder (2): build/lib
-# for the corners that are signed off; further corners take another folder,
-# so that the rebuilt check of lib/ pairs the committed files with theirs
+# the rules of one corner (1) of the limits file (3) whose Liberty goes to
+# folder (2): build/lib for the corners that CI signs off; further corners
+# take another folder, so that the rebuilt check of lib/ pairs the committed
+# files with theirs
 define corner_rules
-build/char/$(1)/%.lib: build/extracted/%.spice build/gds/%.gds cells/%.tcl $$(CHARACTERISER) signoff/otkeep.limits.toml
-	tclsh char/char.tcl $(1) $$* $$@
+build/char/$(1)/%.lib: build/extracted/%.spice build/gds/%.gds cells/%.tcl $$(CHARACTERISER) $(3)
+	tclsh char/char.tcl $(1) $$* $$@ $(3)
 
 $(2)/otkeep_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $$(MERGER)
 	@mkdir -p $(2)
 	tclsh char/merge.tcl $$@ $(CELLS:%=build/char/$(1)/%.lib)
 endef
-$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib)))
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner),build/lib,signoff/otkeep.limits.toml)))
+$(foreach corner,$(FURTHER),$(eval $(call corner_rules,$(corner),build/corners,signoff/otkeep_corners.limits.toml)))
 
 # The flow reads the committed tt Liberty, as any design that uses the
 # library would, and the LEF and GDS just built. It starts afresh each time,
@@ -103,13 +114,14 @@ picture: $(ROUTED)/6_final.odb block/picture.py
 
 # copy rebuilt views over the committed ones; the models are remade from
 # the Liberty just copied, so a new cell needs no model before its first
-views: $(GDS) $(CDL) lib
+views: $(GDS) $(CDL) $(MARGINS) lib
 	mkdir -p cdl lef lib verilog
 	cp $(CDL) cdl/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(LIBS) lib/
 	$(MAKE) $(VERILOG)
 	cp $(VERILOG) verilog/
+	cp $(MARGINS) benches/
 
 # th23_1 beside the kit's maj3_1 at ss, and drlatr_1 beside dlrtp_1 at ss
 # and tt, each pair extracted the same way
@@ -123,6 +135,13 @@ compare: build/extracted/th23_1.spice build/extracted/drlatr_1.spice
 # OpenROAD; the LEFs are written with the GDS
 access: $(GDS)
 	tclsh otkeep/access.tcl build/access $(LEF)
+
+# The benches and the Liberty at all eight corners of the corners limits,
+# the six that CI leaves out characterised into build/corners; not part of
+# CI, and a release needs it to pass.
+corners: cells
+	$(MAKE) -j$(JOBS) $(LIBS) $(FURTHER_LIBS)
+	signoff run signoff/otkeep_corners.toml
 
 unit:
 	tclsh tests/run.tcl

@@ -1,6 +1,7 @@
-# tclsh char/char.tcl CORNER CELL OUT.lib
+# tclsh char/char.tcl CORNER CELL OUT.lib ?LIMITS?
 #
-# Characterises one cell at one corner in the run folder build/char/CORNER/CELL/,
+# Characterises one cell at one corner of LIMITS (by default the limits of
+# the signed-off corners) in the run folder build/char/CORNER/CELL/,
 # in two ngspice sessions (the states deck and the tables deck, each with
 # its log), and writes a library of that cell alone.
 # char/merge.tcl joins such libraries into the corner's Liberty.
@@ -17,10 +18,13 @@ foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
 proc otkeep::characterise {arguments} {
     variable repository
     variable limits
-    if {[llength $arguments] != 3} {
-        fail "usage: tclsh char/char.tcl CORNER CELL OUT.lib"
+    if {[llength $arguments] ni {3 4}} {
+        fail "usage: tclsh char/char.tcl CORNER CELL OUT.lib ?LIMITS?"
     }
     lassign $arguments corner_name name out
+    if {[llength $arguments] == 4} {
+        set limits [lindex $arguments 3]
+    }
     set out [file normalize $out]
     file delete -- $out
     cd $repository

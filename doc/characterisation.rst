@@ -132,7 +132,10 @@ error control, with ``reltol`` 1e-5 and ``trtol`` 1 (ngspice's defaults are
 points keep the default tolerances. A step forced over a whole table run put
 most of its points into the walk and the settling, where nothing moves. The
 runs keep only the pins' voltages and the sources' currents, which is all
-that they measure.
+that they measure. The settling time allowed per pF of load is 50 ns at tt,
+100 ns at ss and 60 ns at ff, sf and fs. ff had 40 ns at first, with which
+drlatr_1's ``ko`` at ff and -40 C, rising through two series hvt pfets into
+the largest load, ended 1.3 % short of VPWR.
 
 The results reader refuses an output that ends further than 1 % of vdd from its rail, a
 leakage state whose output is further than 10 % of vdd from its rail, a
@@ -421,3 +424,166 @@ figures are from the run of 2026-12-20 with A's wire on the upper channel
 track (library manual, Row layout). The slowest set is B
 last after C (B and C together on the schematic) and the slowest reset at ss
 is C falling last, at the top of the stack. The layout added 24 to 32 %.
+
+Margin benches
+--------------
+
+The hysteresis, hold and glitch rows of the specification are judged by
+``benches/hysteresis.sp``, ``benches/hold.sp`` and ``benches/glitch.sp``.
+``benches/margins.tcl`` writes the three decks from the ``function`` and
+``state`` entries of the cells in the Makefile's cell list, so the expected
+outputs never come from the circuit under test. The decks are committed, and
+the ``rebuilt`` check of the sign-off holds them to a fresh write by
+``make cells``. A new cell joins the decks when it joins the cell list.
+
+The reset inputs are found from the function entry alone: an input pin is a
+reset input when one of its levels fixes every output whatever the other
+inputs and the held values are. This gives ``RESET_B`` at 0 for th22r0_1 and
+drlatr_1 and ``SET_B`` at 0 for th22r1_1. The device roles are not read, so
+a planted fault in the devices leaves the decks unchanged.
+
+Hysteresis
+~~~~~~~~~~
+
+One instance of each cell, with 10 fF on each output, walks a list of input
+vectors. The walk starts at NULL with the reset inputs idle. It then runs one
+DATA-NULL cycle for each set of data inputs that can be DATA together (a
+legal vector) and for each pair of a rise order and a fall order. An order is
+any sequence of groups of inputs, where the inputs of a group move together,
+so two inputs move in three orders and three inputs in thirteen. A cell with a
+reset input is then brought through single input edges into each state that
+the function can reach with the reset inputs idle, and each reset input is
+asserted and released there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - Data steps after NULL
+     - Steps in all
+   * - th22_1
+     - 34
+     - 35
+   * - th23_1
+     - 902
+     - 903
+   * - drlatr_1
+     - 66
+     - 141
+
+Edges are 150 ps ramps from rail to rail, 2 ns apart, and every output is
+sampled 1.9 ns after each edge. A sample is right when it lies within 10 % of
+vdd of the value that Z = set + Z- * hold1 gives for the step, and
+``CELL_errors`` is the number of samples less the number that are right, so a
+sample that was not measured, or that reads as no number, counts as an error.
+drlatr_1's ``ko`` is sampled against its own entry, the NOR of the two rails.
+
+Hold
+~~~~
+
+A keeper node is held alone where the input vector, with the reset inputs
+idle, makes the set term of its output 0 and the hold1 term 1. Each such
+vector and each value that the output can hold there has its own instance,
+brought to it by the shortest walk of single input edges from a vector that
+fixes the outputs. th22_1 has four held states (A alone or B alone high, with
+Z at 0 or 1), th23_1 six and drlatr_1 twelve. The keeper node is probed by its
+name in ``state``, and its rail is the inverse of its output.
+
+The hold starts 1 us after the last input edge, when the keeper has restored
+the node from that edge, and lasts 1 ms. The figure of each instance is the
+larger of the node's rise above its rail and its fall below it, in % of vdd.
+The row sets 125 C at each corner. The deck integrates with Gear's method,
+because the trapezoidal rule rang by about 50 uV from step to step on a node
+that sits still for steps of 10 us. ngspice prints a measured voltage to seven
+digits, which limits the figure to steps of about 1 uV (6e-5 % of vdd at
+1.80 V).
+
+Glitch
+~~~~~~
+
+Each held state of the hold deck receives 5 fC into its keeper node as a
+double-exponential current with time constants of 5 ps and 50 ps, through a
+zero-volt source whose integral is printed as ``CELL_N_charge``. The charge
+pulls a node held high down and pushes a node held low up. The figure is the
+output's largest excursion toward its other rail in the 5 ns after the pulse,
+in % of vdd. The node's own excursion is printed beside it as
+``CELL_N_node_pct``.
+
+A transient that ends before its stop time makes ngspice measure a window that
+lies past its data as 0 at 0 s, which would read as a pass. Each deck
+therefore checks the last time point first and, if the run ended early, exits
+with status 1 before it prints a figure.
+
+Figures
+~~~~~~~
+
+The largest figure of each bench among the five cells, from ``signoff run
+signoff/otkeep.toml`` on 2026-12-20 (hold at 125 C at both corners):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - tt, 1.80 V, 27 C
+     - ss, 1.60 V, -40 C
+     - Limit
+   * - hysteresis (steps)
+     - 0 in every cell
+     - 0 in every cell
+     - 0
+   * - hold (% of vdd)
+     - 0.00056 (th22r1_1)
+     - 0.00063 (th22r1_1, drlatr_1)
+     - 10
+   * - glitch (% of vdd)
+     - 0.78 (th22_1)
+     - 0.73 (th22_1)
+     - 40
+   * - overpower (ns)
+     - 0.390 (th22r1_1)
+     - 0.646 (th22_1)
+     - 0.8
+
+The largest glitch is th22_1 with Z at 1 and A alone high, where the node is
+pushed up from VGND to 0.41 V and the output dips by 14 mV at tt. In the
+schematic runs of the specification calibration it took 20 fC to flip th22.
+
+The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
+VGND. In the faults check of the same run the hold row of th22_1 read
+100.0 % of vdd at tt and 125 C, with four of its eight values past the limit:
+with A or B alone high and Z at 1 nothing holds the node low, and it rose to
+VPWR within the hold.
+
+Checks of the figures
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/margins.test`` runs the three decks, written for th22_1 alone, on a
+behavioural C-element (``tests/cases/margins/th22_1.sp``) whose keeper, leak,
+node capacitance and output can be set. It requires no error from the good
+element, one error when the output is inverted for one sample, an error in
+every sample when the output is stuck at half of vdd, and one error when one
+sample's measure is removed. A 10 kohm keeper against an 89.01 kohm leak must
+read 10.1 % of vdd, just past the limit, with the leak toward VGND (the node
+falls below its high rail) and toward twice VPWR (the node rises above it), so
+that each side of the larger-of-two is taken when it is the larger. A
+6.6 fF node with a 1 Mohm keeper must give the glitch of the closed-form RC
+response, 40.6 %, within 1 %. Runs cut short must exit with status 1 and print
+no figure.
+
+Two tests set the extracted th22_1 at tt against a second simulation and a
+hand calculation:
+
+- Hold, 125 C, A low and B high, Z at 0: the deck gave 0.000389 % of vdd and
+  an operating point of the same state with the node set high gave
+  0.000385 %, within the 5 % that the test allows.
+- Glitch, 27 C, the same state: the node fell by 36.1 % of vdd. Its
+  capacitance, with sn joined through MNB, is 7.73 fF from the extracted
+  wiring capacitance, the oxide and overlap of the output inverter's gates and
+  of MNB's channel and the zero-bias junctions, with the figures of the kit's
+  tt models, and 5 fC on 7.73 fF is 35.9 %. The test allows 25 %.
+
+The glitch estimate is not as close in every state. With A high and B low
+the node fell by 22.1 % against an estimate of about 32 % with sp joined
+through MPB, which the test does not cover.

@@ -149,7 +149,7 @@ that will cover them.
        which takes about 65 minutes on two cores.
      - medium
      - Liberty is committed for tt and ss only. ``make corners`` writes the
-       other corners under ``build/lib/``.
+       other corners under ``build/corners/`` (see S2).
      - ``make lib`` writes the tt and ss Liberty, the sessions of each cell
        and corner side by side, and the CI stage times are given with each
        landing.
@@ -206,7 +206,9 @@ for them.
        signoff/otkeep.toml`` on 2026-12-20 drove the extracted cell through
        108 steps of legal vectors at tt and at ss and found ``ko`` as the
        Liberty and Verilog function say, 1 at NULL and 0 at DATA. The
-       absolute check of the hysteresis bench comes with that bench.
+       hysteresis bench samples ``ko`` against its own entry in each of its
+       141 steps, and found no error at tt or at ss in ``signoff run
+       signoff/otkeep.toml`` on 2026-12-20.
    * - 2
      - CI runs tt and ss only, and the ff, sf and fs corners run only under
        ``make corners``, which no release step called. A change that breaks
@@ -430,8 +432,8 @@ S2 with the characterisation session of each cell and corner.
      - medium
      - ``char/merge.tcl`` joins the cells in the order of the Makefile's cell
        list. The Makefile's rules of a corner take the folder of its Liberty,
-       ``build/lib`` for tt and ss; ``make corners`` is to give its corners
-       ``build/corners`` when it is written.
+       ``build/lib`` for tt and ss, and ``build/corners`` for the six corners
+       of ``make corners``.
      - ``tests/char.test`` char-10.1 to 10.10: the committed Liberty cut
        into cells merges back into the same bytes, the order given is the
        order written, and mismatched headers, a part with no header, two

@@ -643,13 +643,19 @@ test char-10.8 {the merge of one part writes that part} -body {
         [expr {[otkeep::read_file $out out] eq [dict get $parts th22r1_1]}]
 } -result {{0 {}} 1}
 
-test char-10.9 {the characteriser takes a corner, a cell and an output, and refuses others before ngspice} -body {
+test char-10.9 {the characteriser takes a corner, a cell, an output and a limits file, and refuses others before ngspice} -body {
     set out [file join $scratch parts char.lib]
     list [run_tool [file join $root char char.tcl] tt th22_1] \
         [run_tool [file join $root char char.tcl] ff th22_1 $out] \
+        [run_tool [file join $root char char.tcl] ff_hot th22_1 $out signoff/otkeep.limits.toml] \
+        [run_tool [file join $root char char.tcl] ff_hot th22_1 $out signoff/none.limits.toml] \
+        [run_tool [file join $root char char.tcl] tt th22_1 $out signoff/otkeep.limits.toml extra] \
         [run_tool [file join $root char char.tcl] tt th99_1 $out] [file exists $out]
-} -result [list {1 {char: usage: tclsh char/char.tcl CORNER CELL OUT.lib}} \
+} -result [list {1 {char: usage: tclsh char/char.tcl CORNER CELL OUT.lib ?LIMITS?}} \
     {1 {char: corner 'ff' is not in the limits file (it has tt, ss)}} \
+    {1 {char: corner 'ff_hot' is not in the limits file (it has tt, ss)}} \
+    {1 {char: limits signoff/none.limits.toml: no such file}} \
+    {1 {char: usage: tclsh char/char.tcl CORNER CELL OUT.lib ?LIMITS?}} \
     {1 {char: cell cells/th99_1.tcl: no such file}} 0]
 
 # sections of a model library

@@ -32,7 +32,7 @@ make         # build the library and the routed block, and sign them off with si
 make test    # the same builds, unit tests in tests/, the pin access check, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/` and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make block` routes the block `block/ncl_pipe.v` with OpenROAD-flow-scripts, times it in an OpenSTA session of its own and runs its testbench on the SDF of that session (library manual, Routed block); `make picture` draws the routed block into `doc/figures/ncl_pipe.png` and is not part of CI. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`; it is not part of CI.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/`, with the hysteresis, hold and glitch decks, and runs no sign-off. It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make block` routes the block `block/ncl_pipe.v` with OpenROAD-flow-scripts, times it in an OpenSTA session of its own and runs its testbench on the SDF of that session (library manual, Routed block); `make picture` draws the routed block into `doc/figures/ncl_pipe.png` and is not part of CI. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`; it is not part of CI. `make corners` characterises the cells at the six corners of `signoff/otkeep_corners.limits.toml` that CI leaves out (ff at 1.95 V, sf and fs at 1.80 V, each at -40 C and 125 C) into `build/corners/`, and runs `signoff run signoff/otkeep_corners.toml`, which judges the benches and the Liberty at all eight corners; it is not part of CI either.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
@@ -44,7 +44,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
 | `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader, pin access check, timing session and testbench runner of the routed block |
 | `char/` | characteriser and Liberty writer |
-| `benches/` | specification benches (`overpower.sp`) and the comparisons with the kit's maj3_1 and dlrtp_1 (`maj3_1.sp`, `dlrtp_1.sp`, `compare.tcl`) |
+| `benches/` | specification benches (`overpower.sp`, and `hysteresis.sp`, `hold.sp` and `glitch.sp`, which `margins.tcl` writes from the cell dicts) and the comparisons with the kit's maj3_1 and dlrtp_1 (`maj3_1.sp`, `dlrtp_1.sp`, `compare.tcl`) |
 | `block/` | the routed block: netlist, SDC, flow configuration and the script of its picture |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
@@ -54,8 +54,6 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | `doc/` | library manual (cell descriptions, row layout, timing views, routed block) and design review table |
 | `tests/` | unit tests, with `cases/` written for the project, `fixtures/` taken from elsewhere and `faults/` holding the fault patches |
 | `build/` | everything built, not committed |
-
-The hysteresis, hold and glitch benches are added in a later step.
 
 ## Open items
 
@@ -75,7 +73,7 @@ A release needs all of the following on the release commit:
 - a passing `signoff run signoff/otkeep.toml --release`,
 - a passing `make corners`, which runs ff, sf and fs at -40 C and 125 C.
 
-Because CI runs tt and ss only, the last condition is what keeps the hold, glitch and overpower margins at the other corners. `make corners` does not exist yet, so no release can be cut until it does.
+Because CI runs tt and ss only, the last condition is what keeps the hysteresis, hold, glitch and overpower margins and the Liberty at the other corners.
 
 ## Figures
 
