@@ -140,7 +140,7 @@ access: $(GDS)
 # the six that CI leaves out characterised into build/corners; not part of
 # CI, and a release needs it to pass.
 corners: cells
-	$(MAKE) -j$(JOBS) $(LIBS) $(FURTHER_LIBS)
+	$(MAKE) -j$(JOBS) $(LIBS) $(FURTHER_LIBS) block
 	signoff run signoff/otkeep_corners.toml
 
 unit:

@@ -432,7 +432,8 @@ proc otkeep::hysteresis_deck {cells} {
 }
 
 # one instance per held state, brought there by its path; returns
-# {lines cases}, each case a dict of cell, output, node, value, nets, instance
+# {lines cases longest}, each case a dict of cell, output, node, value, nets
+# and instance, and longest the number of vectors in the longest path
 proc otkeep::held_instances {cells} {
     variable load_ff
     set lines {}
@@ -470,7 +471,7 @@ proc otkeep::end_check {} {
         "end" ""]
 }
 
-# larger of two measured values, written so that a nan in either gives nan
+# the larger of two measured values, in the arithmetic of a let line
 proc otkeep::larger {a b} {
     return "($b) + (($a) gt ($b)) * (($a) - ($b))"
 }

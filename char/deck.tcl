@@ -25,7 +25,7 @@ namespace eval otkeep {
     # time after the input ramp for the output and the supply current to
     # settle, per pF of load; the results reader checks that the output did
     variable settle_base_ns 1.0
-    variable settle_ns_per_pf {tt 50 ss 100 ff 60 sf 60 fs 60}
+    variable settle_ns_per_pf {tt 50 ss 100 ff 60 sf 100 fs 60}
     variable leak_gmin 1e-15
     variable tran_gmin 1e-12
     # truncation error control of the transients (ngspice's defaults are

@@ -133,9 +133,10 @@ points keep the default tolerances. A step forced over a whole table run put
 most of its points into the walk and the settling, where nothing moves. The
 runs keep only the pins' voltages and the sources' currents, which is all
 that they measure. The settling time allowed per pF of load is 50 ns at tt,
-100 ns at ss and 60 ns at ff, sf and fs. ff had 40 ns at first, with which
-drlatr_1's ``ko`` at ff and -40 C, rising through two series hvt pfets into
-the largest load, ended 1.3 % short of VPWR.
+100 ns at ss and sf, and 60 ns at ff and fs. drlatr_1's ``ko`` rises through
+two series hvt pfets, and at -40 C it ended 1.3 % short of VPWR at ff with
+40 ns per pF and 1.1 % short at sf with 60 ns per pF, where the reader
+requires 1 %.
 
 The results reader refuses an output that ends further than 1 % of vdd from its rail, a
 leakage state whose output is further than 10 % of vdd from its rail, a
@@ -546,6 +547,59 @@ signoff/otkeep.toml`` on 2026-12-20 (hold at 125 C at both corners):
      - 0.646 (th22_1)
      - 0.8
 
+``make corners`` runs the same benches and the Liberty checks at the six
+further corners of the corners limits. Its largest figures, from ``signoff
+run signoff/otkeep_corners.toml`` under ``make corners`` on 2026-12-20 (hold
+at 125 C at every corner, so the cold and hot corners of one process share
+their hold figure):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - ff -40 C
+     - ff 125 C
+     - sf -40 C
+     - sf 125 C
+     - fs -40 C
+     - fs 125 C
+   * - hysteresis
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - hold (%)
+     - 0.0035
+     - 0.0035
+     - 0.0016
+     - 0.0016
+     - 0.0026
+     - 0.0026
+   * - glitch (%)
+     - 0.71
+     - 0.71
+     - 0.74
+     - 0.80
+     - 0.75
+     - 0.72
+   * - overpower (ns)
+     - 0.321
+     - 0.344
+     - 0.455
+     - 0.405
+     - 0.359
+     - 0.437
+
+ff runs at 1.95 V and sf and fs at 1.80 V. The largest hold figures are
+th23_1 at ff and fs and th22r1_1 at sf, the largest glitch is th22_1 at every
+corner, and the slowest overpower case is th22r1_1 at all corners but fs at
+125 C, where it is th23_1. The Liberty of all eight corners passed the
+sign-off's liberty, logic and arcs checks in the same run (1004 of 1004 arcs
+re-simulated within the check's tolerance).
+
 The largest glitch is th22_1 with Z at 1 and A alone high, where the node is
 pushed up from VGND to 0.41 V and the output dips by 14 mV at tt. In the
 schematic runs of the specification calibration it took 20 fC to flip th22.
@@ -575,9 +629,13 @@ no figure.
 Two tests set the extracted th22_1 at tt against a second simulation and a
 hand calculation:
 
-- Hold, 125 C, A low and B high, Z at 0: the deck gave 0.000389 % of vdd and
-  an operating point of the same state with the node set high gave
-  0.000385 %, within the 5 % that the test allows.
+- Hold, 125 C, A low and B high, Z at 0: the deck gave 0.000389 % of vdd
+  (7 uV) and an operating point of the same state with the node set high
+  gave 0.000385 %, within the 5 % that the test allows. At that operating
+  point the keeper pfet carries 74 pA, which the off devices MNA and MNK
+  and the junctions on zn and sn draw from the node, and a lone keeper pfet
+  with 10 mV across it shows 94 kohm. Their product, 7.0 uV or 0.000387 %,
+  is within the 10 % that the test allows.
 - Glitch, 27 C, the same state: the node fell by 36.1 % of vdd. Its
   capacitance, with sn joined through MNB, is 7.73 fF from the extracted
   wiring capacitance, the oxide and overlap of the output inverter's gates and

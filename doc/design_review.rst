@@ -218,14 +218,17 @@ for them.
      - high
      - A release also needs a passing ``make corners`` run on the release
        commit, as stated in the release section of the README.
-     - Open. ``make corners`` does not exist yet, so the case stands on
-       ``signoff/pending`` as ``plan:review:release_corners``.
+     - Closed. ``make corners`` characterises the six further corners and
+       runs ``signoff run signoff/otkeep_corners.toml``, which judges the
+       hysteresis, hold, glitch and overpower rows and the Liberty at all
+       eight corners. Its run on 2026-12-20 met every row of the five built
+       cells at every corner (Timing views, Margin benches).
 
 Found while building
 --------------------
 
-These cases came up while the timing views were built. Each changed a part of
-the plan and is kept here with its cover.
+These cases came up while the timing views and the margin benches were built.
+Each changed a part of the plan and is kept here with its cover.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +392,38 @@ the plan and is kept here with its cover.
        state. The ``arcs`` check of the sign-off passed 250 of 250 items on
        these tables (2026-12-20).
      - Named in the closing note of the landing that found it.
+   * - B12
+     - ngspice measures a ``max`` or ``min`` window that lies past the end of
+       the data as 0 at 0 s and carries on. A hold run cut short printed 0 %
+       for the nodes held low, which reads as a pass.
+     - high
+     - Each margin deck compares its last time point with its stop time
+       before it prints a figure, and exits with status 1 if the run ended
+       early.
+     - ``tests/margins.test`` margins-5.5, 6.4 and 7.3: each deck cut short
+       exits with status 1 and prints no figure.
+   * - B13
+     - The first hold window began 2 to 6 ns after the last input edge, and
+       its figure was mostly the keeper restoring the node from that edge (up
+       to 0.42 % of vdd, th22r1_1 at ss) rather than leakage (under
+       0.001 %). With the trapezoidal rule the node also rang by about 50 uV
+       from one 10 us step to the next.
+     - low
+     - The hold starts 1 us after the last edge, and the hold deck
+       integrates with Gear's method.
+     - ``tests/margins.test`` margins-8.1: the hold figure of th22_1 against
+       its operating point and against the keeper's current times its
+       resistance.
+   * - B14
+     - The first deck writer took the reset inputs from the gates of the
+       ``reset_input`` devices. The planted fault ``th22r0_reset_swap``
+       moves those gates to A, so the writer refused the faulted cell, its
+       ``make cells`` failed and the faults check counted no catch.
+     - medium
+     - Reset inputs are read from the function entry alone: a pin at one
+       level of which every output is known.
+     - ``tests/margins.test`` margins-1.3 and 1.4, and the faults check of
+       ``signoff run signoff/otkeep.toml``.
 
 Second round of the architecture review
 ---------------------------------------
@@ -438,7 +473,9 @@ S2 with the characterisation session of each cell and corner.
        into cells merges back into the same bytes, the order given is the
        order written, and mismatched headers, a part with no header, two
        cells in a part, a cell twice, a garbled cell line, a part cut short
-       and a missing part are refused.
+       and a missing part are refused. After ``make corners`` on 2026-12-20
+       the ``rebuilt`` check of ``signoff run signoff/otkeep.toml`` passed 20
+       of 20 items with the six further corners in ``build/corners``.
    * - S3
      - The pin access check was placed in the wiring step, where it has no LEF
        and no sky130hd site, would refuse the relaxed333 source emission and

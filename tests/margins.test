@@ -360,19 +360,44 @@ test margins-7.3 {a glitch run that ends before the pulse exits with status 1 an
 } -result {1 1 {}}
 
 # th22_1 as extracted, against a second simulation and a hand calculation
-test margins-8.1 {the hold figure of th22_1 with A low and B high equals the operating point of that state} -body {
+test margins-8.1 {the hold figure of th22_1 with A low and B high equals its operating point and the keeper's current times its resistance} -body {
     set log [run_deck hold_cell [otkeep::hold_deck [list [cell th22_1]]] [cell_header tt 125 1.8]]
     set held [lindex [figures $log th22_1_droop_pct] 0]
-    set deck [join [concat [list "th22_1 held high at A=0 B=1"] [cell_header tt 125 1.8] {
-        "Vpwr vpwr 0 1.8" "Va a 0 0" "Vb b 0 1.8" "X1 a b 0 0 vpwr vpwr z th22_1"
-        ".nodeset v(x1.zn)=1.8 v(z)=0" ".control" "op" "let pct = 100 * (1.8 - v(x1.zn)) / 1.8"
-        "echo pct = $&pct" ".endc" ".end"}] \n]
+
+    # the keeper pfet as extracted: gate Z, one end on zn, 2 um long
+    set keeper ""
+    set extracted [file join $root build extracted th22_1.spice]
+    foreach line [split [otkeep::read_file $extracted netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name drain gate source bulk model
+        if {[string match X* $name] && $gate eq "Z" && "zn" in [list $drain $source]
+                && [string match *pfet* $model] && "l=2" in $words} {
+            set keeper $name
+        }
+    }
+    if {$keeper eq ""} {
+        error "no keeper pfet in $extracted"
+    }
+
+    # The same state at its operating point, and beside it a lone keeper
+    # pfet with 10 mV across it, whose current gives its resistance.
+    set current "@m.x1.[string tolower $keeper].msky130_fd_pr__pfet_01v8_hvt\[id\]"
+    set deck [join [concat [list "th22_1 held high at A=0 B=1"] [cell_header tt 125 1.8] [list \
+        "Vpwr vpwr 0 1.8" "Va a 0 0" "Vb b 0 1.8" "X1 a b 0 0 vpwr vpwr z th22_1" \
+        ".nodeset v(x1.zn)=1.8 v(z)=0" \
+        "Vlone lone 0 1.79" "Xlone lone 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2" \
+        ".control" "save all $current" "op" \
+        "let pct = 100 * (1.8 - v(x1.zn)) / 1.8" "let keeper = abs($current)" \
+        "let ohms = 0.01 / abs(i(Vlone))" "let hand = 100 * keeper * ohms / 1.8" \
+        "echo pct = \$&pct" "echo hand = \$&hand" ".endc" ".end"]] \n]
     set folder [file join $scratch hold_op]
     file mkdir $folder
     otkeep::write_file [file join $folder run.sp] $deck
-    set point [lindex [figures [run_in $folder] pct] 0]
-    list [expr {$held > 0}] [expr {abs($held / $point - 1) < 0.05}]
-} -result {1 1}
+    set log [run_in $folder]
+    set point [lindex [figures $log pct] 0]
+    set hand [lindex [figures $log hand] 0]
+    list [expr {$held > 0}] [expr {abs($held / $point - 1) < 0.05}] [expr {abs($held / $hand - 1) < 0.1}]
+} -result {1 1 1}
 
 test margins-8.2 {the node swing of th22_1 held high at A low and B high is the charge over the node's capacitance} -body {
     set log [run_deck glitch_cell [otkeep::glitch_deck [list [cell th22_1]]] [cell_header tt 27 1.8]]
