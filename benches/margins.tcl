@@ -101,6 +101,16 @@ proc otkeep::state_nodes {cell} {
     return $nodes
 }
 
+# whether no reset input of controls is at its active level in vector
+proc otkeep::idle {controls vector} {
+    dict for {pin level} $controls {
+        if {[dict get $vector $pin] == $level} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # every ordered partition of items into blocks that move together
 proc otkeep::weak_orders {items} {
     if {![llength $items]} {
@@ -209,13 +219,7 @@ proc otkeep::hysteresis_walk {cell} {
         set states [dict get [walk_states $cell] states]
         foreach key [lsort -dictionary [dict keys $states]] {
             set state [dict get $states $key]
-            set idle 1
-            dict for {pin level} $controls {
-                if {[dict get $state vector $pin] == $level} {
-                    set idle 0
-                }
-            }
-            if {!$idle} {
+            if {![idle $controls [dict get $state vector]]} {
                 continue
             }
             foreach target [dict get $state path] {
@@ -268,13 +272,7 @@ proc otkeep::held_states {cell} {
     foreach key [lsort -dictionary [dict keys $states]] {
         set state [dict get $states $key]
         set vector [dict get $state vector]
-        set idle 1
-        dict for {pin level} $controls {
-            if {[dict get $vector $pin] == $level} {
-                set idle 0
-            }
-        }
-        if {!$idle} {
+        if {![idle $controls $vector]} {
             continue
         }
         dict for {output node} $nodes {
@@ -367,7 +365,7 @@ proc otkeep::walked_instance {cell instance vectors} {
     return [list $lines $nets]
 }
 
-proc otkeep::deck_cells {paths} {
+proc otkeep::load_cells {paths} {
     set cells {}
     foreach path $paths {
         lappend cells [load_cell $path]
@@ -568,7 +566,7 @@ proc otkeep::write_margins {arguments} {
         fail "usage: tclsh benches/margins.tcl OUT_FOLDER CELL.tcl ..."
     }
     set arguments [lassign $arguments folder]
-    set cells [deck_cells $arguments]
+    set cells [load_cells $arguments]
     set texts [dict create \
         hysteresis.sp [hysteresis_deck $cells] \
         hold.sp [hold_deck $cells] \

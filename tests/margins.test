@@ -289,6 +289,12 @@ test margins-4.2 {the decks instantiate each cell with the ports of its extracte
     list [otkeep::subckt_ports $path drlatr_1] [otkeep::instance_line $cell x $nets]
 } -result {{RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q} {Xx n_RESET_B 0 0 vpwr vpwr n_f_d n_f_q n_ki n_ko n_t_d n_t_q drlatr_1}}
 
+test margins-4.3 {the generator and the comparison runner share one interpreter without replacing each other's procedures} -body {
+    source [file join $root benches compare.tcl]
+    list [llength [otkeep::load_cells [list [file join $root cells th22_1.tcl]]]] \
+        [otkeep::deck_cells "title\nXa a b 0 th23_1\n.end"]
+} -result {1 th23_1}
+
 # hysteresis deck on the behavioural th22_1
 test margins-5.1 {the C-element stub makes no error in the 35 samples} -body {
     figures [run_deck hysteresis_good [otkeep::hysteresis_deck [list [cell th22_1]]] [stub_header]] th22_1_errors
