@@ -5,7 +5,8 @@ CORNERS := tt ss
 FURTHER := ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-RETARGETER := otkeep/common.tcl otkeep/fold.tcl otkeep/tracks.tcl otkeep/plan.tcl otkeep/draw.tcl otkeep/emit.tcl
+RETARGETER := otkeep/common.tcl otkeep/fold.tcl otkeep/tracks.tcl otkeep/frame.tcl otkeep/columns.tcl \
+  otkeep/groups.tcl otkeep/pads.tcl otkeep/plan.tcl otkeep/draw.tcl otkeep/emit.tcl
 CHARACTERISER := char/char.tcl char/corners.tcl char/arcs.tcl char/plan.tcl char/deck.tcl \
   char/results.tcl char/liberty.tcl otkeep/common.tcl otkeep/logic.tcl
 MERGER := char/merge.tcl otkeep/common.tcl

@@ -35,13 +35,15 @@ proc otkeep::deck_figures {text} {
     return $figures
 }
 
-# the run deck: title, corner, netlists, then the body of the bench
+# The run deck: title, the model lines of the corner's process, corner,
+# netlists, then the body of the bench. The models are the lines of the
+# process's section that the characteriser includes, not the whole library
+# through .lib, whose load ngspice pays in full in each run.
 proc otkeep::compare_deck {text corner models netlists} {
     set lines [split $text \n]
-    set out [list [lindex $lines 0] \
-        ".lib $models [dict get $corner process]" \
+    set out [concat [list [lindex $lines 0]] $models [list \
         ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"]
+        ".param vdd=[dict get $corner vdd]"]]
     foreach netlist $netlists {
         lappend out ".include $netlist"
     }
@@ -72,7 +74,7 @@ proc otkeep::compare_main {deck corner_name out} {
     global root
     set text [read_file $deck "deck"]
     set corner [find_corner [read_corners [file join $root signoff otkeep.limits.toml]] $corner_name]
-    set models [model_library]
+    set models [model_lines [dict get $corner process]]
     set netlists {}
     foreach cell [deck_cells $text] {
         set netlist [file join $root build extracted $cell.spice]

@@ -7,6 +7,32 @@ devices in one row below VPWR. Each gate reaches a poly pad with an li1 contact
 in the channel between the rows, and the pins are these li1 pads and the li1
 of the output drains, as in the kit's cells.
 
+The retargeter plans a cell in tclsh before Magic draws it, in stages that
+each live in a file of their own under ``otkeep/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - File
+     - Stage
+   * - ``frame.tcl``
+     - the sky130 spacing rules and the template's lengths in nm
+   * - ``columns.tcl``
+     - the fingers of each row in order, and the sweep that sets each gate's
+       left edge
+   * - ``groups.tcl``
+     - gate groups joined in poly, source and drain regions, crossings
+   * - ``pads.tcl``
+     - one pad per gate group: its range, the site-grid preference for a pin,
+       the intervals that other groups, crossings and pads forbid, and the
+       choice of a place in the column, a bar, or a push of the group
+   * - ``plan.tcl``
+     - the stages in order, with the tracks of each net, the rails, wells
+       and labels
+   * - ``draw.tcl``
+     - the Magic session that draws the plan
+
 Horizontal tracks
 -----------------
 

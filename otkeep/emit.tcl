@@ -10,7 +10,7 @@ set otkeep_home [file dirname [file normalize [info script]]]
 
 proc otkeep_emit_main {} {
     set here $::otkeep_home
-    foreach part {common fold tracks plan draw} {
+    foreach part {common fold tracks frame columns groups pads plan draw} {
         source [file join $here $part.tcl]
     }
     foreach variable {OTKEEP_CELL OTKEEP_TEMPLATE OTKEEP_OUT} {

@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches compare.tcl]
 set cases [file join $root tests cases compare]
+testConstraint pdk [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
 
 # the cells and figures that a deck names
 test compare-1.1 {each instantiated cell is listed once, in deck order} -body {
@@ -49,9 +50,18 @@ test compare-2.5 {a figure printed twice fails} -body {
 } -returnCodes error -result {figure good_ns was printed more than once}
 
 # the run deck
-test compare-3.1 {the corner and netlists follow the title, ahead of the body} -body {
+test compare-3.1 {the model lines, corner and netlists follow the title, ahead of the body} -body {
     set corner [dict create name ss process ss vdd 1.60 temp -40]
-    split [otkeep::compare_deck "title\nbody" $corner /m/sky130.lib.spice {/x/a.spice /x/b.spice}] \n
-} -result {title {.lib /m/sky130.lib.spice ss} {.temp -40} {.param vdd=1.60} {.include /x/a.spice} {.include /x/b.spice} body}
+    set models {{.param mc_mm_switch=0} {.include /m/ss/nfet.spice}}
+    split [otkeep::compare_deck "title\nbody" $corner $models {/x/a.spice /x/b.spice}] \n
+} -result {title {.param mc_mm_switch=0} {.include /m/ss/nfet.spice} {.temp -40} {.param vdd=1.60} {.include /x/a.spice} {.include /x/b.spice} body}
+
+test compare-3.2 {a run deck holds the section of the corner's process, line for line, and no .lib} -constraints pdk -body {
+    set corner [dict create name ss process ss vdd 1.60 temp -40]
+    set models [otkeep::model_lines ss]
+    set lines [split [otkeep::compare_deck "title\nbody" $corner $models {}] \n]
+    list [expr {[lrange $lines 1 [llength $models]] eq $models}] [lsearch -regexp $lines {^\.lib}] \
+        [llength [lsearch -all -regexp $models {/corners/ss\.spice$}]]
+} -result {1 -1 1}
 
 cleanupTests

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common fold tracks plan} {
+foreach part {common fold tracks frame columns groups pads plan} {
     source [file join $root otkeep $part.tcl]
 }
 set hd272 [otkeep::load_template [file join $root templates hd272.tcl]]
@@ -218,6 +218,30 @@ test plan-5.11 {a pin on met1 has no landing to keep clear} -body {
         [otkeep::frame $relaxed]] verdict pads
     dict get [lindex $pads 0] cx
 } -result 1075
+
+# the steps of the pad placer
+test plan-5.12 {a pad's range lies inside a wide group and spans a narrow one} -body {
+    list [dict get [otkeep::pad_range [pad_group g0 g 1000 1400]] lo] [dict get [otkeep::pad_range [pad_group g0 g 1000 1400]] hi] \
+        [dict get [otkeep::pad_range [pad_group g0 g 1000 1150]] lo] [dict get [otkeep::pad_range [pad_group g0 g 1000 1150]] hi]
+} -result {1135 1265 1015 1135}
+
+test plan-5.13 {a pin prefers the site grid only inside its range, other nets the middle} -body {
+    list [otkeep::grid_preference A 1135 1265 {A {direction input use signal}} $frame] \
+        [otkeep::grid_preference g 1135 1265 {A {direction input use signal}} $frame] \
+        [otkeep::grid_preference A 1015 1135 {A {direction input use signal}} $frame]
+} -result {1150 1200 1075}
+
+test plan-5.14 {a push clears the furthest blocker owned on the left, whichever is listed first, and is never under 5 nm} -body {
+    set forbidden {{100 1300 50} {100 1200 60} {900 1500 1500}}
+    list [otkeep::group_push $forbidden 1000 1135] [otkeep::group_push [lreverse $forbidden] 1000 1135] \
+        [otkeep::group_push {} 1000 1135]
+} -result {165 165 5}
+
+test plan-5.15 {an input pin's centre keeps a via's clearance from crossings, other pads the li1 space} -body {
+    list [otkeep::crossing_clear 1] [otkeep::crossing_clear 0] \
+        [otkeep::input_landing A {A {direction input use signal}} $frame] \
+        [otkeep::input_landing Z {Z {direction output use signal}} $frame]
+} -result {345 255 1 0}
 
 # left ends chosen by the cell
 test plan-2.2 {a left end named by the cell turns the device} -body {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common fold tracks plan} {
+foreach part {common fold tracks frame columns groups pads plan} {
     source [file join $root otkeep $part.tcl]
 }
 set hd272 [otkeep::load_template [file join $root templates hd272.tcl]]

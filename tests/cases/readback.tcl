@@ -1,7 +1,7 @@
 # Magic script: an nfet asked for at 0.36 um without wmin, which gencell
 # widens to 0.42 um, must be refused by the read-back
 if {[catch {
-    foreach part {common fold tracks plan draw} {
+    foreach part {common fold tracks frame columns groups pads plan draw} {
         source [file join $env(OTKEEP_ROOT) otkeep $part.tcl]
     }
     load readback -silent
