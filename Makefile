@@ -1,5 +1,8 @@
 CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1
 TARGET := hd272
+# the template of the source emission, which the invariant tests compare
+# with the target
+SOURCE := relaxed333
 CORNERS := tt ss
 # corners of make corners, which CI does not run
 FURTHER := ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot
@@ -15,6 +18,9 @@ MERGER := char/merge.tcl otkeep/common.tcl
 JOBS := $(or $(shell nproc 2>/dev/null),1)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+SOURCE_GDS := $(CELLS:%=build/$(SOURCE)/gds/%.gds)
+SOURCE_DRC := $(CELLS:%=build/$(SOURCE)/drc/%.txt)
+INVARIANT_NETLISTS := $(CELLS:%=build/invariants/$(TARGET)/%.spice) $(CELLS:%=build/invariants/$(SOURCE)/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -32,17 +38,37 @@ FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=
 TIMING := build/block/timing/timing.txt
 TESTBENCH := build/block/testbench/testbench.txt
 
-.PHONY: all cells lib block picture views compare access corners test unit signoff clean
+.PHONY: all cells lib block picture views compare access source-drc corners test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lib block signoff
 
-cells: $(GDS) $(CDL) $(VERILOG) $(MARGINS)
+cells: $(GDS) $(SOURCE_GDS) $(CDL) $(VERILOG) $(MARGINS) $(INVARIANT_NETLISTS)
 
 # one Magic session per cell writes its .mag, GDS and LEF together
 build/gds/%.gds: cells/%.tcl templates/$(TARGET).tcl $(RETARGETER)
 	OTKEEP_CELL=$< OTKEEP_TEMPLATE=templates/$(TARGET).tcl OTKEEP_OUT=build \
 	  $(MAGIC) otkeep/emit.tcl > build/emit_$*.log 2>&1 || { cat build/emit_$*.log; exit 1; }
+
+# the same cell from the same code into the source template
+build/$(SOURCE)/gds/%.gds: cells/%.tcl templates/$(SOURCE).tcl $(RETARGETER) | build
+	OTKEEP_CELL=$< OTKEEP_TEMPLATE=templates/$(SOURCE).tcl OTKEEP_OUT=build/$(SOURCE) \
+	  $(MAGIC) otkeep/emit.tcl > build/emit_$(SOURCE)_$*.log 2>&1 || { cat build/emit_$(SOURCE)_$*.log; exit 1; }
+
+# both emissions extracted by Magic, devices only, for the invariant tests
+$(CELLS:%=build/invariants/$(TARGET)/%.spice): build/invariants/$(TARGET)/%.spice: build/gds/%.gds otkeep/extract.tcl otkeep/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/extract.tcl > build/extract_$(TARGET)_$*.log 2>&1 \
+	  || { cat build/extract_$(TARGET)_$*.log; exit 1; }
+$(CELLS:%=build/invariants/$(SOURCE)/%.spice): build/invariants/$(SOURCE)/%.spice: build/$(SOURCE)/gds/%.gds otkeep/extract.tcl otkeep/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/extract.tcl > build/extract_$(SOURCE)_$*.log 2>&1 \
+	  || { cat build/extract_$(SOURCE)_$*.log; exit 1; }
+
+# Magic's full rules on the source cells, which signoff does not judge; each
+# report is kept, and a cell with any error fails
+source-drc: $(SOURCE_DRC)
+$(SOURCE_DRC): build/$(SOURCE)/drc/%.txt: build/$(SOURCE)/gds/%.gds otkeep/drc.tcl otkeep/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/drc.tcl > build/drc_$(SOURCE)_$*.log 2>&1 \
+	  || { tail -3 build/drc_$(SOURCE)_$*.log; cat $@ 2>/dev/null; exit 1; }
 
 build/cdl/%.cdl: cells/%.tcl templates/$(TARGET).tcl otkeep/cdl.tcl otkeep/common.tcl otkeep/fold.tcl
 	@mkdir -p build/cdl
@@ -154,9 +180,10 @@ signoff: cells lib block
 test: cells
 	$(MAKE) -j$(JOBS) $(LIBS) block; build=$$?; \
 	  tclsh tests/run.tcl; unit=$$?; tclsh otkeep/access.tcl build/access $(LEF); access=$$?; \
+	  $(MAKE) -k source-drc; drc=$$?; \
 	  signoff run signoff/otkeep.toml; sign=$$?; \
-	  echo "build exit $$build, unit tests exit $$unit, access check exit $$access, signoff exit $$sign"; \
-	  test $$build -eq 0 -a $$unit -eq 0 -a $$access -eq 0 -a $$sign -eq 0
+	  echo "build exit $$build, unit and invariant tests exit $$unit, access check exit $$access, source DRC exit $$drc, signoff exit $$sign"; \
+	  test $$build -eq 0 -a $$unit -eq 0 -a $$access -eq 0 -a $$drc -eq 0 -a $$sign -eq 0
 
 clean:
 	rm -rf build

@@ -78,9 +78,13 @@ that will cover them.
      - medium
      - Each invariant takes the dict as its reference and compares each
        emission with it, then the two emissions with each other.
-     - Later step, with the relaxed333 emission and the invariant tests. The
-       ``dropped_finger`` fault is then caught by the W invariant test in its
-       own ``[[fault]]`` entry.
+     - Closed. ``otkeep/invariants.tcl`` reads each emission against the
+       dict and then the pair; ``tests/invariants.test`` runs it on every
+       cell of the library and on the cases ``w_5nm``, ``keeper_l``,
+       ``pin_renamed`` and ``finger_short``. The ``dropped_finger`` fault has
+       two ``[[fault]]`` entries, one caught by ``lvs`` and one by the W
+       invariant test; on the patched copy ``pair`` passed on all five
+       cells, as this row foresaw.
    * - R6
      - The in-cell taps of relaxed333 join the wells to the rails, so the
        source extracts each pfet bulk on VPWR and the target on VPB, and the
@@ -89,8 +93,11 @@ that will cover them.
      - Well pins are mapped onto supplies by the template's tap policy before
        the graphs are compared. A separate test holds each target bulk on VPB
        or VNB, both kept as pins.
-     - Later step, with the invariant tests on th22_1 and a case with a target
-       bulk on VPWR, which must fail.
+     - Closed. ``otkeep::well_map`` maps the wells by each template's tap
+       policy before the match, and the ``wells`` check holds every hd272
+       bulk on VPB or VNB, both pins; ``tests/invariants.test`` runs both on
+       every cell and on the case ``bulk_vpwr``, which fails ``wells`` and
+       ``topology``.
    * - R7
      - A NULL-going stack of three 1.5 um hvt pfets (th23_1, th33_1) takes
        1.14 ns at ss, 1.60 V, -40 C, and a stack of four (th24_1) does not

@@ -200,3 +200,109 @@ The count is a weak test on its own, because two access points on one small
 pad lie within 0.16 um of each other and one met1 shape can block both. The
 landing rule of the track step is what keeps cell met1 off each pad, and the
 count with kit neighbours checks the result.
+
+Source template
+---------------
+
+Every cell is also emitted into ``relaxed333``, the project's own 3.33 um
+row with a 0.48 um site ``otkeep_relaxed``, from the same dict and by the
+same code as the hd272 target (``make cells`` writes
+``build/relaxed333/gds/CELL.gds``). The template differs from hd272 in three
+ways that the code reads from it:
+
+* Taps sit in the cell, at its left end. The tap column holds an n tap at
+  the top of the p row and a p tap at the bottom of the n row, each 0.41 um
+  square around one contact and strapped to its rail in li1. The first
+  diffusion starts 0.815 um from the cell edge: 0.27 um from the tap, and
+  0.125 um inside its implant, whose boundary with the tap's implant lies
+  0.125 um past the tap. The wells are then joined to the rails, so VPB and
+  VNB are no pins of a relaxed333 cell.
+* Signal pins are on met1. An input's pin is a 0.29 um met1 square over an
+  mcon on its gate pad at the channel height, and other nets keep the met1
+  space from it as they keep it from a landing in hd272. Any other pin is the
+  via pad of its own met1 wire where it has one, else a met1 square over its
+  crossing or a diffusion contact on the first met1 track that keeps the
+  space from other nets and the rails. Pads prefer x on the 0.37 um pin
+  tracks within their range, as hd272 pads prefer its site grid.
+* Its tracks are ``ch_li`` (li1, 1.49 um), ``m1_055`` and ``m1_092`` over the
+  n row, ``m1_149`` in the channel, ``m1_223`` and ``m1_260`` over the p row,
+  and ``m1_186``, which takes only pad wires that climb to it from mcons at
+  1.49 um, so that a net such as RESET_B of drlatr_1 can pass over the input
+  pins between its pads. The row has no standard-cell marker, so its
+  narrowest nfet finger is 0.42 um.
+
+The five cells fold into the same fingers in both templates, because every
+total width splits into the same fewest equal fingers under 1.0 um (hd272)
+and 1.3 um (relaxed333) for pfets and 0.65 and 0.90 um for nfets. th22_1 is
+14 sites of 0.48 um, 6.72 by 3.33 um (22.38 um2), in relaxed333, against 13
+sites, 5.98 by 2.72 um (16.27 um2), in hd272. Its fingers in both are MNA,
+MNB 1 x 0.64 um, MPA, MPB 2 x 0.75 um, MNO 1 x 0.65 um, MPO 1 x 1.0 um, and
+the keepers MNK, MPK 1 x 0.42 um with L 2.0 um.
+
+signoff judges the hd272 library only. The relaxed333 cells get two checks of
+the project's own, both run by ``make test``: ``make source-drc`` runs
+Magic's ``drc(full)`` rules on each cell read back from its GDS
+(``otkeep/drc.tcl``, a report per cell in ``build/relaxed333/drc/``), and the
+invariant tests below compare each cell with its dict. They get no LVS
+against the CDL, no abutment, LEF, pin access or routing check, and no
+extraction with parasitics or simulation.
+
+Invariants
+----------
+
+``otkeep/invariants.tcl`` holds the retargeter to its promise that a cell
+keeps its circuit when it moves between templates. ``make cells`` extracts
+both emissions of each cell with Magic (``otkeep/extract.tcl``, devices and
+no parasitics, into ``build/invariants/TEMPLATE/CELL.spice``). The tests take
+the cell dict as the reference and read each emission (design review R5),
+then compare the two emissions with each other. Fingers in parallel, with one
+model, gate, bulk and length and the same two end nets, merge into one device
+on both sides before anything is compared. Each well pin is mapped onto its
+supply by the template's tap policy first: relaxed333's taps join VPB to VPWR
+and VNB to VGND, hd272 keeps them apart (R6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Check
+     - What it reads
+   * - ``topology``
+     - The layout's pins equal the dict's after the well mapping, and the
+       merged devices of the two match one for one, each pin and state node
+       onto the net of its own name and every other net onto one net only.
+   * - ``w``
+     - Each matched device has the dict's total W and L exactly.
+   * - ``fingers``
+     - Each device has the fingers that the template's fold rule gives.
+   * - ``keeper``
+     - Each keeper has the W, L and finger count of its description.
+   * - ``pins``
+     - The Liberty of tt and of ss has the dict's pin set, and the
+       statetable and each output's function that the Liberty writer makes
+       from the dict.
+   * - ``widths``
+     - No nfet finger under 0.36 um under the standard-cell marker (0.42 um
+       where a template has none) and no pfet finger under 0.42 um.
+   * - ``wells``
+     - In hd272 every pfet bulk is on VPB and every nfet bulk on VNB, each
+       a pin of its own; in relaxed333 the bulks are on the rails.
+   * - ``pair``
+     - The two emissions, wells on the rails, have the same devices on the
+       same nets with equal total W and L.
+
+``tclsh otkeep/invariants.tcl`` runs every check on every cell that the
+library of ``signoff/otkeep.toml`` lists, and ``--only w`` runs one check.
+``tests/invariants.test`` runs them on the library and on five cases in
+``tests/cases/invariants/``, each of which must fail the checks it names and
+no other: a dict with MNA 5 nm wider, a keeper L of 1.95 um, the target's pin
+A renamed, the target's output pfet with its bulk on VPWR, and the source's
+MPA drawn as one 1.5 um finger. The function check reads the Liberty, not
+the extracted circuit: no switch-level reading of the layout's function is
+made, which the topology match with the dict stands in for.
+
+The planted fault ``dropped_finger`` draws the first multi-finger device of
+each cell one finger short in the plan that both emissions share. On the
+patched copy (``make cells``, 2026-12-20) LVS failed on all five cells, ``w``
+failed on both emissions of each cell, and ``pair`` passed on all five,
+which is why the tests take the dict as their reference.

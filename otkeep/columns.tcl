@@ -64,7 +64,7 @@ proc otkeep::sweep {sequences extra frame {rails {}}} {
     set gx {}
     set pairs {}
     set index {p 0 n 0}
-    set edge [dict get $frame edge]
+    set left [dict get $frame left]
     while 1 {
         set next {}
         foreach row {p n} {
@@ -76,7 +76,7 @@ proc otkeep::sweep {sequences extra frame {rails {}}} {
             set finger [lindex $sequence $k]
             set id [dict get $finger id]
             if {$k == 0} {
-                set x [expr {$edge + [r diff_end]}]
+                set x [expr {$left + [r diff_end]}]
             } else {
                 set before [lindex $sequence [expr {$k - 1}]]
                 set x [expr {[dict get $gx [dict get $before id]] + [dict get $before l] + [r diff_end]}]

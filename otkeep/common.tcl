@@ -262,6 +262,21 @@ proc otkeep::load_template {path} {
             need_number [dict get $info $key] "template $name rows $row $key"
         }
     }
+    if {[dict get $template pins layer] ni {li1 met1}} {
+        fail "template $name pins: layer '[dict get $template pins layer]' is not li1 or met1"
+    }
+    set taps [dict get $template taps]
+    need_keys $taps {policy} "template $name taps"
+    switch [dict get $taps policy] {
+        external { need_keys $taps {cell} "template $name taps" }
+        in_cell {
+            need_keys $taps {side} "template $name taps"
+            if {[dict get $taps side] ne "left"} {
+                fail "template $name taps: side '[dict get $taps side]' is not left, the only side drawn"
+            }
+        }
+        default { fail "template $name taps: policy '[dict get $taps policy]' is not external or in_cell" }
+    }
     if {[llength [dict get $template tracks]] == 0} {
         fail "template $name: no tracks listed"
     }

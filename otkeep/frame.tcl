@@ -21,6 +21,9 @@ namespace eval otkeep {
         met_space     140
         mcon_space    190
         wide_margin   195
+        tap_enclosure 120
+        implant_enclosure 125
+        pin_half      145
     }
 }
 
@@ -56,7 +59,24 @@ proc otkeep::frame {template} {
     dict set f pin_pitch [nm [dict get $template pins pitch]]
     dict set f pin_offset [nm [dict get $template pins offset]]
     dict set f site [nm [dict get $template site width]]
-    dict set f landing [expr {[dict get $template pins layer] eq "li1"}]
+    # an input pin keeps a met1 landing over its gate pad clear of other
+    # nets, for the router's mcon where pins are on li1 and for the pin's own
+    # met1 pad where they are on met1
+    dict set f landing [expr {[dict get $template pins layer] in {li1 met1}}]
+    dict set f met1_pins [expr {[dict get $template pins layer] eq "met1"}]
+
+    # Where taps sit in the cell, the tap column takes its left end and the
+    # first diffusion starts clear of it: the diffusion spacing from the tap,
+    # and each implant's enclosure on either side of the boundary between them.
+    dict set f left [dict get $f edge]
+    dict set f tap {}
+    if {[dict get $template taps policy] eq "in_cell"} {
+        set x0 [dict get $f edge]
+        set x1 [expr {$x0 + 2 * ([r licon_half] + [r tap_enclosure])}]
+        set boundary [expr {$x1 + [r implant_enclosure]}]
+        dict set f tap [dict create x0 $x0 x1 $x1 boundary $boundary]
+        dict set f left [expr {max($x1 + [r diff_space], $boundary + [r implant_enclosure])}]
+    }
     return $f
 }
 

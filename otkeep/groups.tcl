@@ -26,10 +26,11 @@ proc otkeep::regions {sequence gx frame} {
             set shared [expr {[dict get $before right] eq [dict get $finger left]}]
         }
         if {!$shared} {
-            # the first region of a row reaches back to the cell edge
+            # the first region of a row reaches back to the cell edge, or to
+            # the tap column where the cell has one
             set x0 [lindex $diff 0]
             if {$k == 0} {
-                set x0 [dict get $frame edge]
+                set x0 [dict get $frame left]
             }
             lappend regions [dict create row $row net [dict get $finger left] \
                 x0 $x0 x1 $x w $w fingers [list $id] diffs [list $diff] strips [list $strip]]

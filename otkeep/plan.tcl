@@ -8,16 +8,29 @@
 # returns it with its own keys added: placement (with the pads that push it),
 # fingers, pads, regions, crossings, tracks, rails and wells, labels.
 proc otkeep::plan {cell template} {
-    set plan [plan_start $cell $template]
-    foreach stage {placement fingers pads regions crossings tracks rails_wells labels} {
-        set plan [plan_$stage $plan]
-    }
+    set plan [plan_stages $cell $template labels]
     return [dict create name [dict get $plan name] template [dict get $template name] \
         width [dict get $plan width] height [dict get $plan height] \
         well_cut [dict get $plan well_cut] \
         fingers [dict get $plan fingers] shapes [dict get $plan shapes] wires [dict get $plan wires] \
         labels [dict get $plan labels] hints [dict get $plan hints] \
         gencell [dict get $template gencell] site [dict get $template site name]]
+}
+
+# the plan dict as the stages leave it, up to and with the stage named
+proc otkeep::plan_stages {cell template last} {
+    set stages {placement fingers pads regions crossings tracks rails_wells labels}
+    if {$last ni $stages} {
+        fail "no plan stage '$last' (the stages are [join $stages {, }])"
+    }
+    set plan [plan_start $cell $template]
+    foreach stage $stages {
+        set plan [plan_$stage $plan]
+        if {$stage eq $last} {
+            break
+        }
+    }
+    return $plan
 }
 
 # what every stage reads: the cell, its template, its rails and its folded rows
@@ -307,11 +320,116 @@ proc otkeep::plan_tracks {plan} {
             }
         }
     }
+    set pin_boxes {}
+    if {[dict get $frame met1_pins]} {
+        lassign [met1_pins $plan $wires $vias] pin_boxes added
+        foreach via $added {
+            lassign $via y x net
+            lappend vias $via
+            lappend shapes [rect viali [expr {$x - [r licon_half]}] [expr {$y - [r licon_half]}] \
+                [expr {$x + [r licon_half]}] [expr {$y + [r licon_half]}]]
+            lappend wires [list $net {*}[dict get $pin_boxes $net]]
+        }
+    }
     check_vias $name $vias
     foreach wire $wires {
         lappend shapes [lrange $wire 1 end]
     }
-    return [dict replace $plan segments $segments shapes $shapes wires $wires]
+    return [dict replace $plan segments $segments shapes $shapes wires $wires pin_boxes $pin_boxes]
+}
+
+# A template with pins on met1 gives each signal pin a met1 pin: the via pad
+# of the net's own met1 wire where it has one, else a pad over a new mcon on
+# the net's li1, at the first of its parts (gate pads, crossing, diffusion
+# contacts) and the met1 tracks that reach them where no other net's met1 and
+# no rail comes within the met1 space. Returns the pin boxes, each a metal1
+# rectangle, and the new vias as {y x net}.
+proc otkeep::met1_pins {plan wires vias} {
+    variable layer_space
+    set name [dict get $plan name]
+    set frame [dict get $plan frame]
+    set space [dict get $layer_space met1]
+    set half [r pin_half]
+    set rail_half [expr {[nm [dict get $plan template rails width]] / 2}]
+    set taken [lmap wire $wires {list {*}$wire}]
+    foreach y [list 0 [dict get $plan height]] {
+        lappend taken [list "" metal1 0 [expr {$y - $rail_half}] [dict get $plan width] [expr {$y + $rail_half}]]
+    }
+    set parts [net_parts $plan]
+    set boxes {}
+    set added {}
+    dict for {pin info} [dict get $plan cell pins] {
+        if {[dict get $info use] ne "signal"} {
+            continue
+        }
+        foreach via $vias {
+            lassign $via y x net
+            if {$net eq $pin} {
+                dict set boxes $pin [list metal1 [expr {$x - [r via_half_x]}] [expr {$y - [r via_half_y]}] \
+                    [expr {$x + [r via_half_x]}] [expr {$y + [r via_half_y]}]]
+                break
+            }
+        }
+        if {[dict exists $boxes $pin]} {
+            continue
+        }
+        set place ""
+        foreach part [expr {[dict exists $parts $pin] ? [dict get $parts $pin] : {}}] {
+            lassign [part_li_span $part $frame] ly0 ly1
+            set x [dict get $part x]
+            foreach track [dict get $plan template tracks] {
+                set y [nm [dict get $track y]]
+                if {$place ne "" || [dict get $track layer] ne "met1"
+                    || ![track_reaches $track [list [dict get $part reach]]]
+                    || $y - [r licon_half] < $ly0 || $y + [r licon_half] > $ly1} {
+                    continue
+                }
+                set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+                if {[met1_free $box $pin $taken $space]} {
+                    set place [list $x $y $box]
+                }
+            }
+        }
+        if {$place eq ""} {
+            fail "cell $name: pin $pin finds no place for its met1 pin in template [dict get $plan template name]"
+        }
+        lassign $place x y box
+        dict set boxes $pin [list metal1 {*}$box]
+        lappend taken [list $pin metal1 {*}$box]
+        lappend added [list $y $x $pin]
+    }
+    return [list $boxes $added]
+}
+
+# the li1 height span of a part of a net, where an mcon may land
+proc otkeep::part_li_span {part frame} {
+    switch [dict get $part kind] {
+        pad { return [list [dict get $frame pad0] [dict get $frame pad1]] }
+        cross {
+            set crossing [dict get $part crossing]
+            return [list [dict get $crossing y0] [dict get $crossing y1]]
+        }
+        region {
+            set region [dict get $part region]
+            return [list [dict get $region ly0] [dict get $region ly1]]
+        }
+    }
+}
+
+# whether a met1 box {x0 y0 x1 y1} keeps the met1 space from every
+# rectangle {net layer x0 y0 x1 y1} of another net
+proc otkeep::met1_free {box net taken space} {
+    lassign $box x0 y0 x1 y1
+    foreach rectangle $taken {
+        lassign $rectangle owner - a0 b0 a1 b1
+        if {$owner eq $net} {
+            continue
+        }
+        if {$x0 < $a1 + $space && $a0 < $x1 + $space && $y0 < $b1 + $space && $b0 < $y1 + $space} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Parts of each net (pads, crossings and the regions that no crossing
@@ -319,39 +437,7 @@ proc otkeep::plan_tracks {plan} {
 # part, else a segment from the crossing to each other part.
 proc otkeep::net_segments {plan} {
     set name [dict get $plan name]
-    set rails [dict get $plan rails]
-    set crossings [dict get $plan crossings]
-    set nets {}
-    foreach pad [dict get $plan pads] {
-        set reach pad
-        if {[dict get $pad wide]} {
-            lappend reach wide
-        } elseif {[dict get $pad wide_n]} {
-            lappend reach wide_n
-        }
-        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] reach $reach pad $pad]
-    }
-    dict for {net crossing} $crossings {
-        dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \
-            reach {cross} crossing $crossing]
-    }
-    foreach row {p n} {
-        foreach region [dict get $plan regions $row] {
-            set net [dict get $region net]
-            if {$net in $rails} {
-                continue
-            }
-            if {[dict exists $crossings $net]} {
-                set crossing [dict get $crossings $net]
-                if {[dict get $crossing $row x0] == [dict get $region x0]} {
-                    continue
-                }
-            }
-            dict lappend nets $net [dict create kind region x [expr {[dict get $region c0] + [r licon_half]}] \
-                reach [list $row] region $region row $row]
-        }
-    }
-
+    set nets [net_parts $plan]
     set tracks [dict get $plan template tracks]
     set segments {}
     dict for {net parts} $nets {
@@ -405,6 +491,44 @@ proc otkeep::net_segments {plan} {
         }
     }
     return $segments
+}
+
+# Parts of each net other than the rails, as a dict from net to parts: its
+# gate pads, its crossing, and the diffusion regions that no crossing reaches.
+proc otkeep::net_parts {plan} {
+    set rails [dict get $plan rails]
+    set crossings [dict get $plan crossings]
+    set nets {}
+    foreach pad [dict get $plan pads] {
+        set reach pad
+        if {[dict get $pad wide]} {
+            lappend reach wide
+        } elseif {[dict get $pad wide_n]} {
+            lappend reach wide_n
+        }
+        dict lappend nets [dict get $pad net] [dict create kind pad x [dict get $pad cx] reach $reach pad $pad]
+    }
+    dict for {net crossing} $crossings {
+        dict lappend nets $net [dict create kind cross x [expr {[dict get $crossing x0] + [r licon_half]}] \
+            reach {cross} crossing $crossing]
+    }
+    foreach row {p n} {
+        foreach region [dict get $plan regions $row] {
+            set net [dict get $region net]
+            if {$net in $rails} {
+                continue
+            }
+            if {[dict exists $crossings $net]} {
+                set crossing [dict get $crossings $net]
+                if {[dict get $crossing $row x0] == [dict get $region x0]} {
+                    continue
+                }
+            }
+            dict lappend nets $net [dict create kind region x [expr {[dict get $region c0] + [r licon_half]}] \
+                reach [list $row] region $region row $row]
+        }
+    }
+    return $nets
 }
 
 # via pads of neighbouring tracks must not meet
@@ -461,6 +585,17 @@ proc otkeep::plan_rails_wells {plan} {
         lassign $span y0 y1
         dict set hints [string toupper $implant] [list 0 [nm $y0] $width [nm $y1]]
     }
+    # a tap column takes the other implant of each row
+    set frame [frame $template]
+    set tap [dict get $frame tap]
+    if {[dict size $tap] > 0} {
+        lappend shapes {*}[tap_shapes $tap $frame $height]
+        set boundary [dict get $tap boundary]
+        lassign [dict get $hints NSDM] - ny0 - ny1
+        lassign [dict get $hints PSDM] - py0 - py1
+        dict set hints NSDM [list $boundary $ny0 $width $ny1 0 $py0 $boundary $py1]
+        dict set hints PSDM [list $boundary $py0 $width $py1 0 $ny0 $boundary $ny1]
+    }
     if {[dict size [dict get $template marker]] > 0} {
         dict set hints STDCELL [list 0 0 $width $height]
     }
@@ -468,6 +603,36 @@ proc otkeep::plan_rails_wells {plan} {
     set well_cut [list [expr {-2 * $overhang}] [expr {-$height}] [expr {$width + 2 * $overhang}] \
         [nm [dict get $template nwell y0]]]
     return [dict replace $plan shapes $shapes hints $hints well_cut $well_cut]
+}
+
+# The taps of a cell that holds its own, in its tap column: an n tap at the
+# top of the p row and a p tap at the bottom of the n row, each strapped in
+# li1 to its rail.
+proc otkeep::tap_shapes {tap frame height} {
+    set x0 [dict get $tap x0]
+    set x1 [dict get $tap x1]
+    set boundary [dict get $tap boundary]
+    set cx [expr {($x0 + $x1) / 2}]
+    set half [expr {[r licon_half] + [r tap_enclosure]}]
+    set shapes {}
+    foreach {row diff contact} {p nsubdiff nsubdiffcont n psubdiff psubdiffcont} {
+        if {$row eq "p"} {
+            set yc [expr {[dict get $frame p y1] - $half}]
+        } else {
+            set yc [expr {[dict get $frame n y0] + $half}]
+        }
+        lappend shapes [rect $diff $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
+        lappend shapes [rect $contact [expr {$cx - [r licon_half]}] [expr {$yc - [r licon_half]}] \
+            [expr {$cx + [r licon_half]}] [expr {$yc + [r licon_half]}]]
+        if {$row eq "p"} {
+            lappend shapes [rect locali [expr {$cx - [r licon_half]}] [expr {$yc - [r licon_half] - [r contact_li]}] \
+                [expr {$cx + [r licon_half]}] $height]
+        } else {
+            lappend shapes [rect locali [expr {$cx - [r licon_half]}] 0 \
+                [expr {$cx + [r licon_half]}] [expr {$yc + [r licon_half] + [r contact_li]}]]
+        }
+    }
+    return $shapes
 }
 
 # labels: ports in the kit's alphabetical order, then the state nodes
@@ -497,14 +662,24 @@ proc otkeep::plan_labels {plan} {
             ground {
                 set box [list metal1 0 [expr {-$rail_half}] $width $rail_half]
             }
-            nwell {
-                set box [list nwell $offset [expr {$height - $li_half}] [expr {$offset + 2 * [r licon_half]}] [expr {$height + $li_half}]]
-            }
-            pwell {
-                set box [list pwell $offset [expr {-$li_half}] [expr {$offset + 2 * [r licon_half]}] $li_half]
+            nwell - pwell {
+                # taps in the cell join the wells to the rails, which are
+                # then the only supply pins
+                if {[dict get $template taps policy] eq "in_cell"} {
+                    continue
+                }
+                if {$use eq "nwell"} {
+                    set box [list nwell $offset [expr {$height - $li_half}] [expr {$offset + 2 * [r licon_half]}] [expr {$height + $li_half}]]
+                } else {
+                    set box [list pwell $offset [expr {-$li_half}] [expr {$offset + 2 * [r licon_half]}] $li_half]
+                }
             }
             default {
-                set box [net_li_box $pin $pads $crossings $regions $frame]
+                if {[dict get $frame met1_pins]} {
+                    set box [dict get $plan pin_boxes $pin]
+                } else {
+                    set box [net_li_box $pin $pads $crossings $regions $frame]
+                }
             }
         }
         lappend labels [dict create text $pin box $box port $index \

@@ -71,13 +71,14 @@ proc otkeep::track_conflicts {taken x0 x1 net space} {
 }
 
 # The router lands on an input pin with an mcon on the pin's li1 pad, its
-# met1 turned either way, and needs the met1 spacing around that. Each met1
-# track whose via pads would come nearer is blocked over the pad for every
-# other net, as {x0 x1 net pin}. Pins on met1 need no landing on li1.
+# met1 turned either way, and needs the met1 spacing around that. Where pins
+# are on met1, the same mcon and a met1 pad of that size are the pin. Each
+# met1 track whose via pads would come nearer is blocked over the pad for
+# every other net, as {x0 x1 net pin}.
 proc otkeep::pin_landings {template pads pins frame} {
     variable layer_space
     set blocked {}
-    if {[dict get $template pins layer] ne "li1"} {
+    if {![dict get $frame landing]} {
         return $blocked
     }
     set reach [r via_half_x]

@@ -1,7 +1,10 @@
 # relaxed source row, 3.33 um
 #
 # The project's own row for the source emission. Taps sit inside each cell at
-# its left end, so no tap cells are placed between cells of this row.
+# its left end, so no tap cells are placed between cells of this row, and the
+# wells are joined to the rails there. The row has no standard-cell marker, so
+# no nfet finger is narrower than nfet_01v8's 0.42 um. Signal pins are met1
+# pads over the channel, on the 0.37 um pin tracks where a pad's range allows.
 return {
     name relaxed333
     height 3.33
@@ -17,7 +20,7 @@ return {
         npc {1.225 1.755}
     }
     rows {
-        n {y0 0.235 y1 1.135 finger_max 0.90 finger_min 0.36 finger_preferred 0.42 align center}
+        n {y0 0.235 y1 1.135 finger_max 0.90 finger_min 0.42 finger_preferred 0.42 align center}
         p {y0 1.845 y1 3.145 finger_max 1.30 finger_min 0.42 finger_preferred 0.42 align center}
     }
     channel {y0 1.135 y1 1.845 pad_y 1.49}
@@ -29,8 +32,9 @@ return {
         {name m1_055 layer met1 y 0.555 reach {n cross wide_n}}
         {name m1_092 layer met1 y 0.925 reach {n cross}}
         {name m1_149 layer met1 y 1.49  reach {pad cross}}
-        {name m1_240 layer met1 y 2.405 reach {p cross wide}}
-        {name m1_277 layer met1 y 2.775 reach {p cross wide}}
+        {name m1_223 layer met1 y 2.23  reach {p cross wide}}
+        {name m1_260 layer met1 y 2.60  reach {p cross wide}}
+        {name m1_186 layer met1 y 1.86  reach {pad} via_y 1.49}
     }
     gencell {
         n {guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0}

@@ -209,6 +209,15 @@ test common-6.5 {off-grid finger limit} -body {
     otkeep::load_template [dict_file $template]
 } -returnCodes error -result {template hd272 rows n finger_max: 0.652 um is off the 5 nm grid}
 
+test common-6.5.1 {tap policies and pin layers that the retargeter does not draw} -body {
+    lmap change {{taps {policy row}} {taps {policy in_cell side right}} {taps {policy external}} {pins {layer met2 pitch 0.46 offset 0.23}}} {
+        set template $hd272
+        dict set template {*}$change
+        catch {otkeep::load_template [dict_file $template]} message
+        set message
+    }
+} -match glob -result {{template hd272 taps: policy 'row' is not external or in_cell} {template hd272 taps: side 'right' is not left, the only side drawn} {template hd272 taps: key 'cell' missing} {template hd272 pins: layer 'met2' is not li1 or met1}}
+
 test common-6.6 {track on a layer cells do not route} -body {
     set template $hd272
     dict set template tracks [lreplace [dict get $template tracks] 1 1 \

@@ -211,13 +211,13 @@ test plan-5.10 {an input pad's bar does not pass under another net's crossing} -
     set found
 } -result {A 1215 {1000 1215} g 1125 {}}
 
-test plan-5.11 {a pin on met1 has no landing to keep clear} -body {
+test plan-5.11 {an input pin on met1 keeps its pad's landing clear of a crossing's via, as on li1} -body {
     set relaxed [otkeep::load_template [file join $root templates relaxed333.tcl]]
     set pins {A {direction input use signal}}
     lassign [otkeep::place_pads [list [pad_group g0 A 1000 1150]] [dict create c [cross c 1400]] $pins \
         [otkeep::frame $relaxed]] verdict pads
     dict get [lindex $pads 0] cx
-} -result 1075
+} -result 1055
 
 # the steps of the pad placer
 test plan-5.12 {a pad's range lies inside a wide group and spans a narrow one} -body {
@@ -432,5 +432,96 @@ test plan-10.1 {drlatr_1 takes 32 sites, its state nodes cross at the stack ends
     list [expr {[dict get $plan width] / 460}] [lsort [dict keys [dict get $plan crossings]]] \
         [dict get $pads t_q] [dict get $pads f_q] [dict get $pads ki] [dict get $pads RESET_B]
 } -result {32 {f_q f_zn ko t_q t_zn} 1 1 2 2}
+
+# the source template: taps in the cell and pins on met1
+set relaxed [otkeep::load_template [file join $root templates relaxed333.tcl]]
+proc library_names {} {
+    global root
+    lmap path [lsort [glob -directory [file join $root cells] *.tcl]] {file rootname [file tail $path]}
+}
+
+test plan-9.1 {the tap column takes the left end of a relaxed333 cell, and none of an hd272 cell} -body {
+    set frame_r [otkeep::frame $relaxed]
+    list [dict get $frame_r left] [dict get $frame_r tap] [dict get $frame left] [dict get $frame tap]
+} -result {815 {x0 135 x1 545 boundary 670} 135 {}}
+
+test plan-9.2 {an n tap tops the p row and a p tap ends the n row, each strapped to its rail in li1} -body {
+    set frame_r [otkeep::frame $relaxed]
+    otkeep::tap_shapes [dict get $frame_r tap] $frame_r 3330
+} -result {{nsubdiff 135 2735 545 3145} {nsubdiffcont 255 2855 425 3025} {locali 255 2775 425 3330} {psubdiff 135 235 545 645} {psubdiffcont 255 355 425 525} {locali 255 0 425 605}}
+
+test plan-9.3 {each row's implant stops at the tap column, which takes the other one} -body {
+    set plan [dict create template $relaxed width 2400 height 3330 shapes {}]
+    set hints [dict get [otkeep::plan_rails_wells $plan] hints]
+    list [dict get $hints NSDM] [dict get $hints PSDM]
+} -result {{670 -190 2400 1325 0 1665 670 3520} {670 1665 2400 3520 0 -190 670 1325}}
+
+test plan-9.4 {every cell's first diffusion in relaxed333 clears the tap column} -body {
+    set found {}
+    foreach name [library_names] {
+        set plan [otkeep::plan_stages [otkeep::load_cell [file join $root cells $name.tcl]] $relaxed tracks]
+        set first [tcl::mathfunc::min {*}[lmap f [dict get $plan fingers] {dict get $f gx}]]
+        lappend found [expr {$first - 290 >= 815}]
+    }
+    set found
+} -result {1 1 1 1 1}
+
+test plan-9.5 {in relaxed333 each signal pin is labelled on met1, the supplies on the rails, and the wells not at all} -body {
+    set found {}
+    foreach name [library_names] {
+        set plan [otkeep::plan [otkeep::load_cell [file join $root cells $name.tcl]] $relaxed]
+        set layers {}
+        foreach label [dict get $plan labels] {
+            if {[dict get $label port] > 0} {
+                dict lappend layers [lindex [dict get $label box] 0] [dict get $label text]
+            }
+        }
+        lappend found [dict keys $layers] [lsearch -all -inline [dict get $layers metal1] V*]
+    }
+    lsort -unique $found
+} -result {{VGND VPWR} metal1}
+
+test plan-9.6 {every met1 pin keeps the met1 space from other nets' met1 and from the rails} -body {
+    set found {}
+    foreach name [library_names] {
+        set plan [otkeep::plan_stages [otkeep::load_cell [file join $root cells $name.tcl]] $relaxed tracks]
+        set taken [concat [dict get $plan wires] [list [list "" metal1 0 -240 [dict get $plan width] 240] \
+            [list "" metal1 0 3090 [dict get $plan width] 3570]]]
+        dict for {pin box} [dict get $plan pin_boxes] {
+            if {![otkeep::met1_free [lrange $box 1 end] $pin $taken 140]} {
+                lappend found "$name $pin"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test plan-9.7 {met1 the space away from another net is free, 5 nm nearer it is not, and the own net never blocks} -body {
+    set taken {{B metal1 0 0 100 100} {A metal1 0 0 1000 1000}}
+    list [otkeep::met1_free {240 0 500 100} A $taken 140] [otkeep::met1_free {235 0 500 100} A $taken 140] \
+        [otkeep::met1_free {0 235 100 500} A [lreverse $taken] 140]
+} -result {1 0 0}
+
+test plan-9.8 {a pin with no free place for its met1 pad stops the plan with its name} -body {
+    set plan [otkeep::plan_stages $th22 $relaxed tracks]
+    otkeep::met1_pins $plan [list [list other metal1 -1000 -1000 20000 5000]] {}
+} -returnCodes error -result {cell th22_1: pin A finds no place for its met1 pin in template relaxed333}
+
+test plan-9.10 {a stage that the plan does not have fails} -body {
+    otkeep::plan_stages $th22 $relaxed taps
+} -returnCodes error -result {no plan stage 'taps' (the stages are placement, fingers, pads, regions, crossings, tracks, rails_wells, labels)}
+
+test plan-9.9 {no cell has an nfet finger under 0.42 um in relaxed333, which has no marker} -body {
+    set narrow {}
+    foreach name [library_names] {
+        set plan [otkeep::plan_stages [otkeep::load_cell [file join $root cells $name.tcl]] $relaxed tracks]
+        foreach finger [dict get $plan fingers] {
+            if {[dict get $finger w] < 420} {
+                lappend narrow "$name [dict get $finger id]"
+            }
+        }
+    }
+    set narrow
+} -result {}
 
 cleanupTests

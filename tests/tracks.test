@@ -97,10 +97,10 @@ test tracks-3.1 {an input pad blocks the channel met1 track and no other} -body 
     otkeep::pin_landings $hd272 [list [pad A 2000] [pad Z 3000] [pad zn 4000]] $pins $frame
 } -result {m1_119 {{1855 2145 A A}}}
 
-test tracks-3.2 {pins on met1 have no landing on li1} -body {
+test tracks-3.2 {an input pin on met1 blocks the channel met1 track over its pad, and the pad-only track above it is free} -body {
     set relaxed [otkeep::load_template [file join $root templates relaxed333.tcl]]
     otkeep::pin_landings $relaxed [list [pad A 2000]] $pins [otkeep::frame $relaxed]
-} -result {}
+} -result {m1_149 {{1855 2145 A A}}}
 
 test tracks-3.3 {a wire that ends the met1 space from a landing passes, 5 nm nearer it does not} -body {
     set blocked [otkeep::pin_landings $hd272 [list [pad A 2000]] $pins $frame]
@@ -165,11 +165,7 @@ test tracks-4.3 {stubs of a segment are claimed on the channel track only} -body
 
 # the four cells
 proc full_plan {cell template} {
-    set plan [otkeep::plan_start $cell $template]
-    foreach stage {placement fingers pads regions crossings tracks} {
-        set plan [otkeep::plan_$stage $plan]
-    }
-    return $plan
+    return [otkeep::plan_stages $cell $template tracks]
 }
 
 # other nets' met1 within the met1 space of a landing, as "pin net"
