@@ -96,8 +96,8 @@ that will cover them.
      - Closed. ``otkeep::well_map`` maps the wells by each template's tap
        policy before the match, and the ``wells`` check holds every hd272
        bulk on VPB or VNB, both pins; ``tests/invariants.test`` runs both on
-       every cell and on the case ``bulk_vpwr``, which fails ``wells`` and
-       ``topology``.
+       every cell and on the cases ``bulk_vpwr`` and ``well_short``, which
+       fail ``wells`` and ``topology``.
    * - R7
      - A NULL-going stack of three 1.5 um hvt pfets (th23_1, th33_1) takes
        1.14 ns at ss, 1.60 V, -40 C, and a stack of four (th24_1) does not

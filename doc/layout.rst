@@ -286,18 +286,19 @@ and VNB to VGND, hd272 keeps them apart (R6).
        where a template has none) and no pfet finger under 0.42 um.
    * - ``wells``
      - In hd272 every pfet bulk is on VPB and every nfet bulk on VNB, each
-       a pin of its own; in relaxed333 the bulks are on the rails.
+       a pin of its own that joins no source, drain or gate; in relaxed333
+       the bulks are on the rails.
    * - ``pair``
      - The two emissions, wells on the rails, have the same devices on the
        same nets with equal total W and L.
 
 ``tclsh otkeep/invariants.tcl`` runs every check on every cell that the
 library of ``signoff/otkeep.toml`` lists, and ``--only w`` runs one check.
-``tests/invariants.test`` runs them on the library and on five cases in
+``tests/invariants.test`` runs them on the library and on six cases in
 ``tests/cases/invariants/``, each of which must fail the checks it names and
 no other: a dict with MNA 5 nm wider, a keeper L of 1.95 um, the target's pin
-A renamed, the target's output pfet with its bulk on VPWR, and the source's
-MPA drawn as one 1.5 um finger. The function check reads the Liberty, not
+A renamed, the target's output pfet with its bulk on VPWR, the target's
+nwell joined to VPWR, and the source's MPA drawn as one 1.5 um finger. The function check reads the Liberty, not
 the extracted circuit: no switch-level reading of the layout's function is
 made, which the topology match with the dict stands in for.
 

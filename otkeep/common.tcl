@@ -271,6 +271,7 @@ proc otkeep::load_template {path} {
         external { need_keys $taps {cell} "template $name taps" }
         in_cell {
             need_keys $taps {side} "template $name taps"
+            need_keys [dict get $template implants] {nsdm psdm} "template $name implants"
             if {[dict get $taps side] ne "left"} {
                 fail "template $name taps: side '[dict get $taps side]' is not left, the only side drawn"
             }

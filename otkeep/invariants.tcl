@@ -369,10 +369,14 @@ proc otkeep::check_emission {cell template netlist libraries} {
             }
         }
     }
+    # a well that is a pin of its own joins no source, drain or gate
     if {![llength $map]} {
-        foreach supply [concat [pins_of_use $cell power] [pins_of_use $cell ground]] {
-            if {$supply in [concat [pins_of_use $cell nwell] [pins_of_use $cell pwell]]} {
-                lappend wells "$supply is both a supply and a well"
+        set own [concat [pins_of_use $cell nwell] [pins_of_use $cell pwell]]
+        foreach device [dict get $netlist devices] {
+            foreach key {d g s} {
+                if {[dict get $device $key] in $own} {
+                    lappend wells "[dict get $device name] ([dict get $device model]) has its $key on the well [dict get $device $key]"
+                }
             }
         }
     }

@@ -611,7 +611,6 @@ proc otkeep::plan_rails_wells {plan} {
 proc otkeep::tap_shapes {tap frame height} {
     set x0 [dict get $tap x0]
     set x1 [dict get $tap x1]
-    set boundary [dict get $tap boundary]
     set cx [expr {($x0 + $x1) / 2}]
     set half [expr {[r licon_half] + [r tap_enclosure]}]
     set shapes {}

@@ -218,6 +218,12 @@ test common-6.5.1 {tap policies and pin layers that the retargeter does not draw
     }
 } -match glob -result {{template hd272 taps: policy 'row' is not external or in_cell} {template hd272 taps: side 'right' is not left, the only side drawn} {template hd272 taps: key 'cell' missing} {template hd272 pins: layer 'met2' is not li1 or met1}}
 
+test common-6.5.2 {taps in the cell need both implants, which the tap column splits} -body {
+    set template [otkeep::load_template [file join $root templates relaxed333.tcl]]
+    dict unset template implants nsdm
+    otkeep::load_template [dict_file $template]
+} -returnCodes error -result {template relaxed333 implants: key 'nsdm' missing}
+
 test common-6.6 {track on a layer cells do not route} -body {
     set template $hd272
     dict set template tracks [lreplace [dict get $template tracks] 1 1 \
