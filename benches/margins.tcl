@@ -475,7 +475,10 @@ proc otkeep::larger {a b} {
 }
 
 # The hold deck: each held state for the hold time, and the largest
-# excursion of its node from the node's rail, high or low, in % of vdd.
+# excursion of its node from the node's rail, high or low, in % of vdd. The
+# excursion is measured on the node less its rail: ngspice keeps a measured
+# value to seven digits, so a node held at 1.8 V read in steps of 1 uV, as
+# large as the whole droop of a 0.42/0.3 um keeper pfet (2026-12-20).
 proc otkeep::hold_deck {cells} {
     variable step_ns
     variable hold_ms
@@ -496,9 +499,10 @@ proc otkeep::hold_deck {cells} {
         # the node is the inverse of its output
         set rail [expr {[dict get $case value] ? "0" : "supply"}]
         lappend lines "* [dict get $case cell] [dict get $case output]=[dict get $case value], node [dict get $case node] at $rail" \
-            "meas tran ${instance}_high max $node from=\$&start to=\$&stop" \
-            "meas tran ${instance}_low min $node from=\$&start to=\$&stop" \
-            "let ${instance}_pct = 100 * ([larger "${instance}_high - $rail" "$rail - ${instance}_low"]) / supply" \
+            "let ${instance}_dev = $node - $rail" \
+            "meas tran ${instance}_high max ${instance}_dev from=\$&start to=\$&stop" \
+            "meas tran ${instance}_low min ${instance}_dev from=\$&start to=\$&stop" \
+            "let ${instance}_pct = 100 * ([larger "${instance}_high" "-${instance}_low"]) / supply" \
             "echo [dict get $case cell]_droop_pct = \$&${instance}_pct"
     }
     lappend lines ".endc" "" ".end"

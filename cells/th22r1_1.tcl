@@ -2,10 +2,13 @@
 #
 # SET_B is inverted to st. st high turns MNS on, which pulls zn low, and
 # turns MPS off, which cuts the NULL-going stack, so that the set fights only
-# the keeper pfet. The keeper is th22_1's. The NULL-going stack is three
-# pfets high, each 3.0 um in three 1.0 um fingers: on the CDL schematic at
-# ss, 1.60 V, -40 C the slowest overpower case took 0.519 ns, against 0.699 ns
-# with 2.0 um pfets (library manual, Cell descriptions, Reset cells).
+# the keeper pfet. The keeper pfet is th22_1's 0.42/0.3 um, and the keeper
+# nfet 0.42/1.8 um, the longest that keeps the 18 sites that the shorter
+# keeper gives (library manual, Cell descriptions, Keeper study). The
+# NULL-going stack is three pfets high, each 3.0 um in three 1.0 um fingers:
+# on the CDL schematic at ss, 1.60 V, -40 C, with the first keeper of
+# 0.42/2.0 um, the slowest overpower case took 0.519 ns, against 0.699 ns with
+# 2.0 um pfets (library manual, Cell descriptions, Reset cells).
 #
 # The SET_B inverter turns its st drain to the left, toward the st gates, so
 # that the st wire does not pass over the SET_B pad, which then sits right of
@@ -37,8 +40,8 @@ return {
         MPB {type sky130_fd_pr__pfet_01v8_hvt d zn g B  s sp   b VPB w 3.00 l 0.15 nf 3 role reset}
         MNO {type sky130_fd_pr__nfet_01v8     d Z  g zn s VGND b VNB w 0.65 l 0.15 nf 1 role output}
         MPO {type sky130_fd_pr__pfet_01v8_hvt d Z  g zn s VPWR b VPB w 1.00 l 0.15 nf 1 role output}
-        MNK {type sky130_fd_pr__nfet_01v8     d zn g Z  s VGND b VNB w 0.42 l 2.00 nf 1 role keeper}
-        MPK {type sky130_fd_pr__pfet_01v8_hvt d zn g Z  s VPWR b VPB w 0.42 l 2.00 nf 1 role keeper}
+        MNK {type sky130_fd_pr__nfet_01v8     d zn g Z  s VGND b VNB w 0.42 l 1.80 nf 1 role keeper}
+        MPK {type sky130_fd_pr__pfet_01v8_hvt d zn g Z  s VPWR b VPB w 0.42 l 0.30 nf 1 role keeper}
     }
     columns {
         p {MPO MPK MPB MPA MPS MPI}

@@ -159,9 +159,9 @@ Figures
 -------
 
 The figures are from ``build/block/timing/timing.txt`` and
-``build/block/testbench/testbench.txt`` of the ``.ci/run`` of commit eae6b72
-on a clean clone, on two cores (``taskset -c 0,1``), on 2026-12-20. A
-``make block`` in the work tree at d615413 gave the same figures.
+``build/block/testbench/testbench.txt`` of the block that ``make corners``
+routed in the work tree of the keeper study, with its cell sizes, on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -172,29 +172,30 @@ on a clean clone, on two cores (``taskset -c 0,1``), on 2026-12-20. A
    * - core
      - 29.44 um by 29.92 um, 880.84 um2
    * - area of the instances and the 13 tap cells
-     - 400.38 um2, 45.5 % of the core
+     - 390.37 um2, 44.3 % of the core
    * - instances in the netlist and in the routed database
      - 6 drlatr_1, 3 th22_1, 1 th22r0_1, 1 th22r1_1, 2 th23_1 and 2
        sky130_fd_sc_hd__or2_1 in both
    * - latency of the first word, OpenSTA (``a1_f`` to ``z0_f``)
-     - 1.482 ns
+     - 1.437 ns
    * - latency of the first word, testbench with the SDF
-     - 1.480 ns
+     - 1.418 ns
    * - slowest ring (``r1`` to ``c2``), DATA and NULL phase, OpenSTA
-     - 1.514 ns and 1.553 ns, 3.067 ns in all
+     - 1.429 ns and 1.496 ns, 2.925 ns in all
    * - other ring (``r2`` to ``c3``), DATA and NULL phase, OpenSTA
-     - 1.005 ns and 1.011 ns
+     - 0.994 ns and 0.994 ns
    * - largest DATA-to-DATA period, testbench with the SDF
-     - 3.058 ns (between the second and third words)
+     - 2.922 ns (between the second and third words)
    * - DATA-to-DATA periods, testbench with the SDF
-     - 2.888, 3.058, 2.898, 2.715, 2.846, 3.035 and 2.989 ns
+     - 2.821, 2.922, 2.804, 2.691, 2.810, 2.904 and 2.799 ns
    * - largest DATA-to-DATA period, testbench with the models' own delays
      - 0.106 ns
 
-The two latency figures differ by the rounding of each SDF value to the
-testbench's 1 ps resolution: the nine SDF values along OpenSTA's path add up
-to 1.4815 ns, and to 1.480 ns once each is rounded to 1 ps. The testbench's period is that of the first
-ring, because the sender and the receiver answer at once and the other ring
+The two latency figures differ by 19 ps. With the first keeper they
+differed by 2 ps, which the rounding of each SDF value to the testbench's
+1 ps resolution accounted for (1.482 against 1.480 ns); the larger gap at the
+sizes of the keeper study was not analysed. The testbench's period is that
+of the first ring, because the sender and the receiver answer at once and the other ring
 is faster. It lies below OpenSTA's sum because OpenSTA takes the slowest
 rails in each phase, while a pair of words passes the slowest DATA rails and
 the slowest NULL rails only where they follow each other. Both figures leave
@@ -205,10 +206,11 @@ much. Without ``-gspecify`` the period reads a few ps, and a test requires
 the period of the SDF run to exceed the least time that the models' own
 delays allow round the first ring.
 
-In that CI run the flow's stages add up to 113 s in its log, and the flow
+In the ``.ci/run`` of commit eae6b72, with the first keeper, the flow's
+stages added up to 113 s in its log, and the flow
 took 2 min 49 s from its synthesis to its last report, beside the
 characterisation sessions on the same two cores. The timing step and the
-testbench take a few seconds each, and the sign-off's ``routed`` check took
+testbench took a few seconds each, and the sign-off's ``routed`` check took
 102 s.
 
 .. figure:: figures/ncl_pipe.png

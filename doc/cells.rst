@@ -228,7 +228,8 @@ th22r1_1 needs the inverse of ``SET_B`` to drive an nfet, so MNI and MPI invert
 turns off MPS, a pfet at the top of the NULL-going stack, which is therefore
 three pfets high.
 
-Both keep th22_1's keeper (0.42/2.0 um nfet and pfet). The stacks were sized
+Both were first drawn with th22_1's first keeper (0.42/2.0 um nfet and
+pfet); the keeper study below shortened it. The stacks were sized
 on the CDL schematic at ss, 1.60 V, -40 C, before the first layout, with the
 overpower bench, whose limit is 0.8 ns for set, reset and the reset pin alike
 (design review, R7). Each figure below is the slowest of the bench's eight
@@ -297,8 +298,299 @@ In th22r1_1 the SET_B inverter is turned with ``st`` on its left, toward the
 as the retargeter would choose to share VPWR with MPS, its SET_B gate lies
 between the ``st`` pad and the ``st`` drains, and the ``st`` wire in the
 channel runs over the SET_B pad, where the router then finds no access point.
-The break in the p diffusion that the turn leaves costs one site (19 sites
-against 18).
+The break in the p diffusion that the turn leaves cost one site with the
+first keeper (19 sites against 18). With the keeper of the study below, the
+other turn is refused by the retargeter, because no track can carry ``st``
+past the SET_B landing.
+
+Keeper study
+------------
+
+th22_1 was first drawn 13 sites wide (16.27 um2), 1.6 times maj3_1's
+10.01 um2, and most of that width was its 0.42/2.0 um keeper, whose two long
+gates took 2.3 um of each row. The reset direction, where the two NULL-going
+pfets fight the keeper nfet, needs a weak keeper nfet; the keeper pfet fights
+only the set stack. The study varied the keeper nfet length (lk), the keeper
+pfet length (lpk) and the width of each NULL-going pfet (wp, in 1.0 um or
+narrower fingers) to find the smallest th22_1 that meets every row of the
+specification at all eight corners of the corners limits after extraction.
+
+Each line is one run on a copy of the tree at d120dca with th22_1's dict at
+the sizes given (2026-12-20): ``make cells``, then ``signoff run`` of a
+configuration that includes ``signoff/otkeep_corners.limits.toml``, lists
+th22_1 alone and runs the th22_1 parts of the four benches (``--only
+spec``). The width is the retargeter's with the column order of both rows
+that gives the fewest sites, from a search of every order in tclsh. Each
+figure is the worst of its bench over the eight corners, with that corner;
+the hold bench runs at 125 C. A line fails where a figure is past its limit
+(overpower 0.8 ns, hold 10 %, glitch 40 %, hysteresis 0 steps) or a run gave
+no figure because the cell did not switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 18 18 16
+
+   * - lk / lpk / wp (um)
+     - Sites
+     - Overpower (ns)
+     - Hold (% of vdd)
+     - Glitch (% of vdd)
+     - Result
+   * - 0.7 / 0.15 / 1.0
+     - 7
+     - no figure at 5 of 8 corners
+     - 0.00049, ff
+     - 100.7, ss
+     - fails: does not reset
+   * - 1.0 / 0.15 / 1.0
+     - 8
+     - no figure at 3 of 8 corners
+     - 0.00068, ff
+     - 100.9, ss
+     - fails: does not reset
+   * - 1.0 / 1.0 / 1.0
+     - 8
+     - no figure at 3 of 8 corners
+     - 0.00057, ff
+     - 100.8, ss
+     - fails: does not reset
+   * - 1.5 / 0.15 / 1.0
+     - 9
+     - no figure at 2 of 8 corners
+     - 0.00100, ff
+     - 101.1, ss
+     - fails: does not reset
+   * - 1.5 / 1.0 / 1.0
+     - 9
+     - no figure at 2 of 8 corners
+     - 0.00084, ff
+     - 101.1, ss
+     - fails: does not reset
+   * - 2.0 / 1.0 / 1.0
+     - 10
+     - 1.436, ss
+     - 0.00111, ff
+     - 0.887, sf 125 C
+     - fails
+   * - 1.0 / 0.3 / 2.0
+     - 10
+     - 0.990, ss
+     - 0.00113, ff
+     - 0.761, sf 125 C
+     - fails
+   * - 1.0 / 1.0 / 1.5
+     - 11
+     - no figure at ss
+     - 0.00087, ff
+     - 100.8, ss
+     - fails: does not reset
+   * - 1.2 / 0.3 / 1.5
+     - 11
+     - no figure at ss
+     - 0.00104, ff
+     - 0.855, sf 125 C
+     - fails: does not reset
+   * - 0.7 / 1.0 / 2.0
+     - 11
+     - no figure at ss
+     - 0.00081, ff
+     - 0.658, sf 125 C
+     - fails: does not reset
+   * - 1.0 / 1.0 / 2.0
+     - 11
+     - 0.989, ss
+     - 0.00113, ff
+     - 0.775, sf 125 C
+     - fails
+   * - 1.1 / 0.3 / 2.0
+     - 11
+     - 0.693, ss
+     - 0.00124, ff
+     - 0.812, sf 125 C
+     - meets every row
+   * - 1.2 / 0.3 / 2.0
+     - 11
+     - 0.590, ss
+     - 0.00135, ff
+     - 0.826, sf 125 C
+     - meets every row
+   * - 1.3 / 0.3 / 2.0
+     - 11
+     - 0.562, ss
+     - 0.00145, ff
+     - 0.783, sf 125 C
+     - meets every row
+   * - **1.4 / 0.3 / 2.0**
+     - **11**
+     - **0.522, ss**
+     - **0.00156, ff**
+     - **0.803, sf 125 C**
+     - **chosen**
+   * - 0.6 / 0.3 / 3.0
+     - 11
+     - 0.569, ss
+     - 0.00105, ff
+     - 0.613, sf 125 C
+     - meets every row
+   * - 0.7 / 0.15 / 3.0
+     - 11
+     - 0.473, ss
+     - 0.00129, ff
+     - 0.669, sf 125 C
+     - meets every row
+   * - 0.7 / 0.3 / 3.0
+     - 11
+     - 0.474, ss
+     - 0.00121, ff
+     - 0.665, sf 125 C
+     - meets every row
+   * - 0.8 / 0.3 / 3.0
+     - 11
+     - 0.428, ss
+     - 0.00137, ff
+     - 0.709, sf 125 C
+     - meets every row
+   * - 0.9 / 0.3 / 3.0
+     - 11
+     - 0.402, ss
+     - 0.00153, ff
+     - 0.747, sf 125 C
+     - meets every row
+   * - 1.5 / 0.3 / 1.5
+     - 12
+     - 0.856, ss
+     - 0.00129, ff
+     - 0.871, sf 125 C
+     - fails
+   * - 1.5 / 1.0 / 1.5
+     - 12
+     - 0.866, ss
+     - 0.00129, ff
+     - 0.857, sf 125 C
+     - fails
+   * - 0.5 / 1.0 / 3.0
+     - 12
+     - 0.811, ss
+     - 0.00089, ff
+     - 0.558, fs 125 C
+     - fails
+   * - 1.5 / 0.3 / 2.0
+     - 12
+     - 0.489, ss
+     - 0.00167, ff
+     - 0.840, sf 125 C
+     - meets every row
+   * - 1.0 / 0.3 / 3.0
+     - 12
+     - 0.398, ss
+     - 0.00169, ff
+     - 0.775, sf 125 C
+     - meets every row
+   * - 2.0 / 0.3 / 1.5
+     - 13
+     - 0.637, ss
+     - 0.00172, ff
+     - 0.844, sf 125 C
+     - meets every row
+   * - 2.0 / 2.0 / 1.5
+     - 13
+     - 0.646, ss
+     - 0.00171, ff
+     - 0.806, sf 125 C
+     - first sizes
+
+Four more runs, with lpk 1.0 um at 12 and 13 sites (1.0 / 1.0 / 3.0,
+1.5 / 1.0 / 2.0, 2.0 / 1.0 / 1.5 and 0.7 / 1.0 / 3.0), met every row and are
+left out of the table.
+
+At 8 to 10 sites no line meets every row. Where each NULL-going pfet is one
+finger (wp 1.0 um), the reset does not win against any keeper nfet that fits
+and the cell does not switch at ss; the run then gives no overpower figure,
+the hysteresis bench finds 14 to 20 wrong steps, and the glitch bench, whose
+cell never reached its held state, reads a full swing. With two 1.0 um
+fingers the keeper nfet must be 1.0 um or shorter for 10 sites, and the
+reset then takes 0.99 ns at ss. 11 sites (5.06 by 2.72 um, 13.76 um2) is the
+smallest that meets every row, 1.37 times maj3_1's area; the gap stands on
+``signoff/pending`` as ``plan:area:th22_1``.
+
+Of the lines that meet every row at 11 sites, lk 1.4 um with wp 2.0 um was
+chosen. Its four NULL-going fingers load A and B less than the six of the
+3.0 um lines, and its overpower of 0.522 ns at ss leaves a third of the
+limit. The longer keeper nfet of 1.5 um needs 12 sites. The keeper pfet is
+0.3 um long: 0.15 um made no difference to overpower at 11 sites (0.473
+against 0.474 ns), and a 0.42 um wide pfet_01v8_hvt at 0.5 um has no valid
+model.
+
+The reset cells take the 0.42/0.3 um keeper pfet, and each the longest
+keeper nfet that keeps the width that the shorter keeper gives: 1.8 um in
+both, which cuts th22r0_1 from 13 to 12 sites and th22r1_1 from 19 to 18.
+The runs are as above, with the cell's own benches and its stacks kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 8 22 20 22
+
+   * - Cell
+     - lk / lpk (um)
+     - Sites
+     - Overpower (ns)
+     - Hold (% of vdd)
+     - Glitch (% of vdd)
+   * - th22r0_1
+     - 2.0 / 2.0
+     - 13
+     - 0.538, ss
+     - 0.00331, ff
+     - 0.759, sf 125 C
+   * - th22r0_1
+     - 1.4 / 0.3
+     - 12
+     - 0.517, ss
+     - 0.00233, ff
+     - 0.818, sf 125 C
+   * - th22r0_1
+     - **1.8 / 0.3**
+     - **12**
+     - **0.486, ss**
+     - **0.00298, ff**
+     - **0.811, sf 125 C**
+   * - th22r1_1
+     - 2.0 / 2.0
+     - 19
+     - 0.628, ss
+     - 0.00331, ff
+     - 0.660, ss
+   * - th22r1_1
+     - 1.4 / 0.3
+     - 18
+     - 0.699, ss
+     - 0.00233, ff
+     - 0.709, ss
+   * - th22r1_1
+     - 1.6 / 0.3
+     - 18
+     - 0.652, ss
+     - 0.00265, ff
+     - 0.724, ss
+   * - th22r1_1
+     - **1.8 / 0.3**
+     - **18**
+     - **0.631, ss**
+     - **0.00298, ff**
+     - **0.734, ss**
+
+th22r1_1's NULL-going stack is three pfets high, so th22_1's 1.4 um keeper
+nfet would have taken its overpower from 0.628 to 0.699 ns at ss; at 1.8 um it
+keeps 0.631 ns at the smaller width. At 1.9 um both reset cells are back at
+their first widths. The chosen sizes were then run through ``make corners``
+on the tree itself (Margin benches, in the manual's Timing views).
+
+th23_1 and drlatr_1 keep their keepers. In the retargeter's plan a 1.4 um
+keeper nfet would save th23_1 one site (16 against 17) and 1.6 um or longer
+none; it was not run, because a stronger keeper nfet fights th23_1's
+three-high NULL-going stack, whose delay is already past its target. With a
+0.3 um keeper pfet, drlatr_1 needs a seventh track in its present column
+order, and other orders were not searched.
 
 th23_1
 ------
@@ -312,7 +604,7 @@ placement for it. The six-nfet network lays out as one run of diffusion with
 ``zn`` in two places. The NULL-going stack is three hvt pfets in series,
 A next to ``zn`` and C next to VPWR, each 3.0 um as three 1.0 um fingers.
 
-The keeper nfet is th22_1's 0.42/2.0 um device. The keeper pfet is 0.42/0.15
+The keeper nfet is th22_1's first 0.42/2.0 um device. The keeper pfet is 0.42/0.15
 um: it only fights the set network, which has margin, and its short gate
 takes about 6.5 fF of gate load off Z (0.42 by 1.85 um of gate at about 8.4
 fF/um2). In the hd272 row it sits in the column of

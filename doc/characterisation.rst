@@ -300,7 +300,9 @@ th22_1 at one table point
 -------------------------
 
 The figures below are from ``lib/otkeep_tt.lib`` and ``lib/otkeep_ss.lib`` as
-written by ``make lib`` on 2026-12-20, arc A to Z at the third slew and load,
+written by ``make views`` on 2026-12-20 at the sizes of the keeper study
+(library manual, Cell descriptions, Keeper study), arc A to Z at the third
+slew and load,
 beside sky130_fd_sc_hd__and2_1 in the kit's Liberty at the same point. The
 kit's tables were not made from the combined models with ngspice and lie 5 to
 22 % from them, so the ratio is a rough one.
@@ -317,18 +319,20 @@ kit's tables were not made from the combined models with ngspice and lie 5 to
      - and2_1 fall (ns)
    * - tt
      - 53.1 ps, 3.41 fF
-     - 0.222
-     - 0.247
+     - 0.179
+     - 0.200
      - 0.117
      - 0.139
    * - ss
      - 79.4 ps, 3.99 fF
-     - 0.373
-     - 0.613
+     - 0.304
+     - 0.494
      - 0.238
      - 0.307
 
-th22_1 is slower than and2_1 by a factor of 1.8 to 2.0. Its state node is
+th22_1 is slower than and2_1 by a factor of 1.3 to 1.6, where it was 1.8 to
+2.0 with the first keeper (0.222 / 0.247 ns at tt and 0.373 / 0.613 ns at ss,
+``make lib`` of 2026-12-20). Its state node is
 driven through two series devices against the keeper, and the output
 inverter sees that node's slow edge.
 
@@ -344,6 +348,11 @@ last and with B last, and each prints one ``CELL_delay_ns``. A reset cell has
 two cases more: its reset pin asserted while the stack that it cuts conducts
 (A and B high for ``RESET_B``, low for ``SET_B``), and its release in the same
 state, which moves the output back through the series device.
+
+The tables of this section are from the first sizes, with the 0.42/2.0 um
+keeper, before the keeper study; the study's figures at all eight corners
+are in the library manual, Cell descriptions, Keeper study, and the worst
+case of each bench at the chosen sizes under Margin benches below.
 
 .. list-table::
    :header-rows: 1
@@ -496,9 +505,11 @@ the node from that edge, and lasts 1 ms. The figure of each instance is the
 larger of the node's rise above its rail and its fall below it, in % of vdd.
 The row sets 125 C at each corner. The deck integrates with Gear's method,
 because the trapezoidal rule rang by about 50 uV from step to step on a node
-that sits still for steps of 10 us. ngspice prints a measured voltage to seven
-digits, which limits the figure to steps of about 1 uV (6e-5 % of vdd at
-1.80 V).
+that sits still for steps of 10 us. The excursion is measured on the node
+less its rail: ngspice keeps a measured value to seven digits, so measured on
+the node itself, a node held at 1.80 V read in steps of about 1 uV (6e-5 % of
+vdd), which is as large as the whole droop of th22_1 with the keeper of the
+keeper study.
 
 Glitch
 ~~~~~~
@@ -519,8 +530,10 @@ with status 1 before it prints a figure.
 Figures
 ~~~~~~~
 
-The largest figure of each bench among the five cells, from ``signoff run
-signoff/otkeep.toml`` on 2026-12-20 (hold at 125 C at both corners):
+The largest figure of each bench among the five cells at the sizes of the
+keeper study, from ``signoff run signoff/otkeep_corners.toml`` under ``make
+corners`` on 2026-12-20, which runs the CI corners as well (hold at 125 C at
+both corners):
 
 .. list-table::
    :header-rows: 1
@@ -535,23 +548,22 @@ signoff/otkeep.toml`` on 2026-12-20 (hold at 125 C at both corners):
      - 0 in every cell
      - 0
    * - hold (% of vdd)
-     - 0.00056 (th22r1_1)
-     - 0.00063 (th22r1_1, drlatr_1)
+     - 0.00046 (drlatr_1)
+     - 0.00062 (drlatr_1)
      - 10
    * - glitch (% of vdd)
-     - 0.78 (th22_1)
-     - 0.73 (th22_1)
+     - 0.80 (th22r0_1)
+     - 0.80 (th22r0_1)
      - 40
    * - overpower (ns)
-     - 0.390 (th22r1_1)
-     - 0.646 (th22_1)
+     - 0.376 (drlatr_1)
+     - 0.631 (th22r1_1)
      - 0.8
 
 ``make corners`` runs the same benches and the Liberty checks at the six
-further corners of the corners limits. Its largest figures, from ``signoff
-run signoff/otkeep_corners.toml`` under ``make corners`` on 2026-12-20 (hold
-at 125 C at every corner, so the cold and hot corners of one process share
-their hold figure):
+further corners of the corners limits. Its largest figures, from the same run
+(hold at 125 C at every corner, so the cold and hot corners of one process
+share their hold figure):
 
 .. list-table::
    :header-rows: 1
@@ -574,41 +586,44 @@ their hold figure):
    * - hold (%)
      - 0.0035
      - 0.0035
-     - 0.0016
-     - 0.0016
+     - 0.0010
+     - 0.0010
      - 0.0026
      - 0.0026
    * - glitch (%)
      - 0.71
      - 0.71
-     - 0.74
-     - 0.80
-     - 0.75
-     - 0.72
+     - 0.79
+     - 0.81
+     - 0.77
+     - 0.73
    * - overpower (ns)
-     - 0.321
-     - 0.344
-     - 0.455
-     - 0.405
-     - 0.359
+     - 0.292
+     - 0.332
+     - 0.414
+     - 0.396
+     - 0.346
      - 0.437
 
 ff runs at 1.95 V and sf and fs at 1.80 V. The largest hold figures are
-th23_1 at ff and fs and th22r1_1 at sf, the largest glitch is th22_1 at every
-corner, and the slowest overpower case is th22r1_1 at all corners but fs at
-125 C, where it is th23_1. The Liberty of all eight corners passed the
-sign-off's liberty, logic and arcs checks in the same run (1004 of 1004 arcs
-re-simulated within the check's tolerance).
-
-The largest glitch is th22_1 with Z at 1 and A alone high, where the node is
-pushed up from VGND to 0.41 V and the output dips by 14 mV at tt. In the
-schematic runs of the specification calibration it took 20 fC to flip th22.
+th23_1 at ff and fs and drlatr_1 at sf, the largest glitch is th22r0_1 at
+every corner, and the slowest overpower case is drlatr_1 at all further
+corners but fs at 125 C, where it is th23_1. The Liberty of all eight corners
+passed the sign-off's liberty, logic and arcs checks in the same run (1004 of
+1004 arcs re-simulated within the check's tolerance). Before the keeper
+study, with the first keeper of 0.42/2.0 um, ``make corners`` gave th22_1
+the largest glitch at every corner and the slowest overpower case at ss
+(0.646 ns). In the schematic runs of the specification calibration it took
+20 fC to flip th22.
 
 The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
-VGND. In the faults check of the same run the hold row of th22_1 read
-100.0 % of vdd at tt and 125 C, with four of its eight values past the limit:
-with A or B alone high and Z at 1 nothing holds the node low, and it rose to
-VPWR within the hold.
+VGND. With the first keeper, the faults check of ``signoff run
+signoff/otkeep.toml`` read the hold row of th22_1 as 100.0 % of vdd at tt and
+125 C, with four of its eight values past the limit: with A or B alone high
+and Z at 1 nothing holds the node low, and it rose to VPWR within the hold.
+At the sizes of the keeper study, the same patch on a copy of the tree, run
+through the keeper study's configuration at all eight corners, read 100.2 %
+at fs and 125 C, with 12 of its 32 values past the limit (2026-12-20).
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -629,19 +644,29 @@ no figure.
 Two tests set the extracted th22_1 at tt against a second simulation and a
 hand calculation:
 
-- Hold, 125 C, A low and B high, Z at 0: the deck gave 0.000389 % of vdd
-  (7 uV) and an operating point of the same state with the node set high
-  gave 0.000385 %, within the 5 % that the test allows. At that operating
-  point the keeper pfet carries 74 pA, which the off devices MNA and MNK
-  and the junctions on zn and sn draw from the node, and a lone keeper pfet
-  with 10 mV across it shows 94 kohm. Their product, 7.0 uV or 0.000387 %,
-  is within the 10 % that the test allows.
-- Glitch, 27 C, the same state: the node fell by 36.1 % of vdd. Its
-  capacitance, with sn joined through MNB, is 7.73 fF from the extracted
-  wiring capacitance, the oxide and overlap of the output inverter's gates and
-  of MNB's channel and the zero-bias junctions, with the figures of the kit's
-  tt models, and 5 fC on 7.73 fF is 35.9 %. The test allows 25 %.
+- Hold, 125 C, A low and B high, Z at 0 (margins-8.1): the deck gave
+  6.63e-5 % of vdd (1.19 uV) and an operating point of the same state with
+  the node set high gave 6.59e-5 %, within the 5 % that the test allows. At
+  that operating point the keeper pfet, 0.42/0.3 um since the keeper study,
+  carries 72 pA, which the off devices MNA and MNK and the junctions on zn and
+  sn draw from the node, and a lone keeper pfet with 10 mV across it shows
+  16.4 kohm. Their product, 1.19 uV or 6.62e-5 %, is within the 10 % that
+  the test allows. With the first keeper (0.42/2.0 um) the figures were
+  0.000389 % against 0.000385 % and 0.000387 % (74 pA on 94 kohm).
+- Glitch, 27 C, the same state (margins-8.2): the node fell by 26.2 % of
+  vdd. Its capacitance, with sn joined through MNB, is 7.91 fF from the
+  extracted wiring capacitance, the oxide and overlap of the output
+  inverter's gates and of MNB's channel and the zero-bias junctions, with the
+  figures of the kit's tt models, and 5 fC on 7.91 fF is 35.1 %. The test
+  allows 25 % and fails by 0.4 %: with the first keeper the node fell by
+  36.1 % against 35.9 %, and the keeper pfet of the study, about six times
+  stronger, gives back part of the charge during the 50 ps pulse. The case
+  stays as a listed miss on ``signoff/pending``.
+- Glitch, the same state against a second run (margins-8.3): a deck written
+  in the test, with the state reached from its operating point and the
+  charge drawn by a behavioural source, gave 25.85 % against the bench's
+  26.21 %, within the 5 % that the test allows, and 4.97 fC delivered.
 
-The glitch estimate is not as close in every state. With A high and B low
-the node fell by 22.1 % against an estimate of about 32 % with sp joined
-through MPB, which the test does not cover.
+The glitch estimate is not as close in every state. With the first keeper,
+with A high and B low the node fell by 22.1 % against an estimate of about
+32 % with sp joined through MPB, which the test does not cover.

@@ -143,8 +143,8 @@ then counts it as 0 and runs again with that pin unconnected to get the counts
 of the others. The table and the verdict are written to
 ``build/access/access.txt``.
 
-The counts of the committed LEFs are given below (``make access``,
-2026-12-20). ``RESET_B`` and ``ki`` of drlatr_1 carry their met1 wires across
+The counts of the committed LEFs are given below (``otkeep/access.tcl`` on
+the LEFs of the keeper study's sizes, 2026-12-20). ``RESET_B`` and ``ki`` of drlatr_1 carry their met1 wires across
 the cell as pin shapes, which gives their many access points.
 
 .. list-table::
@@ -157,24 +157,24 @@ the cell as pin shapes, which gives their many access points.
      - FS
    * - th22_1
      - A, B
-     - 6, 6
-     - 6, 6
+     - 4, 6
+     - 4, 6
    * - th22_1
      - Z
-     - 8
-     - 8
+     - 3
+     - 3
    * - th22r0_1
      - A, B, RESET_B
-     - 4, 6, 6
-     - 4, 6, 6
+     - 4, 4, 6
+     - 4, 4, 6
    * - th22r0_1
      - Z
      - 8
      - 8
    * - th22r1_1
      - A, B, SET_B
-     - 4, 4, 4
-     - 4, 4, 4
+     - 4, 5, 6
+     - 4, 5, 6
    * - th22r1_1
      - Z
      - 8
@@ -233,11 +233,12 @@ ways that the code reads from it:
 
 The five cells fold into the same fingers in both templates, because every
 total width splits into the same fewest equal fingers under 1.0 um (hd272)
-and 1.3 um (relaxed333) for pfets and 0.65 and 0.90 um for nfets. th22_1 is
-14 sites of 0.48 um, 6.72 by 3.33 um (22.38 um2), in relaxed333, against 13
-sites, 5.98 by 2.72 um (16.27 um2), in hd272. Its fingers in both are MNA,
-MNB 1 x 0.64 um, MPA, MPB 2 x 0.75 um, MNO 1 x 0.65 um, MPO 1 x 1.0 um, and
-the keepers MNK, MPK 1 x 0.42 um with L 2.0 um.
+and 1.3 um (relaxed333) for pfets and 0.65 and 0.90 um for nfets. At the
+sizes of the keeper study, th22_1 is 12 sites of 0.48 um, 5.76 by 3.33 um
+(19.18 um2), in relaxed333, against 11 sites, 5.06 by 2.72 um (13.76 um2),
+in hd272 (``make cells``, 2026-12-20). Its fingers in both are MNA, MNB
+1 x 0.64 um, MPA, MPB 2 x 1.0 um, MNO 1 x 0.65 um, MPO 1 x 1.0 um, and the
+keepers MNK 1 x 0.42 um with L 1.4 um and MPK 1 x 0.42 um with L 0.3 um.
 
 signoff judges the hd272 library only. The relaxed333 cells get two checks of
 the project's own, both run by ``make test``: ``make source-drc`` runs

@@ -65,17 +65,22 @@ xhigh ahigh ahigh 0 0 phigh phigh zhigh th22_1
 vphigh phigh 0 @VDD@
 vahigh ahigh 0 @VDD@
 
-* energy of A rising with B high, and of A falling with B low
+* Energy of A rising with B high, and of A falling with B low, each from
+* the operating point of its held state, as the characteriser's table runs
+* start. Reached instead by B's edge 4 ns before A's, the node between the
+* two NULL-going pfets had not settled: 0.76 V at A's fall against 0.47 V at
+* the operating point, which took 5 % off the fall energy (2026-12-20).
 xrise arise brise 0 0 prise prise zrise th22_1
 vprise prise 0 @VDD@
 varise arise 0 pwl(0 0 5n 0 '5n+@RAMP@' @VDD@)
-vbrise brise 0 pwl(0 0 1n 0 1.1n @VDD@)
+vbrise brise 0 @VDD@
 crise zrise 0 @LOAD@
 xfall afall bfall 0 0 pfall pfall zfall th22_1
 vpfall pfall 0 @VDD@
 vafall afall 0 pwl(0 @VDD@ 5n @VDD@ '5n+@RAMP@' 0)
-vbfall bfall 0 pwl(0 @VDD@ 1n @VDD@ 1.1n 0)
+vbfall bfall 0 0
 cfall zfall 0 @LOAD@
+.nodeset v(zrise)=0 v(xrise.zn)=@VDD@ v(zfall)=@VDD@ v(xfall.zn)=0
 
 .control
 option gmin=1e-15

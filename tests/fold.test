@@ -38,7 +38,7 @@ test fold-1.3 {0.70 um nfet refused, naming cell, device and widths} -body {
 
 test fold-1.4 {th22_1 reset pfet in two fingers} -body {
     folded MPA
-} -result {2 0.750 sky130_fd_pr__pfet_01v8_hvt}
+} -result {2 1.000 sky130_fd_pr__pfet_01v8_hvt}
 
 # either side of each row limit
 test fold-2.1 {nfet at finger_max stays whole} -body {

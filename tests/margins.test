@@ -370,14 +370,16 @@ test margins-8.1 {the hold figure of th22_1 with A low and B high equals its ope
     set log [run_deck hold_cell [otkeep::hold_deck [list [cell th22_1]]] [cell_header tt 125 1.8]]
     set held [lindex [figures $log th22_1_droop_pct] 0]
 
-    # the keeper pfet as extracted: gate Z, one end on zn, 2 um long
+    # the keeper pfet as extracted: gate Z, one end on zn, and the length
+    # that the cell gives MPK
+    set length [format %g [dict get [otkeep::load_cell [file join $root cells th22_1.tcl]] devices MPK l]]
     set keeper ""
     set extracted [file join $root build extracted th22_1.spice]
     foreach line [split [otkeep::read_file $extracted netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         lassign $words name drain gate source bulk model
         if {[string match X* $name] && $gate eq "Z" && "zn" in [list $drain $source]
-                && [string match *pfet* $model] && "l=2" in $words} {
+                && [string match *pfet* $model] && "l=$length" in $words} {
             set keeper $name
         }
     }
@@ -391,7 +393,7 @@ test margins-8.1 {the hold figure of th22_1 with A low and B high equals its ope
     set deck [join [concat [list "th22_1 held high at A=0 B=1"] [cell_header tt 125 1.8] [list \
         "Vpwr vpwr 0 1.8" "Va a 0 0" "Vb b 0 1.8" "X1 a b 0 0 vpwr vpwr z th22_1" \
         ".nodeset v(x1.zn)=1.8 v(z)=0" \
-        "Vlone lone 0 1.79" "Xlone lone 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2" \
+        "Vlone lone 0 1.79" "Xlone lone 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=$length" \
         ".control" "save all $current" "op" \
         "let pct = 100 * (1.8 - v(x1.zn)) / 1.8" "let keeper = abs($current)" \
         "let ohms = 0.01 / abs(i(Vlone))" "let hand = 100 * keeper * ohms / 1.8" \
@@ -449,6 +451,30 @@ test margins-8.2 {the node swing of th22_1 held high at A low and B high is the 
     set hand [expr {100.0 * 5e-15 / $farads / 1.8}]
     list [expr {$farads > 5e-15 && $farads < 10e-15}] [expr {abs($swing / $hand - 1) < 0.25}]
 } -result {1 1}
+
+# The glitch figure against a second run written here apart from the deck
+# writer: the same held state, and the same 5 fC drawn out of zn by a
+# behavioural source in place of the deck's EXP source and its ammeter.
+test margins-8.3 {the node swing of th22_1 held high at A low and B high equals a second run of the same charge} -body {
+    set log [run_deck glitch_bench [otkeep::glitch_deck [list [cell th22_1]]] [cell_header tt 27 1.8]]
+    set swing [lindex [figures $log th22_1_1_node_pct] 0]
+    set deck [join [concat [list "th22_1 glitch, second run"] [cell_header tt 27 1.8] [list \
+        "Vpwr vpwr 0 1.8" "Va a 0 0" "Vb b 0 1.8" "X1 a b 0 0 vpwr vpwr z th22_1" "Cz z 0 10f" \
+        ".nodeset v(x1.zn)=1.8 v(z)=0" \
+        "Vq x1.zn q 0" "Bq q 0 I = time < 1n ? 0 : 5e-15 / 45e-12 * (exp(-(time - 1n) / 50p) - exp(-(time - 1n) / 5p))" \
+        ".control" "tran 1p 4n 0 5p" "meas tran low min v(x1.zn) from=1n to=4n" \
+        "meas tran q integ i(Vq) from=1n to=4n" \
+        "let pct = 100 * (1.8 - low) / 1.8" "let fc = q * 1e15" "echo pct = \$&pct" "echo fc = \$&fc" ".endc" ".end"]] \n]
+    set folder [file join $scratch glitch_second]
+    file mkdir $folder
+    otkeep::write_file [file join $folder run.sp] $deck
+    set second [run_in $folder]
+    set pct [lindex [figures $second pct] 0]
+    set fc [lindex [figures $second fc] 0]
+    # 26.21 % in the deck and 25.85 % here at tt (2026-12-20): the deck
+    # reaches the state through B's edge and this run from its operating point
+    list [expr {abs($fc - 5) < 0.05}] [expr {abs($swing / $pct - 1) < 0.05}] [expr {$swing > 10}]
+} -result {1 1 1}
 
 cleanupTests
 file delete -force $scratch

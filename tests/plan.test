@@ -34,7 +34,7 @@ test plan-1.4 {a contact height stays clear of the rail and the pads} -body {
 } -result {370 800}
 
 # finger order and orientation
-test plan-2.1 {th22_1 p row shares diffusion up to the break before MPA} -body {
+test plan-2.1 {th22_1 p row shares diffusion from MPA to MPB, with a break before the keeper} -body {
     set folds {}
     dict for {device info} [dict get $th22 devices] {
         dict set folds $device [otkeep::fold $th22 $device $hd272]
@@ -42,12 +42,12 @@ test plan-2.1 {th22_1 p row shares diffusion up to the break before MPA} -body {
     lmap finger [otkeep::orient_row $th22 $folds p] {
         list [dict get $finger id] [dict get $finger left] [dict get $finger right]
     }
-} -result {{MPO.0 Z VPWR} {MPK.0 VPWR zn} {MPB.0 zn sp} {MPB.1 sp zn} {MPA.0 VPWR sp} {MPA.1 sp VPWR}}
+} -result {{MPA.0 sp VPWR} {MPA.1 VPWR sp} {MPB.0 sp zn} {MPB.1 zn sp} {MPK.0 zn VPWR} {MPO.0 VPWR Z}}
 
 # whole plan of th22_1
-test plan-3.1 {th22_1 is thirteen sites wide} -body {
+test plan-3.1 {th22_1 is eleven sites wide} -body {
     expr {[dict get [otkeep::plan $th22 $hd272] width] / 460}
-} -result 13
+} -result 11
 
 test plan-3.2 {every shape of th22_1 lies on the 5 nm grid} -body {
     set off 0
@@ -70,10 +70,10 @@ test plan-3.3 {each port and the state node of th22_1 is labelled} -body {
 set th22r0 [otkeep::load_cell [file join $root cells th22r0_1.tcl]]
 set th22r1 [otkeep::load_cell [file join $root cells th22r1_1.tcl]]
 
-test plan-3.4 {th22r0_1 keeps th22_1's thirteen sites, th22r1_1 takes nineteen} -body {
+test plan-3.4 {th22r0_1 takes twelve sites, th22r1_1 eighteen} -body {
     list [expr {[dict get [otkeep::plan $th22r0 $hd272] width] / 460}] \
         [expr {[dict get [otkeep::plan $th22r1 $hd272] width] / 460}]
-} -result {13 19}
+} -result {12 18}
 
 test plan-3.5 {each port and the state node of the reset cells is labelled} -body {
     lmap cell [list $th22r0 $th22r1] {
@@ -291,11 +291,11 @@ test plan-5.8 {a gate 5 nm short of the climbing length gives no climb, one of 5
 } -result {{} {{1280 1280}}}
 
 # the stages of the plan, each alone
-test plan-6.1 {placement gives th22_1 thirteen sites and one pad for each gate group} -body {
+test plan-6.1 {placement gives th22_1 eleven sites and one pad for each gate group} -body {
     set plan [otkeep::plan_placement [otkeep::plan_start $th22 $hd272]]
     list [expr {[dict get $plan width] / 460}] \
         [expr {[llength [dict get $plan pads]] == [llength [dict get $plan groups]]}]
-} -result {13 1}
+} -result {11 1}
 
 test plan-6.2 {rails and wells span the width, the nwell overhangs it by 0.19 um} -body {
     set plan [dict create template $hd272 width 920 height 2720 shapes {}]

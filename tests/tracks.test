@@ -35,7 +35,7 @@ test tracks-1.3 {th22_1 without its second p-row track is refused} -body {
 test tracks-1.4 {th22_1 fits the listed tracks of hd272} -body {
     set cell [otkeep::load_cell [file join $root cells th22_1.tcl]]
     dict get [otkeep::plan $cell $hd272] width
-} -result 5980
+} -result 5060
 
 # left edge
 test tracks-2.1 {segments of one net may share a track} -body {

@@ -48,8 +48,8 @@ module th22_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.224174, 0.249905);
-        (B => Z) = (0.226355, 0.239315);
+        (A => Z) = (0.178828, 0.199763);
+        (B => Z) = (0.181149, 0.184797);
     endspecify
 endmodule
 `endcelldefine

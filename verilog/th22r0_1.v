@@ -50,9 +50,9 @@ module th22r0_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.265102, 0.213834);
-        (B => Z) = (0.267744, 0.202065);
-        (RESET_B => Z) = (0.266646, 0.217121);
+        (A => Z) = (0.234316, 0.201988);
+        (B => Z) = (0.232386, 0.189998);
+        (RESET_B => Z) = (0.234336, 0.205749);
     endspecify
 endmodule
 `endcelldefine

@@ -81,32 +81,32 @@ Figures are given with the run that made them.
 
 | cell | size | area | from |
 |---|---|---|---|
-| th22_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
-| th22_1 in relaxed333 | 14 sites of 0.48 um, 6.72 um by 3.33 um | 22.38 um2 | the width of `build/relaxed333/mag/th22_1.mag` written by `make cells`, 2026-12-20 |
-| th22r0_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | `th22r0_1.area_um2` of the same run |
-| th22r1_1 | 19 sites, 8.74 um by 2.72 um | 23.77 um2 | `th22r1_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
+| th22_1 | 11 sites, 5.06 um by 2.72 um | 13.76 um2 | `th22_1.area_um2` of `signoff run signoff/otkeep_corners.toml` under `make corners`, 2026-12-20, at the sizes of the keeper study |
+| th22_1 in relaxed333 | 12 sites of 0.48 um, 5.76 um by 3.33 um | 19.18 um2 | the width of `build/relaxed333/mag/th22_1.mag` written by `make cells`, 2026-12-20 |
+| th22r0_1 | 12 sites, 5.52 um by 2.72 um | 15.01 um2 | `th22r0_1.area_um2` of the same run |
+| th22r1_1 | 18 sites, 8.28 um by 2.72 um | 22.52 um2 | `th22r1_1.area_um2` of the same run |
 | th23_1 | 17 sites, 7.82 um by 2.72 um | 21.27 um2 | `th23_1.area_um2` of the same run |
 | drlatr_1 | 32 sites, 14.72 um by 2.72 um | 40.04 um2 | `drlatr_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 | sky130_fd_sc_hd__maj3_1 | 8 sites, 3.68 um by 2.72 um | 10.01 um2 | the kit's LEF |
 | sky130_fd_sc_hd__dlrtp_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | the kit's LEF |
 
-th22r0_1 fits its two reset devices into th22_1's width, because MPR and MNR take places that th22_1's diffusion break and keeper left empty. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each, and its inverter is turned so that no wire runs over the SET_B pad, which costs one site (library manual, Row layout). th22_1 is 2.6 times the area of and2_1. Most of the difference is the keeper, whose 2.0 um gates take 2.3 um of each row, and the break in the p diffusion between the two reset stacks.
+The keeper study (library manual, Cell descriptions, Keeper study) shortened th22_1's keeper to a 0.42/1.4 um nfet and a 0.42/0.3 um pfet, with 2.0 um NULL-going pfets, and took the cell from 13 to 11 sites; no size of 8 to 10 sites met every row at the eight corners, so th22_1's area stands against maj3_1's on `signoff/pending`. The reset cells took the 0.42/0.3 um keeper pfet and a 0.42/1.8 um keeper nfet, one site narrower each. th22r0_1 needs one site more than th22_1 for MPR and MNR. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each, and its inverter is turned so that no wire runs over the SET_B pad (library manual, Cell descriptions, Reset cells). th22_1 is 2.2 times the area of and2_1. Most of the difference is the keeper nfet, whose 1.4 um gate takes about 1.7 um of each row, and the break in the p diffusion before the keeper.
 
 | th22_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| A to Z rise / fall at the third slew and load of the table | 0.224 / 0.250 ns | 0.376 / 0.619 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20, with the table runs started from the operating point |
+| A to Z rise / fall at the third slew and load of the table | 0.179 / 0.200 ns | 0.304 / 0.494 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make views`, 2026-12-20, at the sizes of the keeper study |
 | sky130_fd_sc_hd__and2_1, A to X, same points | 0.117 / 0.139 ns | 0.238 / 0.307 ns | the kit's Liberty (tt_025C_1v80, ss_n40C_1v60) |
-| overpower, set and reset, worst of six cases | 0.300 ns | 0.646 ns | `th22_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
+| overpower, set and reset, worst of six cases | 0.256 ns | 0.522 ns | the tt and ss runs of `th22_1_overpower` in `signoff run signoff/otkeep_corners.toml` under `make corners`, 2026-12-20 |
 
 | reset cell figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
-| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.217 ns | 0.424 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make lib`, 2026-12-20, with the table runs started from the operating point |
-| th22r1_1 SET_B to Z rise (preset), third slew and load | 0.321 ns | 0.531 ns | the same files of the same run |
-| th22r0_1 overpower, worst of eight cases | 0.339 ns | 0.538 ns | `th22r0_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-19 |
-| th22r1_1 overpower, worst of eight cases | 0.390 ns | 0.628 ns | `th22r1_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
+| th22r0_1 RESET_B to Z fall (clear), third slew and load | 0.206 ns | 0.422 ns | `lib/otkeep_tt.lib` and `lib/otkeep_ss.lib` of `make views`, 2026-12-20, at the sizes of the keeper study |
+| th22r1_1 SET_B to Z rise (preset), third slew and load | 0.286 ns | 0.473 ns | the same files of the same run |
+| th22r0_1 overpower, worst of eight cases | 0.308 ns | 0.486 ns | the tt and ss runs of `th22r0_1_overpower` in `signoff run signoff/otkeep_corners.toml` under `make corners`, 2026-12-20 |
+| th22r1_1 overpower, worst of eight cases | 0.355 ns | 0.631 ns | the same runs of `th22r1_1_overpower` |
 
-The kit's Liberty was not made with ngspice on the combined models and lies 5 to 22 % from them, so the delay ratio of about 2 is a rough one.
+The kit's Liberty was not made with ngspice on the combined models and lies 5 to 22 % from them, so the delay ratios of 1.3 to 1.6 are rough ones.
 
 | th23_1 figure | th23_1 | sky130_fd_sc_hd__maj3_1 | from |
 |---|---|---|---|
