@@ -517,9 +517,9 @@ Of the lines that meet every row at 11 sites, lk 1.4 um with wp 2.0 um was
 chosen. Its four NULL-going fingers load A and B less than the six of the
 3.0 um lines, and its overpower of 0.522 ns at ss leaves a third of the
 limit. The longer keeper nfet of 1.5 um needs 12 sites. The keeper pfet is
-0.3 um long: 0.15 um made no difference to overpower at 11 sites (0.473
-against 0.474 ns), and a 0.42 um wide pfet_01v8_hvt at 0.5 um has no valid
-model.
+0.3 um long: with lk 0.7 um and wp 3.0 um, 0.15 um made no difference to
+overpower (0.473 against 0.474 ns), and a 0.42 um wide pfet_01v8_hvt at
+0.5 um has no valid model.
 
 The reset cells take the 0.42/0.3 um keeper pfet, and each the longest
 keeper nfet that keeps the width that the shorter keeper gives: 1.8 um in
@@ -709,8 +709,9 @@ drlatr_1
 --------
 
 drlatr_1 is the dual-rail half-latch. Each rail is th22r0_1's circuit: a
-C-element of the rail's data input and ``ki``, with th22r0_1's keeper (0.42/2.0
-um nfet and pfet) on the rail's state node (``t_zn``, ``f_zn``), its 2.0 um
+C-element of the rail's data input and ``ki``, with th22r0_1's first keeper
+(0.42/2.0 um nfet and pfet, which drlatr_1 keeps; library manual, Cell
+descriptions, Keeper study) on the rail's state node (``t_zn``, ``f_zn``), its 2.0 um
 NULL-going pfets in two fingers, and ``RESET_B``, which turns on a 1.0 um pfet
 from VPWR to the state node and cuts the set stack. ``ko`` is a NOR of
 ``t_q`` and ``f_q`` sized as sky130_fd_sc_hd__nor2_1: two 0.65 um nfets in

@@ -471,8 +471,10 @@ test margins-8.3 {the node swing of th22_1 held high at A low and B high equals 
     set second [run_in $folder]
     set pct [lindex [figures $second pct] 0]
     set fc [lindex [figures $second fc] 0]
-    # 26.21 % in the deck and 25.85 % here at tt (2026-12-20): the deck
-    # reaches the state through B's edge and this run from its operating point
+    # 26.21 % in the deck and 25.85 % here at tt (2026-12-20). The deck
+    # reaches the state through B's edge and draws the charge through an EXP
+    # source, this run starts from the operating point with a behavioural
+    # source; which of these makes the 1.4 % was not measured.
     list [expr {abs($fc - 5) < 0.05}] [expr {abs($swing / $pct - 1) < 0.05}] [expr {$swing > 10}]
 } -result {1 1 1}
 
