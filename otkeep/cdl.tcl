@@ -2,12 +2,6 @@ namespace eval otkeep {
     variable home [file dirname [file normalize [info script]]]
 }
 
-# um value on the 5 nm grid, without trailing zeros
-proc otkeep::cdl_number {value} {
-    set text [format %.3f [expr {[nm $value] / 1000.0}]]
-    return [string trimright [string trimright $text 0] .]
-}
-
 proc otkeep::cdl_text {cell template source} {
     set name [dict get $cell name]
     # the order of the port labels of the layout, which the LEF follows
@@ -26,8 +20,8 @@ proc otkeep::cdl_text {cell template source} {
         set folded [fold $cell $device $template]
         lappend lines [format "X%s %s %s %s %s %s w=%s l=%s m=%s" $device \
             [dict get $info d] [dict get $info g] [dict get $info s] [dict get $info b] \
-            [dict get $folded model] [cdl_number [dict get $folded w]] \
-            [cdl_number [dict get $info l]] [dict get $folded nf]]
+            [dict get $folded model] [um_number [dict get $folded w]] \
+            [um_number [dict get $info l]] [dict get $folded nf]]
     }
     lappend lines ".ENDS $name"
     return [join $lines \n]\n

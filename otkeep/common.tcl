@@ -59,6 +59,12 @@ proc otkeep::nm {value} {
     return [expr {int(round($value * 1000.0))}]
 }
 
+# um value on the 5 nm grid, without trailing zeros
+proc otkeep::um_number {value} {
+    set text [format %.3f [expr {[nm $value] / 1000.0}]]
+    return [string trimright [string trimright $text 0] .]
+}
+
 proc otkeep::on_grid {value} {
     set nm [expr {$value * 1000.0}]
     return [expr {abs($nm - round($nm)) < 1e-6 && int(round($nm)) % 5 == 0}]

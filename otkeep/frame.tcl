@@ -59,10 +59,6 @@ proc otkeep::frame {template} {
     dict set f pin_pitch [nm [dict get $template pins pitch]]
     dict set f pin_offset [nm [dict get $template pins offset]]
     dict set f site [nm [dict get $template site width]]
-    # an input pin keeps a met1 landing over its gate pad clear of other
-    # nets, for the router's mcon where pins are on li1 and for the pin's own
-    # met1 pad where they are on met1
-    dict set f landing [expr {[dict get $template pins layer] in {li1 met1}}]
     dict set f met1_pins [expr {[dict get $template pins layer] eq "met1"}]
 
     # Where taps sit in the cell, the tap column takes its left end and the

@@ -255,8 +255,9 @@ proc otkeep::match_step {reference layout fixed order k assigned forward backwar
     return ""
 }
 
+# a length in nm as um without trailing zeros
 proc otkeep::um_text {nm} {
-    return [string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]
+    return [um_number [expr {$nm / 1000.0}]]
 }
 
 # the names of a group, for messages

@@ -21,7 +21,7 @@ proc otkeep::place_pads {groups crossings pins frame} {
         set lo [dict get $range lo]
         set hi [dict get $range hi]
         set preferred [grid_preference $net $lo $hi $pins $frame]
-        set landing [input_landing $net $pins $frame]
+        set landing [input_landing $net $pins]
         set crossing_clear [crossing_clear $landing]
         set forbidden [pad_forbidden $group $groups $crossings $pads $crossing_clear]
 
@@ -103,11 +103,11 @@ proc otkeep::grid_preference {net lo hi pins frame} {
     return $preferred
 }
 
-# Whether the pad is an input pin on li1, which keeps its landing clear of
-# the via that each other net's crossing takes up to its track.
-proc otkeep::input_landing {net pins frame} {
-    return [expr {[dict get $frame landing] && [dict exists $pins $net]
-        && [dict get $pins $net direction] eq "input"}]
+# Whether the pad is an input pin's, which keeps its landing clear of the via
+# that each other net's crossing takes up to its track: the router's mcon
+# where pins are on li1, the pin's own met1 pad where they are on met1.
+proc otkeep::input_landing {net pins} {
+    return [expr {[dict exists $pins $net] && [dict get $pins $net direction] eq "input"}]
 }
 
 # the clearance of a pad centre from another net's crossing

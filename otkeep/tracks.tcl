@@ -78,9 +78,6 @@ proc otkeep::track_conflicts {taken x0 x1 net space} {
 proc otkeep::pin_landings {template pads pins frame} {
     variable layer_space
     set blocked {}
-    if {![dict get $frame landing]} {
-        return $blocked
-    }
     set reach [r via_half_x]
     set pad_y [dict get $frame pad_y]
     set space [dict get $layer_space met1]

@@ -4,6 +4,7 @@ namespace import tcltest::*
 # the Magic scripts of the source cells: the design rule check that make
 # source-drc runs, and the extraction that the invariant tests read
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root otkeep common.tcl]
 testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
 set scratch [makeDirectory otkeep-drc]
 
@@ -35,15 +36,8 @@ proc drc {gds} {
     global root scratch
     set report [file join $scratch [file rootname [file tail $gds]].txt]
     lassign [magic_run [file join $root otkeep drc.tcl] drc: [list OTKEEP_GDS $gds OTKEEP_OUT $report]] status lines
-    set text [expr {[file exists $report] ? [string trim [otkeep_read $report]] : "no report"}]
+    set text [expr {[file exists $report] ? [string trim [otkeep::read_file $report report]] : "no report"}]
     return [list $status $lines [lindex [split $text \n] end]]
-}
-
-proc otkeep_read {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 test drc-1.1 {met1 the rule's 0.14 um apart passes} -constraints magic -body {
@@ -75,7 +69,7 @@ test drc-2.2 {two met1 squares with no pin extract to a netlist with no subcircu
     set gds [met1_pair 0.14 gap_extract]
     set out [file join $scratch gap_extract.spice]
     lassign [magic_run [file join $root otkeep extract.tcl] extract: [list OTKEEP_GDS $gds OTKEEP_OUT $out]] status lines
-    set text [otkeep_read $out]
+    set text [otkeep::read_file $out netlist]
     list $status $lines [regexp -line {^\.subckt} $text] [regexp -line {^X} $text] \
         [catch {exec tclsh << "source [file join $root otkeep invariants.tcl]; otkeep::read_netlist {$text} n"} message] \
         [lindex [split $message \n] 0]

@@ -239,8 +239,8 @@ test plan-5.14 {a push clears the furthest blocker owned on the left, whichever 
 
 test plan-5.15 {an input pin's centre keeps a via's clearance from crossings, other pads the li1 space} -body {
     list [otkeep::crossing_clear 1] [otkeep::crossing_clear 0] \
-        [otkeep::input_landing A {A {direction input use signal}} $frame] \
-        [otkeep::input_landing Z {Z {direction output use signal}} $frame]
+        [otkeep::input_landing A {A {direction input use signal}}] \
+        [otkeep::input_landing Z {Z {direction output use signal}}]
 } -result {345 255 1 0}
 
 # left ends chosen by the cell
