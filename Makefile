@@ -38,7 +38,7 @@ FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=
 TIMING := build/block/timing/timing.txt
 TESTBENCH := build/block/testbench/testbench.txt
 
-.PHONY: all cells lib block picture views compare access source-drc corners test unit signoff clean
+.PHONY: all cells lib block picture views compare access source-drc corners datasheets test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lib block signoff
@@ -99,6 +99,11 @@ lib:
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/otkeep.toml $*
 
+# a kit cell that a datasheet sets beside one of the library, extracted from
+# the kit's GDS as the library's cells are from theirs
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/otkeep.toml sky130_fd_sc_hd__$*
+
 # kept after the run, for the sign-off and make compare
 .SECONDARY: $(EXTRACTED)
 
@@ -109,6 +114,9 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 define corner_rules
 build/char/$(1)/%.lib: build/extracted/%.spice build/gds/%.gds cells/%.tcl $$(CHARACTERISER) $(3)
 	tclsh char/char.tcl $(1) $$* $$@ $(3)
+
+build/char/$(1)/sky130_fd_sc_hd__%.lib: build/extracted/sky130_fd_sc_hd__%.spice char/kit/sky130_fd_sc_hd__%.tcl $$(CHARACTERISER) $(3)
+	tclsh char/char.tcl $(1) sky130_fd_sc_hd__$$* $$@ $(3)
 
 $(2)/otkeep_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $$(MERGER)
 	@mkdir -p $(2)
@@ -149,6 +157,31 @@ views: $(GDS) $(CDL) $(MARGINS) lib
 	$(MAKE) $(VERILOG)
 	cp $(VERILOG) verilog/
 	cp $(MARGINS) benches/
+
+# Datasheets: each cell beside its kit pair of char/pairs.tcl, at the
+# corners of CI, from the committed Liberty, the kit cell characterised
+# here, one cycle of both cells in ngspice, and the report.json of the last
+# signoff run, which must be of the views in the tree; not part of CI.
+KITS := $(shell tclsh char/datasheet.tcl kits $(CELLS))
+KIT_LIBS := $(foreach corner,$(CORNERS),$(KITS:%=build/char/$(corner)/%.lib))
+CYCLES := $(foreach corner,$(CORNERS),$(CELLS:%=build/datasheets/%_$(corner).txt))
+PICTURES := $(CELLS:%=doc/datasheets/%.png)
+CYCLE := benches/cycle.tcl char/pairs.tcl otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl \
+  char/plan.tcl char/deck.tcl
+
+datasheets: $(GDS)
+	$(MAKE) -j$(JOBS) $(KIT_LIBS) $(CYCLES) $(PICTURES)
+	for cell in $(CELLS); do tclsh char/datasheet.tcl $$cell doc/datasheets/$$cell.rst || exit 1; done
+
+$(foreach corner,$(CORNERS),$(eval build/datasheets/%_$(corner).txt: build/extracted/%.spice $$(CYCLE) ; \
+  tclsh benches/cycle.tcl $$* $(corner) build/datasheets))
+# each cycle runs its cell beside the netlist of its kit cell
+$(CYCLES): | $(KITS:%=build/extracted/%.spice)
+
+doc/datasheets/%.png: build/gds/%.gds block/picture.py
+	@mkdir -p doc/datasheets
+	klayout -zz -r block/picture.py -rd gds=$< -rd png=$@ -rd top=$* -rd scale=120 \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # th23_1 beside the kit's maj3_1 at ss, and drlatr_1 beside dlrtp_1 at ss
 # and tt, each pair extracted the same way

@@ -298,14 +298,17 @@ proc otkeep::state_nodes {cell} {
 
 # Asynchronous pins: an input whose one value sets an output to one level
 # whatever the other inputs and the held values are, as RESET_B and SET_B
-# do. Returns a dict from {pin output} to {value level}.
+# do. Only a pin that forces a stored output counts, and it then counts for
+# every output that it forces (RESET_B presets ko of drlatr_1); A of the
+# kit's and2_1 forces X low but is no clear pin. Returns a dict from
+# {pin output} to {value level}.
 proc otkeep::forcing_pins {cell} {
     set vectors [legal_vectors $cell]
     set unknown {}
     foreach output [dict keys [dict get $cell function]] {
         dict set unknown $output x
     }
-    set result {}
+    set found {}
     foreach pin [input_pins $cell] {
         foreach output [dict keys [dict get $cell function]] {
             foreach value {0 1} {
@@ -321,8 +324,19 @@ proc otkeep::forcing_pins {cell} {
                 }
                 set levels [lsort -unique $levels]
                 if {[llength $levels] == 1 && $levels in {0 1}} {
-                    dict set result [list $pin $output] [list $value $levels]
+                    dict set found [list $pin $output] [list $value $levels]
                 }
+            }
+        }
+    }
+    set stored [stored_outputs $cell]
+    set result {}
+    dict for {key value} $found {
+        set pin [lindex $key 0]
+        foreach output $stored {
+            if {[dict exists $found [list $pin $output]]} {
+                dict set result $key $value
+                break
             }
         }
     }

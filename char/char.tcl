@@ -8,11 +8,25 @@
 
 namespace eval otkeep {
     variable limits signoff/otkeep.limits.toml
+    variable kit_prefix sky130_fd_sc_hd__
 }
 
 foreach part {otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl
         char/plan.tcl char/deck.tcl char/results.tcl char/liberty.tcl} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] $part]
+}
+
+# A cell of the library, or a kit cell that a datasheet sets beside one,
+# whose function is read from char/kit and whose area from the kit's LEF.
+# Returns the cell dict and its LEF.
+proc otkeep::characterised_cell {name} {
+    variable kit_prefix
+    if {[string first $kit_prefix $name] == 0} {
+        set cell [load_kit_cell char/kit/$name.tcl]
+        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+        return [list $cell $lef]
+    }
+    return [list [load_cell cells/$name.tcl] build/lef/$name.lef]
 }
 
 proc otkeep::characterise {arguments} {
@@ -30,8 +44,8 @@ proc otkeep::characterise {arguments} {
     cd $repository
 
     set corner [find_corner [read_corners $limits] $corner_name]
-    set cell [load_cell cells/$name.tcl]
-    set areas [dict create $name [lef_area build/lef/$name.lef $name]]
+    lassign [characterised_cell $name] cell lef
+    set areas [dict create $name [lef_area $lef $name]]
     set plan [corner_plan $corner [list [list $cell [file normalize build/extracted/$name.spice]]]]
 
     set folder [file normalize build/char/$corner_name/$name]

@@ -164,6 +164,25 @@ proc otkeep::program_pool {plan part name info ids vdd slew load} {
     return $lines
 }
 
+# Nodesets of a kit cell's inner nodes, each at the level that its entry
+# gives from the held outputs. A latch stores its state behind its output
+# buffer, where a nodeset on the output does not reach, and dlrtp_1 came up
+# in the other state without one.
+proc otkeep::inner_nodesets {cell instance outputs vdd} {
+    set lines {}
+    if {![dict exists $cell nodesets]} {
+        return $lines
+    }
+    dict for {inner level} [dict get $cell nodesets] {
+        set value [expr_eval [expr_parse $level] $outputs]
+        if {$value ni {0 1}} {
+            fail "cell [dict get $cell name]: inner node $inner is '$value' at [vector_text $outputs]"
+        }
+        lappend lines "v($instance.$inner)=[expr {$value * $vdd}]"
+    }
+    return $lines
+}
+
 proc otkeep::deck_text {plan part} {
     variable tran_gmin
     variable tran_reltol
@@ -216,6 +235,7 @@ proc otkeep::deck_text {plan part} {
                         lappend nodesets "v([node $name $slot $output])=[expr {$value * $vdd}]"
                     }
                 }
+                lappend nodesets {*}[inner_nodesets $cell x[node $name $slot cell] [dict get $instance outputs] $vdd]
             }
         }
     }

@@ -210,9 +210,11 @@ proc otkeep::lib_text {plan results areas} {
 
         set inputs [input_pins $cell]
         set nodes [state_nodes $cell]
-        lappend lines "    statetable (\"[join $inputs]\", \"[join [dict values $nodes]]\") \{"
-        lappend lines "      table : \"[join [dict get $info statetable] ", \\\n               "]\";"
-        lappend lines "    \}"
+        if {[dict size $nodes]} {
+            lappend lines "    statetable (\"[join $inputs]\", \"[join [dict values $nodes]]\") \{"
+            lappend lines "      table : \"[join [dict get $info statetable] ", \\\n               "]\";"
+            lappend lines "    \}"
+        }
 
         # inputs: capacitance over quiet edges, the largest state of each edge
         foreach pin $inputs {

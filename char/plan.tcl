@@ -103,8 +103,13 @@ proc otkeep::cell_instances {cell} {
                 pin $pin edge $edge when [state_when {*}$side]]
         }
     }
+    # a cell that stores nothing, as the kit's gates, has no statetable
+    set statetable {}
+    if {[llength [stored_outputs $cell]]} {
+        set statetable [statetable_rows $cell]
+    }
     return [dict create instances $instances senses [dict get $timing senses] \
-        statetable [statetable_rows $cell]]
+        statetable $statetable]
 }
 
 # the whole plan of a corner; cells is a list of {dict extracted-path}

@@ -88,10 +88,11 @@ before, did not move.
        (``!(IQ_t_q | IQ_f_q)`` for ``ko``). ``function`` is kept for an
        output that reads input pins alone, because the flow's synthesis
        reads each Liberty a second time with ``-wb -ignore_miss_func`` and
-       stops on a ``function`` that names a statetable node
+       stops on a ``function`` that names a statetable node. A kit gate that
+       a datasheet sets beside a cell stores nothing and has no statetable
    * - Reset arcs
-     - an input one of whose values sets an output to one level from every
-       legal input vector and held value (``RESET_B`` and ``SET_B``) gets a
+     - an input one of whose values sets a stored output to one level from
+       every legal input vector and held value (``RESET_B`` and ``SET_B``) gets a
        ``clear`` or ``preset`` timing group for the edge that forces the
        output, and a ``combinational`` group for its other edge where that
        moves the output (the release of ``RESET_B`` with A and B high sets Z);

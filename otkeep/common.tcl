@@ -110,38 +110,12 @@ proc otkeep::device_row {type} {
 
 proc otkeep::load_cell {path} {
     variable roles
-    variable uses
-    variable directions
 
     set cell [read_dict $path "cell"]
     need_keys $cell {name pins state function devices columns} "cell $path"
+    check_pins $cell $path
     set name [dict get $cell name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        fail "cell $path: name '$name' is not a cell name"
-    }
-    if {[file rootname [file tail $path]] ne $name} {
-        fail "cell $path: name '$name' differs from the file name"
-    }
-
-    # pins
     set pins [dict get $cell pins]
-    if {[catch {dict size $pins}] || [dict size $pins] == 0} {
-        fail "cell $name: pins is not a dict of pins"
-    }
-    dict for {pin info} $pins {
-        need_keys $info {direction use} "cell $name pin $pin"
-        if {[dict get $info direction] ni $directions} {
-            fail "cell $name pin $pin: direction '[dict get $info direction]' is not one of $directions"
-        }
-        if {[dict get $info use] ni $uses} {
-            fail "cell $name pin $pin: use '[dict get $info use]' is not one of $uses"
-        }
-    }
-    foreach use {power ground nwell pwell} {
-        if {[llength [pins_of_use $cell $use]] != 1} {
-            fail "cell $name: needs exactly one $use pin"
-        }
-    }
 
     # devices
     set devices [dict get $cell devices]
@@ -226,12 +200,85 @@ proc otkeep::load_cell {path} {
         }
     }
 
-    # function entries name outputs
+    check_function $cell
+    return $cell
+}
+
+# name, pins and supplies, which a kit cell read for its datasheet pair has too
+proc otkeep::check_pins {cell path} {
+    variable uses
+    variable directions
+    set name [dict get $cell name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "cell $path: name '$name' is not a cell name"
+    }
+    if {[file rootname [file tail $path]] ne $name} {
+        fail "cell $path: name '$name' differs from the file name"
+    }
+    set pins [dict get $cell pins]
+    if {[catch {dict size $pins}] || [dict size $pins] == 0} {
+        fail "cell $name: pins is not a dict of pins"
+    }
+    dict for {pin info} $pins {
+        need_keys $info {direction use} "cell $name pin $pin"
+        if {[dict get $info direction] ni $directions} {
+            fail "cell $name pin $pin: direction '[dict get $info direction]' is not one of $directions"
+        }
+        if {[dict get $info use] ni $uses} {
+            fail "cell $name pin $pin: use '[dict get $info use]' is not one of $uses"
+        }
+    }
+    foreach use {power ground nwell pwell} {
+        if {[llength [pins_of_use $cell $use]] != 1} {
+            fail "cell $name: needs exactly one $use pin"
+        }
+    }
+}
+
+# function entries name outputs
+proc otkeep::check_function {cell} {
+    set name [dict get $cell name]
     dict for {output entry} [dict get $cell function] {
-        if {![dict exists $pins $output] && $output ni [dict get $cell state]} {
+        if {![dict exists $cell pins $output] && $output ni [dict get $cell state]} {
             fail "cell $name function: '$output' is no pin"
         }
         need_keys $entry {set hold1} "cell $name function $output"
+    }
+}
+
+# A kit cell as the characteriser reads it: pins and function, and no
+# devices, because its netlist is the kit's own layout as signoff extract
+# writes it. It holds no state node of its own.
+#
+# nodesets, where a kit cell has it, gives inner nodes of the extracted
+# netlist with their level as an expression of the outputs, for the
+# operating points that start the characteriser's runs.
+proc otkeep::load_kit_cell {path} {
+    set cell [read_dict $path "kit cell"]
+    need_keys $cell {name pins function} "kit cell $path"
+    foreach key [dict keys $cell] {
+        if {$key ni {name pins function nodesets}} {
+            fail "kit cell $path: key '$key' is not one of name, pins, function and nodesets"
+        }
+    }
+    check_pins $cell $path
+    dict set cell state {}
+    check_function $cell
+    if {[dict exists $cell nodesets]} {
+        set nodesets [dict get $cell nodesets]
+        if {[catch {dict size $nodesets}]} {
+            fail "kit cell $path: nodesets is not a dict of nodes and levels"
+        }
+        dict for {inner level} $nodesets {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $inner]} {
+                fail "kit cell $path: '$inner' is not a node name"
+            }
+            foreach name [expr_names [expr_parse $level]] {
+                if {![dict exists $cell function $name]} {
+                    fail "kit cell $path: the level of $inner names '$name', which is no output"
+                }
+            }
+        }
     }
     return $cell
 }
@@ -297,4 +344,80 @@ proc otkeep::load_template {path} {
         }
     }
     return $template
+}
+
+# The kit cell that a datasheet sets beside a cell of the library, from the
+# pairs file, with the kit cell's dict read from the kit folder beside it
+# as kit_cell. Every signal pin of the kit cell is mapped from a pin of the
+# same direction, and every input of the cell is either compared (data) or
+# held at an idle level.
+proc otkeep::load_pair {path cell} {
+    set pairs [read_dict $path "datasheet pairs"]
+    set name [dict get $cell name]
+    if {![dict exists $pairs $name]} {
+        fail "datasheet pairs $path: no pair for $name"
+    }
+    set pair [dict get $pairs $name]
+    set where "datasheet pairs $path: $name"
+    need_keys $pair {title shares kit pins data idle} $where
+    set kit [load_kit_cell [file join [file dirname $path] kit [dict get $pair kit].tcl]]
+    set kit_name [dict get $kit name]
+
+    set map [dict get $pair pins]
+    if {[catch {dict size $map}] || [llength $map] % 2} {
+        fail "$where: pins is not a list of cell and kit pins"
+    }
+    set mapped {}
+    dict for {pin kit_pin} $map {
+        foreach {owner which} [list $cell $pin $kit $kit_pin] {
+            if {![dict exists $owner pins $which] || [dict get $owner pins $which use] ne "signal"} {
+                fail "$where: $which is no signal pin of [dict get $owner name]"
+            }
+        }
+        if {[dict get $cell pins $pin direction] ne [dict get $kit pins $kit_pin direction]} {
+            fail "$where: $pin is an [dict get $cell pins $pin direction] and $kit_pin of $kit_name an [dict get $kit pins $kit_pin direction]"
+        }
+        if {[dict exists $mapped $kit_pin]} {
+            fail "$where: $kit_pin of $kit_name is mapped twice"
+        }
+        dict set mapped $kit_pin $pin
+    }
+    dict for {kit_pin info} [dict get $kit pins] {
+        if {[dict get $info use] eq "signal" && ![dict exists $mapped $kit_pin]} {
+            fail "$where: $kit_pin of $kit_name is mapped from no pin"
+        }
+    }
+
+    set data [dict get $pair data]
+    if {![llength $data]} {
+        fail "$where: data names no input"
+    }
+    foreach pin $data {
+        if {![dict exists $map $pin] || [dict get $cell pins $pin direction] ne "input"} {
+            fail "$where: data input $pin is no mapped input"
+        }
+    }
+    set idle [dict get $pair idle]
+    if {[catch {dict size $idle}]} {
+        fail "$where: idle is not a dict of inputs and levels"
+    }
+    dict for {pin info} [dict get $cell pins] {
+        if {[dict get $info use] ne "signal" || [dict get $info direction] ne "input"} {
+            continue
+        }
+        set listed [expr {($pin in $data) + [dict exists $idle $pin]}]
+        if {$listed != 1} {
+            fail "$where: input $pin must be either a data input or idle"
+        }
+        if {[dict exists $idle $pin] && [dict get $idle $pin] ni {0 1}} {
+            fail "$where: idle level of $pin is '[dict get $idle $pin]', not 0 or 1"
+        }
+    }
+    dict for {pin level} $idle {
+        if {![dict exists $cell pins $pin]} {
+            fail "$where: idle input $pin is no pin of $name"
+        }
+    }
+    dict set pair kit_cell $kit
+    return $pair
 }
