@@ -1,4 +1,4 @@
-CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1
+CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1
 TARGET := hd272
 # the template of the source emission, which the invariant tests compare
 # with the target
@@ -162,21 +162,23 @@ views: $(GDS) $(CDL) $(MARGINS) lib
 # corners of CI, from the committed Liberty, the kit cell characterised
 # here, one cycle of both cells in ngspice, and the report.json of the last
 # signoff run, which must be of the views in the tree; not part of CI.
-KITS := $(shell tclsh char/datasheet.tcl kits $(CELLS))
-KIT_LIBS := $(foreach corner,$(CORNERS),$(KITS:%=build/char/$(corner)/%.lib))
+# The kit cells are read from the pairs only when the datasheets are made.
+KITS = $(shell tclsh char/datasheet.tcl kits $(CELLS))
+KIT_LIBS = $(foreach corner,$(CORNERS),$(KITS:%=build/char/$(corner)/%.lib))
 CYCLES := $(foreach corner,$(CORNERS),$(CELLS:%=build/datasheets/%_$(corner).txt))
 PICTURES := $(CELLS:%=doc/datasheets/%.png)
 CYCLE := benches/cycle.tcl char/pairs.tcl otkeep/common.tcl otkeep/logic.tcl char/corners.tcl char/arcs.tcl \
   char/plan.tcl char/deck.tcl
 
+# each cycle runs its cell beside the netlist of its kit cell, which the
+# kit's characterisation extracts first
 datasheets: $(GDS)
-	$(MAKE) -j$(JOBS) $(KIT_LIBS) $(CYCLES) $(PICTURES)
+	$(MAKE) -j$(JOBS) $(KIT_LIBS)
+	$(MAKE) -j$(JOBS) $(CYCLES) $(PICTURES)
 	for cell in $(CELLS); do tclsh char/datasheet.tcl $$cell doc/datasheets/$$cell.rst || exit 1; done
 
 $(foreach corner,$(CORNERS),$(eval build/datasheets/%_$(corner).txt: build/extracted/%.spice $$(CYCLE) ; \
   tclsh benches/cycle.tcl $$* $(corner) build/datasheets))
-# each cycle runs its cell beside the netlist of its kit cell
-$(CYCLES): | $(KITS:%=build/extracted/%.spice)
 
 doc/datasheets/%.png: build/gds/%.gds block/picture.py
 	@mkdir -p doc/datasheets

@@ -210,6 +210,54 @@ Xth23_1_reset_c th23_1_reset_c_early th23_1_reset_c_early th23_1_reset_c_last 0 
 Cth23_1_reset_c th23_1_reset_c_z 0 10f
 
 
+* th33_1: the early inputs rise, or fall, together and settle before the last
+
+* th33_1 set, A, B and C together
+Vth33_1_set_abc_last th33_1_set_abc_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth33_1_set_abc th33_1_set_abc_last th33_1_set_abc_last th33_1_set_abc_last 0 0 vpwr vpwr th33_1_set_abc_z th33_1
+Cth33_1_set_abc th33_1_set_abc_z 0 10f
+
+* th33_1 set, A last
+Vth33_1_set_a_early th33_1_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth33_1_set_a_last th33_1_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth33_1_set_a th33_1_set_a_last th33_1_set_a_early th33_1_set_a_early 0 0 vpwr vpwr th33_1_set_a_z th33_1
+Cth33_1_set_a th33_1_set_a_z 0 10f
+
+* th33_1 set, B last
+Vth33_1_set_b_early th33_1_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth33_1_set_b_last th33_1_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth33_1_set_b th33_1_set_b_early th33_1_set_b_last th33_1_set_b_early 0 0 vpwr vpwr th33_1_set_b_z th33_1
+Cth33_1_set_b th33_1_set_b_z 0 10f
+
+* th33_1 set, C last
+Vth33_1_set_c_early th33_1_set_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth33_1_set_c_last th33_1_set_c_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth33_1_set_c th33_1_set_c_early th33_1_set_c_early th33_1_set_c_last 0 0 vpwr vpwr th33_1_set_c_z th33_1
+Cth33_1_set_c th33_1_set_c_z 0 10f
+
+* th33_1 reset, A, B and C together
+Vth33_1_reset_abc_last th33_1_reset_abc_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth33_1_reset_abc th33_1_reset_abc_last th33_1_reset_abc_last th33_1_reset_abc_last 0 0 vpwr vpwr th33_1_reset_abc_z th33_1
+Cth33_1_reset_abc th33_1_reset_abc_z 0 10f
+
+* th33_1 reset, A last
+Vth33_1_reset_a_early th33_1_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth33_1_reset_a_last th33_1_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth33_1_reset_a th33_1_reset_a_last th33_1_reset_a_early th33_1_reset_a_early 0 0 vpwr vpwr th33_1_reset_a_z th33_1
+Cth33_1_reset_a th33_1_reset_a_z 0 10f
+
+* th33_1 reset, B last
+Vth33_1_reset_b_early th33_1_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth33_1_reset_b_last th33_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth33_1_reset_b th33_1_reset_b_early th33_1_reset_b_last th33_1_reset_b_early 0 0 vpwr vpwr th33_1_reset_b_z th33_1
+Cth33_1_reset_b th33_1_reset_b_z 0 10f
+
+* th33_1 reset, C last
+Vth33_1_reset_c_early th33_1_reset_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth33_1_reset_c_last th33_1_reset_c_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth33_1_reset_c th33_1_reset_c_early th33_1_reset_c_early th33_1_reset_c_last 0 0 vpwr vpwr th33_1_reset_c_z th33_1
+Cth33_1_reset_c th33_1_reset_c_z 0 10f
+
 * drlatr_1: each rail, with the other rail's data input held low. Port order
 * RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q; only the measured rail's
 * output is loaded. RESET_B is held high but in the reset pin and release cases.
@@ -440,6 +488,34 @@ echo th23_1_delay_ns = $&th23_1_reset_abc_ns
 echo th23_1_delay_ns = $&th23_1_reset_a_ns
 echo th23_1_delay_ns = $&th23_1_reset_b_ns
 echo th23_1_delay_ns = $&th23_1_reset_c_ns
+
+* th33_1 set and reset
+meas tran th33_1_set_abc trig v(th33_1_set_abc_last) val=$&half td=$&second rise=1 targ v(th33_1_set_abc_z) val=$&half td=$&second rise=1
+meas tran th33_1_set_a trig v(th33_1_set_a_last) val=$&half td=$&second rise=1 targ v(th33_1_set_a_z) val=$&half td=$&second rise=1
+meas tran th33_1_set_b trig v(th33_1_set_b_last) val=$&half td=$&second rise=1 targ v(th33_1_set_b_z) val=$&half td=$&second rise=1
+meas tran th33_1_set_c trig v(th33_1_set_c_last) val=$&half td=$&second rise=1 targ v(th33_1_set_c_z) val=$&half td=$&second rise=1
+meas tran th33_1_reset_abc trig v(th33_1_reset_abc_last) val=$&half td=$&third fall=1 targ v(th33_1_reset_abc_z) val=$&half td=$&third fall=1
+meas tran th33_1_reset_a trig v(th33_1_reset_a_last) val=$&half td=$&third fall=1 targ v(th33_1_reset_a_z) val=$&half td=$&third fall=1
+meas tran th33_1_reset_b trig v(th33_1_reset_b_last) val=$&half td=$&third fall=1 targ v(th33_1_reset_b_z) val=$&half td=$&third fall=1
+meas tran th33_1_reset_c trig v(th33_1_reset_c_last) val=$&half td=$&third fall=1 targ v(th33_1_reset_c_z) val=$&half td=$&third fall=1
+
+* th33_1 figures in ns
+let th33_1_set_abc_ns = th33_1_set_abc*1e9
+let th33_1_set_a_ns = th33_1_set_a*1e9
+let th33_1_set_b_ns = th33_1_set_b*1e9
+let th33_1_set_c_ns = th33_1_set_c*1e9
+let th33_1_reset_abc_ns = th33_1_reset_abc*1e9
+let th33_1_reset_a_ns = th33_1_reset_a*1e9
+let th33_1_reset_b_ns = th33_1_reset_b*1e9
+let th33_1_reset_c_ns = th33_1_reset_c*1e9
+echo th33_1_delay_ns = $&th33_1_set_abc_ns
+echo th33_1_delay_ns = $&th33_1_set_a_ns
+echo th33_1_delay_ns = $&th33_1_set_b_ns
+echo th33_1_delay_ns = $&th33_1_set_c_ns
+echo th33_1_delay_ns = $&th33_1_reset_abc_ns
+echo th33_1_delay_ns = $&th33_1_reset_a_ns
+echo th33_1_delay_ns = $&th33_1_reset_b_ns
+echo th33_1_delay_ns = $&th33_1_reset_c_ns
 
 * drlatr_1 set, reset, reset pin and release of each rail
 meas tran drlatr_1_t_set_dk trig v(drlatr_1_t_set_dk_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_set_dk_q) val=$&half td=$&second rise=1

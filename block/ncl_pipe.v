@@ -1,7 +1,10 @@
 // Three-stage, two-bit, dual-rail NCL pipeline of the otkeep cells.
 //
 // Each stage is a register of two drlatr_1 cells. A stage's acknowledge is
-// the C-element of its two ko outputs, 1 when both bits are NULL. Between
+// the C-element of its two ko outputs, 1 when both bits are NULL. The
+// block's own ko joins the first register's two ko outputs with the second
+// stage's acknowledge in a 3-input C-element, so that the sender is asked
+// for DATA only when the first two stages are NULL. Between
 // the first and second register, bit 0 becomes a0 & a1 and bit 1 becomes
 // a0 | a1. The false rail of the AND and the true rail of the OR are 2-of-3
 // gates whose third input is the OR of the other rails, so that each fires
@@ -35,7 +38,7 @@ module ncl_pipe (
     // first register and its completion
     drlatr_1 r1_0 (.t_d(a0_t), .f_d(a0_f), .ki(k2), .RESET_B(RESET_B), .t_q(q0_t), .f_q(q0_f), .ko(r1_ko0));
     drlatr_1 r1_1 (.t_d(a1_t), .f_d(a1_f), .ki(k2), .RESET_B(RESET_B), .t_q(q1_t), .f_q(q1_f), .ko(r1_ko1));
-    th22_1 c1 (.A(r1_ko0), .B(r1_ko1), .Z(ko));
+    th33_1 c1 (.A(r1_ko0), .B(r1_ko1), .C(k2), .Z(ko));
 
     // p = q0 & q1
     sky130_fd_sc_hd__or2_1 any_t (.A(q0_t), .B(q1_t), .X(q_any_t));

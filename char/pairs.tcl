@@ -39,6 +39,14 @@ return {
         data {A B C}
         idle {}
     }
+    th33_1 {
+        title "Three-input C-element with a cross-coupled keeper"
+        shares "set A & B & C"
+        kit sky130_fd_sc_hd__and3_1
+        pins {A A B B C C Z X}
+        data {A B C}
+        idle {}
+    }
     drlatr_1 {
         title "Dual-rail half-latch with ki and ko, reset to NULL"
         shares "one rail of storage with reset"

@@ -12,7 +12,16 @@ Design
 
 Each stage is a register of two drlatr_1 cells, one per bit. A register's
 ``ko`` outputs meet in a C-element, whose output is 1 when both bits are NULL
-and is the ``ki`` of the stage before. Between the first and second
+and is the ``ki`` of the stage before. The first register's C-element,
+``c1``, is a th33_1 whose third input is ``k2``, the second stage's
+acknowledge, and its output is the block's ``ko``. The sender is therefore
+asked for DATA only when the first two stages are NULL, and told to send NULL
+only once the second register has taken the word. A C-element of more
+acknowledges only delays the edges of ``ko``: each rise still needs the first
+register at NULL and each fall the first register at DATA, so no word is
+taken early or twice (library manual, Design review, th33_1 in the
+completion tree). The cost is the sender's cycle, which now runs through
+the second stage. Between the first and second
 registers, bit 0 becomes ``a0 & a1`` and bit 1 becomes ``a0 | a1``. The
 second bit crosses to the third register with its rails exchanged, so the
 block gives ``z0 = a0 & a1`` and ``z1 = !(a0 | a1)``.
@@ -33,9 +42,13 @@ sky130_fd_sc_hd__or2_1.
    * - ``r1_0``, ``r1_1``, ``r2_0``, ``r2_1``, ``r3_0``, ``r3_1``
      - drlatr_1
      - registers of the three stages, reset to NULL
-   * - ``c1``, ``c2``
+   * - ``c1``
+     - th33_1
+     - completion of the first register joined with ``k2``, the block's
+       ``ko``
+   * - ``c2``
      - th22_1
-     - completion of the first and second registers
+     - completion of the second register, ``ki`` of the first
    * - ``c3``
      - th22r1_1
      - completion of the third register, preset to 1 by ``RESET_B``
@@ -134,8 +147,10 @@ of the testbench (``a0_f`` and ``a1_f``) to the outputs that answer it
 register to the output of the completion that drives them, with the other
 inputs of that register taken off their nets and an input and output delay
 of 0 on those pins. The DATA phase runs from ``ki`` rising to the completion
-falling, and the NULL phase the other way. The slowest ring is the one whose
-two phases add up to the longest time.
+falling, and the NULL phase the other way. The sender's ring is timed from
+the data inputs rising to ``ko`` falling, and the other way, since ``ko``
+waits for the second stage and the sender closes the ring outside the block.
+The slowest ring is the one whose two phases add up to the longest time.
 
 Testbench
 ---------
@@ -159,9 +174,8 @@ Figures
 -------
 
 The figures are from ``build/block/timing/timing.txt`` and
-``build/block/testbench/testbench.txt`` of the block that ``make corners``
-routed in the work tree of the keeper study, with its cell sizes, on
-2026-12-20.
+``build/block/testbench/testbench.txt`` of ``make block`` in the work tree of
+the change that added th33_1, on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -172,39 +186,43 @@ routed in the work tree of the keeper study, with its cell sizes, on
    * - core
      - 29.44 um by 29.92 um, 880.84 um2
    * - area of the instances and the 13 tap cells
-     - 390.37 um2, 44.3 % of the core
+     - 396.63 um2, 45.0 % of the core
    * - instances in the netlist and in the routed database
-     - 6 drlatr_1, 3 th22_1, 1 th22r0_1, 1 th22r1_1, 2 th23_1 and 2
-       sky130_fd_sc_hd__or2_1 in both
+     - 6 drlatr_1, 2 th22_1, 1 th22r0_1, 1 th22r1_1, 2 th23_1, 1 th33_1
+       and 2 sky130_fd_sc_hd__or2_1 in both
    * - latency of the first word, OpenSTA (``a1_f`` to ``z0_f``)
-     - 1.437 ns
+     - 1.441 ns
    * - latency of the first word, testbench with the SDF
-     - 1.418 ns
-   * - slowest ring (``r1`` to ``c2``), DATA and NULL phase, OpenSTA
-     - 1.429 ns and 1.496 ns, 2.925 ns in all
-   * - other ring (``r2`` to ``c3``), DATA and NULL phase, OpenSTA
-     - 0.994 ns and 0.994 ns
+     - 1.419 ns
+   * - slowest ring, the sender's (data inputs to ``ko``), DATA and NULL
+       phase, OpenSTA
+     - 1.697 ns and 1.879 ns, 3.576 ns in all
+   * - ring ``r1`` to ``c2``, DATA and NULL phase, OpenSTA
+     - 1.446 ns and 1.522 ns
+   * - ring ``r2`` to ``c3``, DATA and NULL phase, OpenSTA
+     - 0.995 ns and 0.994 ns
    * - largest DATA-to-DATA period, testbench with the SDF
-     - 2.922 ns (between the second and third words)
+     - 3.679 ns (between the sixth and seventh words)
    * - DATA-to-DATA periods, testbench with the SDF
-     - 2.821, 2.922, 2.804, 2.691, 2.810, 2.904 and 2.799 ns
+     - 3.307, 3.591, 3.470, 3.220, 3.379, 3.679 and 3.581 ns
    * - largest DATA-to-DATA period, testbench with the models' own delays
-     - 0.106 ns
+     - 0.112 ns
 
-The two latency figures differ by 19 ps. With the first keeper they
+The two latency figures differ by 22 ps, 1.5 %. With the first keeper they
 differed by 2 ps, which the rounding of each SDF value to the testbench's
 1 ps resolution accounted for (1.482 against 1.480 ns); the larger gap at the
 sizes of the keeper study was not analysed. The testbench's period is that
-of the first ring, because the sender and the receiver answer at once and the other ring
-is faster. It lies below OpenSTA's sum because OpenSTA takes the slowest
-rails in each phase, while a pair of words passes the slowest DATA rails and
-the slowest NULL rails only where they follow each other. Both figures leave
+of the sender's ring, because the sender and the receiver answer at once and
+the register rings are faster. Before th33_1 joined ``c1`` the sender's
+cycle ended at the first register, and the period was that of the ring from
+``r1`` to ``c2``, 2.922 ns in the testbench against 2.925 ns in OpenSTA.
+The testbench's period now lies 2.9 % above OpenSTA's sum. Both figures leave
 out the wire from each completion to the ``ki`` pins it drives and the load
 of those pins on it, and take the ``ki`` arcs at the zero slew of a pin that
 is off its net, so both understate the period of the routed block by that
 much. Without ``-gspecify`` the period reads a few ps, and a test requires
 the period of the SDF run to exceed the least time that the models' own
-delays allow round the first ring.
+delays allow round the first register ring.
 
 In the ``.ci/run`` of commit eae6b72, with the first keeper, the flow's
 stages added up to 113 s in its log, and the flow

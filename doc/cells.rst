@@ -160,7 +160,7 @@ Cells
 -----
 
 Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1,
-th23_1 and drlatr_1 are drawn now.
+th23_1, drlatr_1 and th33_1 are drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +192,8 @@ th23_1 and drlatr_1 are drawn now.
      - drawn
    * - th33_1
      - further
-     - 3-of-3 threshold gate
-     - planned
+     - 3-of-3 threshold gate, the three-input C-element
+     - drawn
    * - th24_1
      - further
      - 2-of-4 threshold gate
@@ -793,3 +793,93 @@ outputs are unloaded, gives 0.178 ns from ``t_q`` rising to ``ko`` falling
 0.436 ns with ``t_q`` at the table's least load); the bench's 0.247 ns is
 longer by the slower ``t_q`` edge under its 10 fF. Two dlrtp_1 cells hold a dual-rail bit
 in 32.54 um2, and they would still need a completion gate for ``ko``.
+
+th33_1
+------
+
+th33_1 is the three-input C-element: Z rises when A, B and C are all high
+and falls when all three are low. Its set stack is three 0.64 um nfets in
+series, C next to ``zn``. Its NULL-going stack is three hvt pfets in series,
+C next to ``zn`` and A next to VPWR, each 3.0 um as three 1.0 um fingers.
+The output inverter is th22_1's (0.65 and 1.0 um). The stack is three pfets
+high, as th22r1_1's is, so th33_1 takes the keeper that the keeper study gave
+the reset cells, a 0.42/1.8 um nfet and a 0.42/0.3 um pfet.
+
+The sizes were chosen on the CDL schematic at ss, 1.60 V, -40 C, with the
+eight overpower cases of the cell: set with A, B and C together and with each
+input last, and reset in the same four ways. The limit is 0.8 ns, and the
+schematic with each finger's diffusion area and perimeter had to stay at or
+under 0.69 ns, since extraction added 15 % to th22_1's figure (design review,
+fourth round, F5). The diffusion of each finger was taken from the extracted
+th22r1_1, whose fingers have the same widths and neighbours, and scaled with
+the width for the 0.75 um fingers. The runs were made on 2026-12-20 with the
+procedures of ``benches/compare.tcl``, which include the models of the ss
+process as the characteriser does, on a deck of the eight cases written as
+in ``benches/overpower.sp``. The keeper pfet is 0.42/0.3 um and the set nfets
+0.64 um in every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - NULL-going pfets (um), keeper nfet length (um)
+     - Slowest case
+     - CDL (ns)
+     - With diffusion (ns)
+     - Then
+   * - 2.0 (2 x 1.0), 1.8
+     - reset, A last
+     - 0.687
+     - 0.753
+     - over 0.69
+   * - 2.25 (3 x 0.75), 1.4
+     - reset, A last
+     - 0.975
+     - 1.037
+     - over the limit
+   * - 2.25 (3 x 0.75), 1.8
+     - reset, A last
+     - 0.597
+     - 0.660
+     - too slow for the layout
+   * - 2.25 (3 x 0.75), 2.0
+     - reset, A last
+     - 0.559
+     - 0.617
+     - too slow for the layout
+   * - 3.0 (3 x 1.0), 1.4
+     - reset, A last
+     - 0.455
+     - 0.505
+     - stronger keeper
+   * - 3.0 (3 x 1.0), 1.8
+     - reset, A last
+     - 0.415
+     - 0.458
+     - chosen
+   * - 3.0 (3 x 1.0), 2.0
+     - reset, A last
+     - 0.409
+     - 0.450
+     - little gain
+
+The slowest case with diffusion is the reset with A last in every row, and on
+the plain CDL of the narrower stacks it is the reset with all three inputs
+together. A, at the VPWR end of the stack, switches last there, when the nodes
+between the pfets have been pulled down to ``zn``, and it must charge them as
+well. The stacks of 2.25 um keep
+under 0.69 ns only with a longer keeper than the study's, and th23_1's layout
+added 32 % to its schematic figure. The chosen sizes give 0.416 ns in ``signoff
+sim signoff/otkeep.toml overpower --schematic --corner ss``, which runs the
+CDL without diffusion, and 0.524 ns after extraction, the reset with A last,
+14 % over the schematic with diffusion (``th33_1_overpower`` of ``signoff run
+signoff/otkeep.toml --only`` with the cell checks, 2026-12-20). The slowest
+case at tt is the set with all three inputs together, 0.324 ns.
+
+In the hd272 row the columns run from the output inverter and the keeper to
+the stacks, C, B and A from ``zn`` outward, as in th22r0_1. The nine pfet
+fingers of the NULL-going stack set the width, and the three set nfets stand
+under the first finger of their pfets. The cell is 16 sites, 7.36 by 2.72 um
+(20.02 um2), 3.2 times sky130_fd_sc_hd__and3_1 (5 sites, 6.26 um2), whose set
+function it shares (library manual, Datasheets).
+

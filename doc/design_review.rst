@@ -597,3 +597,89 @@ rows are built with the block.
        least time that the models' own delays allow round one stage ring.
      - ``tests/block.test`` block-8.1 (the run without the SDF falls below
        that floor) and block-8.2.
+
+th33_1 in the completion tree
+-----------------------------
+
+th33_1 takes the place of ``c1``, the first register's completion, and joins
+three acknowledges: ``ko`` of both bits of the first register and ``k2``, the
+second stage's acknowledge, which is also the first register's ``ki``. The
+block's ``ko`` therefore asks the sender for DATA only when the first two
+stages are NULL, and tells it to send NULL only once the second register has
+taken the word. ``c2`` and ``c3`` drive the ``ki`` pins of the registers and
+stay as they are, since th22_2 takes ``c2``'s place later and ``c3`` is the
+block's only th22r1_1. A C-element of more acknowledges only delays the
+transitions of ``ko``: each rise still needs the first register at NULL and
+each fall the first register at DATA, so no word can be taken early or twice.
+
+Before the netlist changed, a helper who had no part in the choice read the
+plan, the library manual's Routed block and the new netlist, and tried to
+break the handshake in Icarus on the cells' Verilog models, with their own
+delays and with ``-gspecify``, on the new and the old netlist. Its own
+testbench checked at each edge of ``ko`` that the first register and the
+sender were all NULL or both held the word being sent, and that each
+register took each word once with the right value; two faulty netlists (``c1``
+reading ``r1_ko0`` twice, and ``c1`` as an OR) each gave errors there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - K1
+     - None found. Reset release with the sender at NULL and ``ki`` high, or
+       low for 0, 1 and 20 ns after it; a reset from an unknown state; a
+       reset while the block is full; one bit 5 ns late in all four orders of
+       rise and fall; a receiver 15 and 20 ns slow; a sender with no delay;
+       80 runs of 300 random words with random delays on both bits and both
+       ends; 1 ns delays on single wires of ``k2`` and ``r1_ko1``; two
+       blocks in series. Every word came out right on both netlists.
+     - low
+     - None needed.
+     - The handshake testbench of ``make block`` in both runs, eight words
+       with bit 1 raised 50 ps before bit 0 in the second pass.
+   * - K2
+     - The testbench's period now runs round the sender's ring, through the
+       first register, the logic, the second register, ``c2`` and ``c1``, and
+       no ring of the timing step held that path: with an estimated SDF the
+       period was 3.47 ns against 2.93 ns for the slowest register ring, so
+       block-8.4 would fail.
+     - medium
+     - The timing step times the sender's ring as well, from the data inputs
+       rising to ``ko`` falling and the other way, and takes it among the
+       rings when it finds the slowest.
+     - ``tests/block.test`` block-7.1 (the sender's ring ``ko`` is timed and
+       is the slowest) and block-8.4 (the testbench's largest period within
+       5 % of it).
+   * - K3
+     - Tests and the manual still named ``c1`` a th22_1: the instance counts
+       of block-5.1 and block-7.6, and block-7.5, whose cut of ``th22_1 c1``
+       would match nothing and leave the netlist whole.
+     - medium
+     - The counts name one th33_1 and two th22_1, and block-7.5 cuts
+       ``th33_1 c1`` and fails with a message where the netlist has no such
+       line. The library manual's Routed block describes the new ``c1``.
+     - ``tests/block.test`` block-5.1, block-7.5 and block-7.6.
+   * - K4
+     - The sender must hold DATA until the second register has taken the
+       word. With a receiver that never lowers ``ki`` the old block
+       acknowledged two words and the new one one, and two blocks in series
+       ran at 3.06 to 3.11 ns against 2.26 to 2.33 ns.
+     - low
+     - None needed. The cost is stated in the library manual, Routed block.
+     - The periods of the testbench with the SDF in the library manual.
+   * - K5
+     - From an unknown state, ``ko`` is defined 1.0 to 1.2 ns after
+       ``RESET_B`` falls, against 0.6 ns before, since it waits for ``r2``,
+       ``c2`` and then ``c1``. Resets of 0.5 and 0.2 ns fail on both
+       netlists alike.
+     - low
+     - None needed; the sender waits for ``ko`` after reset.
+     - The 5 ns reset of the testbench.
+
+A stuck ``c2`` now also holds ``ko``, so the sender sends nothing and the
+testbench prints no latency; block-8.7 requires that failure.

@@ -14,6 +14,9 @@ namespace eval otkeep {
     # first DATA word of the testbench, a0 = a1 = 0: the false rails rise,
     # and z0_f and z1_t answer
     variable first_word {from {a0_f a1_f} to {z0_f z1_t}}
+    # The sender's ring runs from the data inputs to ko, which waits for the
+    # second stage's acknowledge as well, and closes through the sender.
+    variable sender_ring {from {a0_t a0_f a1_t a1_f} to ko}
 }
 
 # {instance pin} of each set_disable_timing -from PIN [get_cells NAME]
@@ -177,6 +180,7 @@ proc otkeep::timing_run {out results sdc libs} {
     global env
     variable timing_script
     variable first_word
+    variable sender_ring
     if {[auto_execok openroad] eq ""} {
         fail "openroad is not on PATH"
     }
@@ -192,7 +196,8 @@ proc otkeep::timing_run {out results sdc libs} {
         OTKEEP_SDC [file normalize $sdc] OTKEEP_KIT_LIB $kit_lib \
         OTKEEP_LIBS [lmap lib $libs {file normalize $lib}] \
         OTKEEP_BREAKS [lmap pair $breaks {join $pair /}] \
-        OTKEEP_FIRST_FROM [dict get $first_word from] OTKEEP_FIRST_TO [dict get $first_word to]]
+        OTKEEP_FIRST_FROM [dict get $first_word from] OTKEEP_FIRST_TO [dict get $first_word to] \
+        OTKEEP_SENDER_FROM [dict get $sender_ring from] OTKEEP_SENDER_TO [dict get $sender_ring to]]
     set log [file join $out openroad.log]
     set status [catch {exec env {*}[lmap {name value} $settings {string cat $name = $value}] \
         openroad -exit -no_init -threads 1 $timing_script < /dev/null > $log 2>@1} message options]

@@ -158,4 +158,16 @@ dict for {driver starts} $rings {
         connect_pin $net $pin
     }
 }
+
+# The sender's ring starts at the data inputs and ends at ko, and the
+# sender closes it outside the block.
+set from [get_ports $env(OTKEEP_SENDER_FROM)]
+set to [get_ports $env(OTKEEP_SENDER_TO)]
+puts "otkeep-timing ring $env(OTKEEP_SENDER_TO) $env(OTKEEP_SENDER_TO) [join $env(OTKEEP_SENDER_FROM) ,]"
+timing_report [file join $out ring_$env(OTKEEP_SENDER_TO)_data.rpt] {
+    report_checks -unconstrained -rise_from $from -fall_to $to -format full -digits 4
+}
+timing_report [file join $out ring_$env(OTKEEP_SENDER_TO)_null.rpt] {
+    report_checks -unconstrained -fall_from $from -rise_to $to -format full -digits 4
+}
 puts "otkeep-timing done"

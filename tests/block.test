@@ -158,7 +158,7 @@ test block-4.2 {no ring is refused} -body {
 
 test block-5.1 {the netlist's instances by master} -body {
     lsort -stride 2 [otkeep::netlist_counts [otkeep::read_file $netlist netlist]]
-} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 3 th22r0_1 1 th22r1_1 1 th23_1 2}
+} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 2 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1}
 
 test block-5.2 {an instance lost or added is named, whichever table holds it} -body {
     list [otkeep::count_differences {th22_1 3 th23_1 2} {th22_1 2 th23_1 2}] \
@@ -191,13 +191,16 @@ test block-6.3 {the session must cut each pin that the SDC breaks, and no other}
 
 # the timing session on the routed block
 
+# The sender's ring passes the first register, the logic, the second
+# register, c2 and c1, so it is the slowest.
 test block-7.1 {the routed block is timed with no loop, and its figures are written} -body {
     set out [file join $scratch whole]
     otkeep::timing_main $out $routed $sdc $netlist [list $lib]
     set figures [otkeep::read_file [file join $out timing.txt] figures]
-    list [regexp -line {^latency_path = a\d_f z\d_[tf]$} $figures] [regexp -line {^slowest_ring = c2_Z$} $figures] \
-        [file exists [file join $out ncl_pipe.sdf]]
-} -result {1 1 1}
+    list [regexp -line {^latency_path = a\d_f z\d_[tf]$} $figures] \
+        [lsort [regexp -all -inline -line {^ring_\w+_(?:data|null)_ns} $figures]] \
+        [regexp -line {^slowest_ring = ko$} $figures] [file exists [file join $out ncl_pipe.sdf]]
+} -result {1 {ring_c2_Z_data_ns ring_c2_Z_null_ns ring_c3_Z_data_ns ring_c3_Z_null_ns ring_ko_data_ns ring_ko_null_ns} 1 1}
 
 test block-7.2 {an SDC break left out leaves a loop, and the session fails} -body {
     set text [otkeep::read_file $sdc SDC]
@@ -216,9 +219,13 @@ test block-7.4 {a missing routed database fails} -body {
 
 test block-7.5 {an instance missing from the netlist is found in the routed block} -body {
     set text [otkeep::read_file $netlist netlist]
-    set short [write_case short.v [regsub {\n\s*th22_1 c1 [^\n]*} $text ""]]
+    set left [regsub {\n\s*th33_1 c1 [^\n]*} $text ""]
+    if {$left eq $text} {
+        error "the netlist has no th33_1 c1 to leave out"
+    }
+    set short [write_case short.v $left]
     otkeep::timing_main [file join $scratch short] $routed $sdc $short [list $lib]
-} -returnCodes error -result {instances lost or added by the flow: th22_1: 2 in the netlist, 3 in the routed block}
+} -returnCodes error -result {instances lost or added by the flow: th33_1: 0 in the netlist, 1 in the routed block}
 
 # area of a LEF macro from its SIZE, in um2
 proc lef_area {path name} {
@@ -239,7 +246,7 @@ test block-7.6 {core and placed area agree with the row count and the cells' LEF
     # the functional instances and the 13 tap cells that the floorplan step inserts
     set expected_placed [expr {13 * [lef_area $kit sky130_fd_sc_hd__tapvpwrvgnd_1]
         + 2 * [lef_area $kit sky130_fd_sc_hd__or2_1]}]
-    foreach {cell count} {drlatr_1 6 th22_1 3 th22r0_1 1 th22r1_1 1 th23_1 2} {
+    foreach {cell count} {drlatr_1 6 th22_1 2 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1} {
         set expected_placed [expr {$expected_placed + $count * [lef_area [file join $root lef $cell.lef] $cell]}]
     }
     list [expr {abs($core - $expected_core) < 0.01}] [expr {abs($placed - $expected_placed) < 0.01}]
@@ -288,12 +295,13 @@ test block-8.6 {a block whose bit 1 keeps its rails gives all eight words wrong}
     list [llength $messages] [lindex $messages 0]
 } -result {8 {word 0 (a1 a0 = 00) gave z1 z0 = 00, expected 10}}
 
+# ko waits for c2 as well, so the sender never sends and no word comes out
 test block-8.7 {a completion that never acknowledges stops the words} -body {
     set text [otkeep::read_file $netlist netlist]
     set stuck [write_case stuck.v [string map {".A(r2_ko0), .B(r2_ko1), .Z(k2)" ".A(r2_ko0), .B(1'b0), .Z(k2)"} $text]]
-    set figures [otkeep::testbench_parse [otkeep::testbench_run [file join $scratch stuck] $stuck $models ""]]
-    otkeep::testbench_judge $figures
-} -match glob -result {*of 8 words out*}
+    set output [otkeep::testbench_run [file join $scratch stuck] $stuck $models ""]
+    list [regexp -line {^words_out = 0$} $output] [catch {otkeep::testbench_parse $output} message] $message
+} -result {1 1 {the testbench printed no latency_ns}}
 
 test block-8.8 {an SDF complaint on a line other than the header's fails} -body {
     otkeep::testbench_parse "SDF ERROR: x.sdf:3: Chosen value not defined.\n\$finish called at 1\n" \
