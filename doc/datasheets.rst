@@ -31,6 +31,9 @@ command, commit and date of the run that made each figure.
    * - `drlatr_1 <datasheets/drlatr_1.rst>`_
      - sky130_fd_sc_hd__dlrtp_1
      - one rail of storage with reset
+   * - `th33_1 <datasheets/th33_1.rst>`_
+     - sky130_fd_sc_hd__and3_1
+     - set ``A & B & C``
 
 Making a datasheet
 ------------------
@@ -40,7 +43,10 @@ views of a full build and the ``report.json`` of a ``signoff run
 signoff/otkeep.toml`` on them. The generator, ``char/datasheet.tcl``, hashes
 every input that the report lists and stops if one of them differs, so a page
 is never written from a report of other views. The pages and pictures are
-committed with the generator.
+committed with the generator. The commit that a page names is that of the
+tree it was written from, at which make had rebuilt every figure whose
+sources had changed; the Liberty of the cell is named by the last commit of
+``lib/``.
 
 The pairs are listed in ``char/pairs.tcl``. Each maps the pins that the two
 cells share, names the data inputs whose arcs are compared and gives the idle
@@ -101,7 +107,8 @@ the table) and beside the kit cell's own cycle.
 Figures
 -------
 
-The datasheets of ``make datasheets`` on 2026-12-20, with the ratios of each
+The datasheets of ``make datasheets`` on 2026-12-20 (th33_1 at commit
+93a4200), with the ratios of each
 cell to its kit cell at ss (1.60 V, -40 C). Delay and energy are at the middle
 point of the table, and the cycle is set beside the kit cell's two output
 edges.
@@ -152,9 +159,17 @@ edges.
      - 1.18
      - 3.90
      - 1.77
+   * - th33_1
+     - 3.20
+     - 1.26
+     - 1.32
+     - 1.92
+     -
+     - 3.36
 
-The threshold gates take 2.1 to 2.4 times the area of the kit gate and 1.2 to
-1.4 times its delay at ss, and a cycle takes about three times the energy of
+The threshold gates take 2.1 to 2.4 times the area of the kit gate, and
+th33_1 with its nine pfet fingers 3.2 times, and 1.2 to 1.4 times its delay at
+ss, and a cycle takes about three times the energy of
 the kit gate's two output edges: the set stack fights the keeper pfet on every
 rising output, and the wide NULL-going pfets load each input. th23_1 falls
 faster than maj3_1, whose falling output is driven through a two-high stack of

@@ -126,3 +126,11 @@ th23_1 is 2.1 times maj3_1's area and 1.24 and 1.55 times its rising and falling
 | overpower, worst of sixteen cases | 0.376 ns | 0.596 ns | `drlatr_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 
 drlatr_1 is two rails of th22r0_1 and a NOR for `ko` in one cell, 2.5 times dlrtp_1's area, where two dlrtp_1 cells for one dual-rail bit take 2.0 times and still need a gate for `ko` (library manual, Cell descriptions, drlatr_1).
+
+| th33_1 figure | th33_1 | sky130_fd_sc_hd__and3_1 | from |
+|---|---|---|---|
+| rise / fall delay at the middle table point, ss, 1.60 V, -40 C | 0.564 / 0.626 ns | 0.449 / 0.473 ns | `doc/datasheets/th33_1.rst`, `make datasheets` at 93a4200, 2026-12-20 |
+| energy of a cycle against two output edges of and3_1, ss | 61.0 fJ | 18.1 fJ | the same page |
+| overpower, worst of eight cases, tt / ss | 0.324 / 0.524 ns | | `th33_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
+
+th33_1 is 3.2 times and3_1's area, because its NULL-going stack is three pfets of 3.0 um in nine fingers, and 1.26 and 1.32 times its rising and falling delay at ss (library manual, Cell descriptions, th33_1). In the routed block it joins the first register's acknowledges with the second stage's (library manual, Routed block).
