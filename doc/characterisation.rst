@@ -617,6 +617,18 @@ the largest glitch at every corner and the slowest overpower case at ss
 (0.646 ns). In the schematic runs of the specification calibration it took
 20 fC to flip th22.
 
+With th33_1 in the library, ``make corners`` was run again on the work tree
+of the change that added it (2026-12-20). The characterisation took 13 min
+48 s on six cores and ``signoff run signoff/otkeep_corners.toml`` 6 min 7 s,
+with the cell list of that configuration extended by th33_1 between the two;
+the run before that change had left th33_1 out of the liberty check. The
+verdict was SIGNOFF OPEN, with the rows of the undrawn cells alone open and
+1164 of 1164 arcs within the check's tolerance. th33_1's worst figures over
+the eight corners are 0 hysteresis steps, a hold of 0.0030 % at ff, a glitch
+of 0.809 % at sf and 125 C, the largest of the library there by 0.0001 %
+over th22r0_1's, and an overpower case of 0.524 ns at ss. The other cells'
+largest figures did not change.
+
 The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
 VGND. With the first keeper, the faults check of ``signoff run
 signoff/otkeep.toml`` read the hold row of th22_1 as 100.0 % of vdd at tt and

@@ -123,6 +123,14 @@ test invariants-1.1 {the library's cells are read from the sign-off configuratio
     otkeep::library_cells [file join $root signoff otkeep.toml]
 } -result {th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1}
 
+# The Makefile builds the cells that the two configurations judge, and a
+# cell left out of one of them goes unjudged there.
+test invariants-1.1.1 {the Makefile and both sign-off configurations list the same cells in one order} -body {
+    regexp -line {^CELLS := (.*)$} [otkeep::read_file [file join $root Makefile] Makefile] -> made
+    list [expr {$made eq [otkeep::library_cells [file join $root signoff otkeep.toml]]}] \
+        [expr {$made eq [otkeep::library_cells [file join $root signoff otkeep_corners.toml]]}]
+} -result {1 1}
+
 test invariants-1.2 {every check of every cell of the library passes on both emissions and as a pair} -body {
     set problems {}
     foreach name [otkeep::library_cells [file join $root signoff otkeep.toml]] {
