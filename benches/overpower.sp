@@ -48,6 +48,42 @@ Vth22_1_reset_b_last th22_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} 
 Xth22_1_reset_b th22_1_reset_b_early th22_1_reset_b_last 0 0 vpwr vpwr th22_1_reset_b_z th22_1
 Cth22_1_reset_b th22_1_reset_b_z 0 10f
 
+* th22_2 is judged at 20 fF, the load of a cell of drive 2
+
+* th22_2 set, A and B together
+Vth22_2_set_ab_last th22_2_set_ab_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22_2_set_ab th22_2_set_ab_last th22_2_set_ab_last 0 0 vpwr vpwr th22_2_set_ab_z th22_2
+Cth22_2_set_ab th22_2_set_ab_z 0 20f
+
+* th22_2 set, A last
+Vth22_2_set_a_early th22_2_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22_2_set_a_last th22_2_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22_2_set_a th22_2_set_a_last th22_2_set_a_early 0 0 vpwr vpwr th22_2_set_a_z th22_2
+Cth22_2_set_a th22_2_set_a_z 0 20f
+
+* th22_2 set, B last
+Vth22_2_set_b_early th22_2_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth22_2_set_b_last th22_2_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth22_2_set_b th22_2_set_b_early th22_2_set_b_last 0 0 vpwr vpwr th22_2_set_b_z th22_2
+Cth22_2_set_b th22_2_set_b_z 0 20f
+
+* th22_2 reset, A and B together
+Vth22_2_reset_ab_last th22_2_reset_ab_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22_2_reset_ab th22_2_reset_ab_last th22_2_reset_ab_last 0 0 vpwr vpwr th22_2_reset_ab_z th22_2
+Cth22_2_reset_ab th22_2_reset_ab_z 0 20f
+
+* th22_2 reset, A last
+Vth22_2_reset_a_early th22_2_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22_2_reset_a_last th22_2_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22_2_reset_a th22_2_reset_a_last th22_2_reset_a_early 0 0 vpwr vpwr th22_2_reset_a_z th22_2
+Cth22_2_reset_a th22_2_reset_a_z 0 20f
+
+* th22_2 reset, B last
+Vth22_2_reset_b_early th22_2_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth22_2_reset_b_last th22_2_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth22_2_reset_b th22_2_reset_b_early th22_2_reset_b_last 0 0 vpwr vpwr th22_2_reset_b_z th22_2
+Cth22_2_reset_b th22_2_reset_b_z 0 20f
+
 * th22r0_1: RESET_B is held high in the set and reset cases
 Vth22r0_1_rb_high th22r0_1_rb_high 0 {vdd}
 
@@ -488,6 +524,28 @@ echo th23_1_delay_ns = $&th23_1_reset_abc_ns
 echo th23_1_delay_ns = $&th23_1_reset_a_ns
 echo th23_1_delay_ns = $&th23_1_reset_b_ns
 echo th23_1_delay_ns = $&th23_1_reset_c_ns
+
+* th22_2 set and reset
+meas tran th22_2_set_ab trig v(th22_2_set_ab_last) val=$&half td=$&second rise=1 targ v(th22_2_set_ab_z) val=$&half td=$&second rise=1
+meas tran th22_2_set_a trig v(th22_2_set_a_last) val=$&half td=$&second rise=1 targ v(th22_2_set_a_z) val=$&half td=$&second rise=1
+meas tran th22_2_set_b trig v(th22_2_set_b_last) val=$&half td=$&second rise=1 targ v(th22_2_set_b_z) val=$&half td=$&second rise=1
+meas tran th22_2_reset_ab trig v(th22_2_reset_ab_last) val=$&half td=$&third fall=1 targ v(th22_2_reset_ab_z) val=$&half td=$&third fall=1
+meas tran th22_2_reset_a trig v(th22_2_reset_a_last) val=$&half td=$&third fall=1 targ v(th22_2_reset_a_z) val=$&half td=$&third fall=1
+meas tran th22_2_reset_b trig v(th22_2_reset_b_last) val=$&half td=$&third fall=1 targ v(th22_2_reset_b_z) val=$&half td=$&third fall=1
+
+* th22_2 figures in ns
+let th22_2_set_ab_ns = th22_2_set_ab*1e9
+let th22_2_set_a_ns = th22_2_set_a*1e9
+let th22_2_set_b_ns = th22_2_set_b*1e9
+let th22_2_reset_ab_ns = th22_2_reset_ab*1e9
+let th22_2_reset_a_ns = th22_2_reset_a*1e9
+let th22_2_reset_b_ns = th22_2_reset_b*1e9
+echo th22_2_delay_ns = $&th22_2_set_ab_ns
+echo th22_2_delay_ns = $&th22_2_set_a_ns
+echo th22_2_delay_ns = $&th22_2_set_b_ns
+echo th22_2_delay_ns = $&th22_2_reset_ab_ns
+echo th22_2_delay_ns = $&th22_2_reset_a_ns
+echo th22_2_delay_ns = $&th22_2_reset_b_ns
 
 * th33_1 set and reset
 meas tran th33_1_set_abc trig v(th33_1_set_abc_last) val=$&half td=$&second rise=1 targ v(th33_1_set_abc_z) val=$&half td=$&second rise=1

@@ -4,7 +4,9 @@
 // the C-element of its two ko outputs, 1 when both bits are NULL. The
 // block's own ko joins the first register's two ko outputs with the second
 // stage's acknowledge in a 3-input C-element, so that the sender is asked
-// for DATA only when the first two stages are NULL. Between
+// for DATA only when the first two stages are NULL. The second completion
+// drives three pins, both ki of the first register and c1, and is the
+// C-element of drive 2. Between
 // the first and second register, bit 0 becomes a0 & a1 and bit 1 becomes
 // a0 | a1. The false rail of the AND and the true rail of the OR are 2-of-3
 // gates whose third input is the OR of the other rails, so that each fires
@@ -53,7 +55,7 @@ module ncl_pipe (
     // second register and its completion
     drlatr_1 r2_0 (.t_d(p_t), .f_d(p_f), .ki(k3), .RESET_B(RESET_B), .t_q(b0_t), .f_q(b0_f), .ko(r2_ko0));
     drlatr_1 r2_1 (.t_d(s_t), .f_d(s_f), .ki(k3), .RESET_B(RESET_B), .t_q(b1_t), .f_q(b1_f), .ko(r2_ko1));
-    th22_1 c2 (.A(r2_ko0), .B(r2_ko1), .Z(k2));
+    th22_2 c2 (.A(r2_ko0), .B(r2_ko1), .Z(k2));
 
     // third register, bit 1 inverted by its rails
     drlatr_1 r3_0 (.t_d(b0_t), .f_d(b0_f), .ki(ki), .RESET_B(RESET_B), .t_q(z0_t), .f_q(z0_f), .ko(r3_ko0));

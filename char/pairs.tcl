@@ -47,6 +47,14 @@ return {
         data {A B C}
         idle {}
     }
+    th22_2 {
+        title "Two-input C-element of drive 2 with a cross-coupled keeper"
+        shares "set A & B"
+        kit sky130_fd_sc_hd__and2_2
+        pins {A A B B Z X}
+        data {A B}
+        idle {}
+    }
     drlatr_1 {
         title "Dual-rail half-latch with ki and ko, reset to NULL"
         shares "one rail of storage with reset"

@@ -47,8 +47,9 @@ sky130_fd_sc_hd__or2_1.
      - completion of the first register joined with ``k2``, the block's
        ``ko``
    * - ``c2``
-     - th22_1
-     - completion of the second register, ``ki`` of the first
+     - th22_2
+     - completion of the second register, ``ki`` of the first and the third
+       input of ``c1``, of drive 2 for its three loads
    * - ``c3``
      - th22r1_1
      - completion of the third register, preset to 1 by ``RESET_B``
@@ -175,7 +176,7 @@ Figures
 
 The figures are from ``build/block/timing/timing.txt`` and
 ``build/block/testbench/testbench.txt`` of ``make block`` in the work tree of
-the change that added th33_1, on 2026-12-20.
+the change that added th22_2, on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -186,29 +187,29 @@ the change that added th33_1, on 2026-12-20.
    * - core
      - 29.44 um by 29.92 um, 880.84 um2
    * - area of the instances and the 13 tap cells
-     - 396.63 um2, 45.0 % of the core
+     - 397.88 um2, 45.2 % of the core
    * - instances in the netlist and in the routed database
-     - 6 drlatr_1, 2 th22_1, 1 th22r0_1, 1 th22r1_1, 2 th23_1, 1 th33_1
-       and 2 sky130_fd_sc_hd__or2_1 in both
+     - 6 drlatr_1, 1 th22_1, 1 th22_2, 1 th22r0_1, 1 th22r1_1, 2 th23_1,
+       1 th33_1 and 2 sky130_fd_sc_hd__or2_1 in both
    * - latency of the first word, OpenSTA (``a1_f`` to ``z0_f``)
-     - 1.441 ns
+     - 1.447 ns
    * - latency of the first word, testbench with the SDF
      - 1.419 ns
    * - slowest ring, the sender's (data inputs to ``ko``), DATA and NULL
        phase, OpenSTA
-     - 1.697 ns and 1.879 ns, 3.576 ns in all
+     - 1.644 ns and 1.765 ns, 3.409 ns in all
    * - ring ``r1`` to ``c2``, DATA and NULL phase, OpenSTA
-     - 1.446 ns and 1.522 ns
+     - 1.439 ns and 1.463 ns
    * - ring ``r2`` to ``c3``, DATA and NULL phase, OpenSTA
-     - 0.995 ns and 0.994 ns
+     - 0.992 ns and 0.995 ns
    * - largest DATA-to-DATA period, testbench with the SDF
-     - 3.679 ns (between the sixth and seventh words)
+     - 3.525 ns (between the sixth and seventh words)
    * - DATA-to-DATA periods, testbench with the SDF
-     - 3.307, 3.591, 3.470, 3.220, 3.379, 3.679 and 3.581 ns
+     - 3.144, 3.430, 3.330, 3.065, 3.243, 3.525 and 3.411 ns
    * - largest DATA-to-DATA period, testbench with the models' own delays
      - 0.112 ns
 
-The two latency figures differ by 22 ps, 1.5 %. With the first keeper they
+The two latency figures differ by 28 ps, 1.9 %. With the first keeper they
 differed by 2 ps, which the rounding of each SDF value to the testbench's
 1 ps resolution accounted for (1.482 against 1.480 ns); the larger gap at the
 sizes of the keeper study was not analysed. The testbench's period is that
@@ -216,7 +217,9 @@ of the sender's ring, because the sender and the receiver answer at once and
 the register rings are faster. Before th33_1 joined ``c1`` the sender's
 cycle ended at the first register, and the period was that of the ring from
 ``r1`` to ``c2``, 2.922 ns in the testbench against 2.925 ns in OpenSTA.
-The testbench's period now lies 2.9 % above OpenSTA's sum. Both figures leave
+The testbench's period now lies 3.4 % above OpenSTA's sum. With th22_1 as
+``c2`` the sender's ring took 3.576 ns in OpenSTA and 3.679 ns in the
+testbench; th22_2's stronger output took 0.15 to 0.17 ns off each. Both figures leave
 out the wire from each completion to the ``ki`` pins it drives and the load
 of those pins on it, and take the ``ki`` arcs at the zero slew of a pin that
 is off its net, so both understate the period of the routed block by that

@@ -160,7 +160,7 @@ Cells
 -----
 
 Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1,
-th23_1, drlatr_1 and th33_1 are drawn now.
+th23_1, drlatr_1, th33_1 and th22_2 are drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ th23_1, drlatr_1 and th33_1 are drawn now.
    * - th22_2
      - further
      - C-element with twice the output drive of th22_1
-     - planned
+     - drawn
    * - ddand2_1
      - further
      - Footed dual-rail domino AND2 with keepers
@@ -882,4 +882,99 @@ fingers of the NULL-going stack set the width, and the three set nfets stand
 under the first finger of their pfets. The cell is 16 sites, 7.36 by 2.72 um
 (20.02 um2), 3.2 times sky130_fd_sc_hd__and3_1 (5 sites, 6.26 um2), whose set
 function it shares (library manual, Datasheets).
+
+th22_2
+------
+
+th22_2 is th22_1 with an output inverter of twice the width, two fingers of
+0.65 um and two of 1.0 um. Its stacks and keeper are th22_1's from the
+keeper study, so its hysteresis, hold and glitch follow th22_1's, and the
+specification judges its overpower cases at 20 fF, the load of a cell of
+drive 2. The wider inverter adds about 1.65 um of gate width to ``zn``.
+
+On the CDL schematic at ss, 1.60 V, -40 C, with each finger's diffusion area
+and perimeter taken from the extracted th22_1, the slowest of its six cases
+at 20 fF was the reset with A last, 0.478 ns, where th22_1 takes 0.499 ns at
+the same load (the runs of th33_1's section, 2026-12-20). After extraction the
+slowest case is 0.564 ns at ss (``th22_2_overpower`` of ``signoff run
+signoff/otkeep.toml --only`` with the cell checks, 2026-12-20), under the
+0.8 ns limit.
+
+The cell is 12 sites, 5.52 by 2.72 um (15.01 um2), one site more than th22_1
+for the second output fingers, against sky130_fd_sc_hd__and2_2's 6 sites
+(7.51 um2). In the routed block it is ``c2``, which drives the ``ki`` pins of
+the first register and the third input of ``c1``.
+
+th24_1
+------
+
+th24_1, the 2-of-4 threshold gate, is sized but not drawn. Its set network is
+``(A|B)&(C|D) | A&B | C&D``, eight 0.64 um nfets at most two high, and its
+NULL-going stack four hvt pfets in series. The sizes were run on the CDL
+schematic at ss, 1.60 V, -40 C, as for th33_1, with fifteen cases: set with
+each pair of inputs together and the others low, set with each input last
+after one other, and reset with all four together and with each input last.
+The keeper pfet is 0.42/0.3 um in every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - NULL-going pfets (um), keeper nfet length (um)
+     - Slowest case
+     - CDL (ns)
+     - With diffusion (ns)
+     - Then
+   * - 4.0 (4 x 1.0), 1.4
+     - reset, A last
+     - 0.583
+     - 0.663
+     - near 0.69
+   * - 4.0 (4 x 1.0), 1.8
+     - reset, A last
+     - 0.528
+     - 0.596
+     - within 0.69
+   * - 4.0 (4 x 1.0), 2.0
+     - reset, A last
+     - 0.520
+     - 0.585
+     - within 0.69
+   * - 5.0 (5 x 1.0), 1.4
+     - set, A and B together
+     - 0.489
+     - 0.536
+     - within 0.69
+   * - 5.0 (5 x 1.0), 1.8
+     - set, A and B together
+     - 0.501
+     - 0.548
+     - within 0.69
+   * - 6.0 (6 x 1.0), 1.4
+     - set, A and B together
+     - 0.517
+     - 0.568
+     - wider pfets slow the set
+
+With 5.0 um pfets the reset is no longer the slowest case: the set through
+the two-high A and B branch then charges the drains of five pfet fingers on
+``zn`` against the keeper pfet. In the hd272 row a stack of pfets of an odd
+finger count shares its diffusion from ``zn`` to VPWR, while one of four
+fingers per pfet ends each pfet on the same net at both sides and breaks the
+diffusion between every second pair of pfets, whose nodes must then be wired.
+
+The retargeter finds no plan for the cell in hd272. The set network has four
+nets of its own, ``zn``, ``sx`` (between the two parallel pairs), ``sab`` and
+``scd`` (inside the two series branches), and with each input's two nfets
+under its pfet each of these joins n regions under two or more of the four
+pfets, while the n side has one met1 track (``m1_051``) that may pass an
+input's landing. No two-input arrangement lets every pair of nfets of one
+input share a diffusion, so some of these nets always span groups. The
+planner refused every one of 6,144 column orders with 5-finger pfets and the
+pairs under their pfets (topology variants, orders and mirror images), also
+with a track added at y 0.85, and every one of 9,216 orders with 4-finger
+pfets; orders with the eight nfets in one diffusion run leave each input's two
+nfets apart, so every input needs a wire across the others' landings. A
+layout needs the track step to route short n nets in the channel between
+input pads, with the pads placed clear of those spans.
 

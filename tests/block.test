@@ -65,11 +65,11 @@ proc ring_floor {delays} {
         {drlatr_1/ki/t_q drlatr_1/ki/f_q} 0
         {th22_1/A/Z th22_1/B/Z th22r0_1/A/Z th22r0_1/B/Z th23_1/A/Z th23_1/B/Z th23_1/C/Z} 0
         {drlatr_1/t_d/ko drlatr_1/f_d/ko} 1
-        {th22_1/A/Z th22_1/B/Z} 1
+        {th22_1/A/Z th22_1/B/Z th22_2/A/Z th22_2/B/Z} 1
         {drlatr_1/ki/t_q drlatr_1/ki/f_q} 1
         {th22_1/A/Z th22_1/B/Z th22r0_1/A/Z th22r0_1/B/Z th23_1/A/Z th23_1/B/Z th23_1/C/Z} 1
         {drlatr_1/t_d/ko drlatr_1/f_d/ko} 0
-        {th22_1/A/Z th22_1/B/Z} 0
+        {th22_1/A/Z th22_1/B/Z th22_2/A/Z th22_2/B/Z} 0
     } {
         set values [lmap arc $arcs {lindex [dict get $delays $arc] $edge}]
         set total [expr {$total + [tcl::mathfunc::min {*}$values]}]
@@ -158,7 +158,7 @@ test block-4.2 {no ring is refused} -body {
 
 test block-5.1 {the netlist's instances by master} -body {
     lsort -stride 2 [otkeep::netlist_counts [otkeep::read_file $netlist netlist]]
-} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 2 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1}
+} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1}
 
 test block-5.2 {an instance lost or added is named, whichever table holds it} -body {
     list [otkeep::count_differences {th22_1 3 th23_1 2} {th22_1 2 th23_1 2}] \
@@ -246,7 +246,7 @@ test block-7.6 {core and placed area agree with the row count and the cells' LEF
     # the functional instances and the 13 tap cells that the floorplan step inserts
     set expected_placed [expr {13 * [lef_area $kit sky130_fd_sc_hd__tapvpwrvgnd_1]
         + 2 * [lef_area $kit sky130_fd_sc_hd__or2_1]}]
-    foreach {cell count} {drlatr_1 6 th22_1 2 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1} {
+    foreach {cell count} {drlatr_1 6 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1} {
         set expected_placed [expr {$expected_placed + $count * [lef_area [file join $root lef $cell.lef] $cell]}]
     }
     list [expr {abs($core - $expected_core) < 0.01}] [expr {abs($placed - $expected_placed) < 0.01}]

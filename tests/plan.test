@@ -464,7 +464,7 @@ test plan-9.4 {every cell's first diffusion in relaxed333 clears the tap column}
         lappend found [expr {$first - 290 >= 815}]
     }
     set found
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test plan-9.5 {in relaxed333 each signal pin is labelled on met1, the supplies on the rails, and the wells not at all} -body {
     set found {}
