@@ -173,7 +173,7 @@ CYCLE := benches/cycle.tcl char/pairs.tcl otkeep/common.tcl otkeep/logic.tcl cha
 # each cycle runs its cell beside the netlist of its kit cell, which the
 # kit's characterisation extracts first
 datasheets: $(GDS)
-	$(MAKE) -j$(JOBS) $(KIT_LIBS)
+	$(MAKE) -j$(JOBS) $(KITS:%=build/extracted/%.spice) $(KIT_LIBS)
 	$(MAKE) -j$(JOBS) $(CYCLES) $(PICTURES)
 	for cell in $(CELLS); do tclsh char/datasheet.tcl $$cell doc/datasheets/$$cell.rst || exit 1; done
 

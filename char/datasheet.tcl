@@ -227,7 +227,9 @@ proc otkeep::sheet_format {value} {
     if {$value == 0} {
         return 0
     }
-    set digits [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
+    # the magnitude after rounding, so that 0.99996 reads 1.00
+    set rounded [scan [format %.2e $value] %g]
+    set digits [expr {max(0, 2 - int(floor(log10(abs($rounded)))))}]
     return [format %.${digits}f $value]
 }
 

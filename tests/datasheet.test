@@ -184,6 +184,10 @@ test datasheet-3.9 {first, middle and last points of a square table} -body {
     otkeep::sheet_points [otkeep::sheet_grid $case_lib case_1 Z A]
 } -result {first {0 0} middle {1 1} last {2 2}}
 
+test datasheet-3.9.1 {three significant digits, also where rounding reaches the next decade} -body {
+    lmap value {0.99996 0.9994 1234.6 0.012345 -3.512 0} {otkeep::sheet_format $value}
+} -result {1.00 0.999 1235 0.0123 -3.51 0}
+
 test datasheet-3.10 {a ratio is left out where a figure is not positive} -body {
     list [otkeep::sheet_ratio 2.5 1.25] [otkeep::sheet_ratio 2.5 -0.1] [otkeep::sheet_ratio -2.5 1] [otkeep::sheet_ratio 0 1]
 } -result {2.00 {} {} {}}
