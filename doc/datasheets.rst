@@ -34,6 +34,9 @@ command, commit and date of the run that made each figure.
    * - `th33_1 <datasheets/th33_1.rst>`_
      - sky130_fd_sc_hd__and3_1
      - set ``A & B & C``
+   * - `th22_2 <datasheets/th22_2.rst>`_
+     - sky130_fd_sc_hd__and2_2
+     - set ``A & B``, drive 2
 
 Making a datasheet
 ------------------
@@ -107,8 +110,7 @@ the table) and beside the kit cell's own cycle.
 Figures
 -------
 
-The datasheets of ``make datasheets`` on 2026-12-20 (th33_1 at commit
-93a4200), with the ratios of each
+The datasheets of ``make datasheets`` on 2026-12-20, with the ratios of each
 cell to its kit cell at ss (1.60 V, -40 C). Delay and energy are at the middle
 point of the table, and the cycle is set beside the kit cell's two output
 edges.
@@ -166,11 +168,18 @@ edges.
      - 1.92
      -
      - 3.36
+   * - th22_2
+     - 2.00
+     - 1.09
+     - 1.29
+     - 1.64
+     - 304
+     - 2.75
 
-The threshold gates take 2.1 to 2.4 times the area of the kit gate, and
-th33_1 with its nine pfet fingers 3.2 times, and 1.2 to 1.4 times its delay at
+The threshold gates take 2.0 to 2.4 times the area of the kit gate, and
+th33_1 with its nine pfet fingers 3.2 times, and 1.1 to 1.4 times its delay at
 ss, and a cycle takes about three times the energy of
-the kit gate's two output edges: the set stack fights the keeper pfet on every
+the kit gate's two output edges (2.75 times for th22_2 beside and2_2): the set stack fights the keeper pfet on every
 rising output, and the wide NULL-going pfets load each input. th23_1 falls
 faster than maj3_1, whose falling output is driven through a two-high stack of
 0.42 um pfets. drlatr_1 is faster than dlrtp_1 from both of its inputs and takes 1.8

@@ -290,33 +290,33 @@ Runs
      - Date
    * - th22_1, tt table figures
      - make lib, then make views (lib/otkeep_tt.lib)
-     - 93a4200
+     - 50af70e
      - 2026-12-20
    * - and2_1, tt table figures
      - make datasheets (build/char/tt/sky130_fd_sc_hd__and2_1.lib)
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
    * - cycle energy at tt
      - make datasheets (build/datasheets/th22_1_tt.txt)
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
    * - th22_1, ss table figures
      - make lib, then make views (lib/otkeep_ss.lib)
-     - 93a4200
+     - 50af70e
      - 2026-12-20
    * - and2_1, ss table figures
      - make datasheets (build/char/ss/sky130_fd_sc_hd__and2_1.lib)
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
    * - cycle energy at ss
      - make datasheets (build/datasheets/th22_1_ss.txt)
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
    * - area and margins
      - signoff run signoff/otkeep.toml
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
    * - picture
      - make datasheets (block/picture.py on build/gds/th22_1.gds)
-     - 93a4200
+     - 610c9b0
      - 2026-12-20
