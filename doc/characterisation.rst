@@ -629,6 +629,13 @@ of 0.809 % at sf and 125 C, the largest of the library there by 0.0001 %
 over th22r0_1's, and an overpower case of 0.524 ns at ss. The other cells'
 largest figures did not change.
 
+With th22_2 added, ``make corners`` on its work tree (2026-12-20) took 4 min 52 s
+on five cores, characterising th22_2 alone at the six further corners, and
+ended SIGNOFF OPEN, with 1282 of 1282 arcs within the check's tolerance.
+th22_2's worst figures over the eight corners are 0 hysteresis steps, a hold
+of 0.0016 % at ff, a glitch of 0.71 % at ss and an overpower case of 0.564 ns
+at ss at its 20 fF load.
+
 The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
 VGND. With the first keeper, the faults check of ``signoff run
 signoff/otkeep.toml`` read the hold row of th22_1 as 100.0 % of vdd at tt and
