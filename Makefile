@@ -56,18 +56,18 @@ build/$(SOURCE)/gds/%.gds: cells/%.tcl templates/$(SOURCE).tcl $(RETARGETER) | b
 	  $(MAGIC) otkeep/emit.tcl > build/emit_$(SOURCE)_$*.log 2>&1 || { cat build/emit_$(SOURCE)_$*.log; exit 1; }
 
 # both emissions extracted by Magic, devices only, for the invariant tests
-$(CELLS:%=build/invariants/$(TARGET)/%.spice): build/invariants/$(TARGET)/%.spice: build/gds/%.gds otkeep/extract.tcl otkeep/gds_cell.tcl
-	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/extract.tcl > build/extract_$(TARGET)_$*.log 2>&1 \
+$(CELLS:%=build/invariants/$(TARGET)/%.spice): build/invariants/$(TARGET)/%.spice: build/gds/%.gds checks/extract.tcl checks/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) checks/extract.tcl > build/extract_$(TARGET)_$*.log 2>&1 \
 	  || { cat build/extract_$(TARGET)_$*.log; exit 1; }
-$(CELLS:%=build/invariants/$(SOURCE)/%.spice): build/invariants/$(SOURCE)/%.spice: build/$(SOURCE)/gds/%.gds otkeep/extract.tcl otkeep/gds_cell.tcl
-	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/extract.tcl > build/extract_$(SOURCE)_$*.log 2>&1 \
+$(CELLS:%=build/invariants/$(SOURCE)/%.spice): build/invariants/$(SOURCE)/%.spice: build/$(SOURCE)/gds/%.gds checks/extract.tcl checks/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) checks/extract.tcl > build/extract_$(SOURCE)_$*.log 2>&1 \
 	  || { cat build/extract_$(SOURCE)_$*.log; exit 1; }
 
 # Magic's full rules on the source cells, which signoff does not judge; each
 # report is kept, and a cell with any error fails
 source-drc: $(SOURCE_DRC)
-$(SOURCE_DRC): build/$(SOURCE)/drc/%.txt: build/$(SOURCE)/gds/%.gds otkeep/drc.tcl otkeep/gds_cell.tcl
-	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) otkeep/drc.tcl > build/drc_$(SOURCE)_$*.log 2>&1 \
+$(SOURCE_DRC): build/$(SOURCE)/drc/%.txt: build/$(SOURCE)/gds/%.gds checks/drc.tcl checks/gds_cell.tcl
+	OTKEEP_GDS=$< OTKEEP_OUT=$@ $(MAGIC) checks/drc.tcl > build/drc_$(SOURCE)_$*.log 2>&1 \
 	  || { tail -3 build/drc_$(SOURCE)_$*.log; cat $@ 2>/dev/null; exit 1; }
 
 build/cdl/%.cdl: cells/%.tcl templates/$(TARGET).tcl otkeep/cdl.tcl otkeep/common.tcl otkeep/fold.tcl
@@ -136,11 +136,11 @@ $(ROUTED)/6_final.odb: block/ncl_pipe.v block/ncl_pipe.sdc block/config.mk lib/o
 	mkdir -p $(FLOW_DIR)
 	$(FLOW) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
 
-$(TIMING): $(ROUTED)/6_final.odb otkeep/timing.tcl otkeep/timing_openroad.tcl otkeep/common.tcl
-	tclsh otkeep/timing.tcl build/block/timing $(ROUTED) block/ncl_pipe.sdc block/ncl_pipe.v lib/otkeep_tt.lib
+$(TIMING): $(ROUTED)/6_final.odb block/timing.tcl block/timing_openroad.tcl otkeep/common.tcl
+	tclsh block/timing.tcl build/block/timing $(ROUTED) block/ncl_pipe.sdc block/ncl_pipe.v lib/otkeep_tt.lib
 
-$(TESTBENCH): $(TIMING) tests/cases/block/ncl_pipe_tb.v otkeep/testbench.tcl $(CELLS:%=verilog/%.v)
-	tclsh otkeep/testbench.tcl build/block/testbench block/ncl_pipe.v build/block/timing/ncl_pipe.sdf
+$(TESTBENCH): $(TIMING) tests/cases/block/ncl_pipe_tb.v block/testbench.tcl $(CELLS:%=verilog/%.v)
+	tclsh block/testbench.tcl build/block/testbench block/ncl_pipe.v build/block/timing/ncl_pipe.sdf
 
 # picture of the routed block for the library manual; not part of CI
 picture: $(ROUTED)/6_final.odb block/picture.py
@@ -196,7 +196,7 @@ compare: build/extracted/th23_1.spice build/extracted/drlatr_1.spice
 # pin access of each cell between kit cells in an N and an FS row, with
 # OpenROAD; the LEFs are written with the GDS
 access: $(GDS)
-	tclsh otkeep/access.tcl build/access $(LEF)
+	tclsh checks/access.tcl build/access $(LEF)
 
 # The benches and the Liberty at all eight corners of the corners limits,
 # the six that CI leaves out characterised into build/corners; not part of
@@ -214,7 +214,7 @@ signoff: cells lib block
 # the characterisation sessions and the flow share the cores
 test: cells
 	$(MAKE) -j$(JOBS) $(LIBS) block; build=$$?; \
-	  tclsh tests/run.tcl; unit=$$?; tclsh otkeep/access.tcl build/access $(LEF); access=$$?; \
+	  tclsh tests/run.tcl; unit=$$?; tclsh checks/access.tcl build/access $(LEF); access=$$?; \
 	  $(MAKE) -k source-drc; drc=$$?; \
 	  signoff run signoff/otkeep.toml; sign=$$?; \
 	  echo "build exit $$build, unit and invariant tests exit $$unit, access check exit $$access, source DRC exit $$drc, signoff exit $$sign"; \

@@ -124,7 +124,7 @@ Timing
 
 OpenSTA levelises the graph before it reads constraints and breaks each loop
 at an edge of its own choice, whatever the SDC disables, so the flow's own
-timing of the block is not used. The timing step (``otkeep/timing.tcl``)
+timing of the block is not used. The timing step (``block/timing.tcl``)
 opens the routed database in a separate OpenROAD session and takes each pin
 that the SDC disables off its net, the list being read from the SDC, before
 it reads the SDC and the parasitics. It then enables the arcs from those pins
@@ -164,7 +164,7 @@ receiver checks each word against the function above and that no bit has both
 rails high, lowers ``ki`` and raises it again once the outputs are NULL. An
 output rail that falls while ``ki`` asks for DATA is an error.
 
-``otkeep/testbench.tcl`` runs it twice with Icarus on the cells' Verilog
+``block/testbench.tcl`` runs it twice with Icarus on the cells' Verilog
 models and the kit's model of or2_1: with the models' own delays, and with
 ``-gspecify``, ``-ginterconnect`` and the SDF of the timing step. A run passes
 with eight words out, each right, and no error. Icarus refuses the empty

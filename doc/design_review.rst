@@ -78,7 +78,7 @@ that will cover them.
      - medium
      - Each invariant takes the dict as its reference and compares each
        emission with it, then the two emissions with each other.
-     - Closed. ``otkeep/invariants.tcl`` reads each emission against the
+     - Closed. ``checks/invariants.tcl`` reads each emission against the
        dict and then the pair; ``tests/invariants.test`` runs it on every
        cell of the library and on the cases ``w_5nm``, ``keeper_l``,
        ``pin_renamed`` and ``finger_short``. The ``dropped_finger`` fault has

@@ -143,7 +143,7 @@ then counts it as 0 and runs again with that pin unconnected to get the counts
 of the others. The table and the verdict are written to
 ``build/access/access.txt``.
 
-The counts of the committed LEFs are given below (``otkeep/access.tcl`` on
+The counts of the committed LEFs are given below (``checks/access.tcl`` on
 the LEFs of the keeper study's sizes, 2026-12-20). ``RESET_B`` and ``ki`` of drlatr_1 carry their met1 wires across
 the cell as pin shapes, which gives their many access points.
 
@@ -243,7 +243,7 @@ keepers MNK 1 x 0.42 um with L 1.4 um and MPK 1 x 0.42 um with L 0.3 um.
 signoff judges the hd272 library only. The relaxed333 cells get two checks of
 the project's own, both run by ``make test``: ``make source-drc`` runs
 Magic's ``drc(full)`` rules on each cell read back from its GDS
-(``otkeep/drc.tcl``, a report per cell in ``build/relaxed333/drc/``), and the
+(``checks/drc.tcl``, a report per cell in ``build/relaxed333/drc/``), and the
 invariant tests below compare each cell with its dict. They get no LVS
 against the CDL, no abutment, LEF, pin access or routing check, and no
 extraction with parasitics or simulation.
@@ -251,9 +251,9 @@ extraction with parasitics or simulation.
 Invariants
 ----------
 
-``otkeep/invariants.tcl`` holds the retargeter to its promise that a cell
+``checks/invariants.tcl`` holds the retargeter to its promise that a cell
 keeps its circuit when it moves between templates. ``make cells`` extracts
-both emissions of each cell with Magic (``otkeep/extract.tcl``, devices and
+both emissions of each cell with Magic (``checks/extract.tcl``, devices and
 no parasitics, into ``build/invariants/TEMPLATE/CELL.spice``). The tests take
 the cell dict as the reference and read each emission (design review R5),
 then compare the two emissions with each other. Fingers in parallel, with one
@@ -293,7 +293,7 @@ and VNB to VGND, hd272 keeps them apart (R6).
      - The two emissions, wells on the rails, have the same devices on the
        same nets with equal total W and L.
 
-``tclsh otkeep/invariants.tcl`` runs every check on every cell that the
+``tclsh checks/invariants.tcl`` runs every check on every cell that the
 library of ``signoff/otkeep.toml`` lists, and ``--only w`` runs one check.
 ``tests/invariants.test`` runs them on the library and on six cases in
 ``tests/cases/invariants/``, each of which must fail the checks it names and

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root otkeep access.tcl]
+source [file join $root checks access.tcl]
 set cases [file join $root tests cases access]
 testConstraint pdk [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
 testConstraint openroad [expr {[testConstraint pdk] && [auto_execok openroad] ne ""}]
@@ -39,7 +39,7 @@ proc driver {path lefs} {
     global root scratch
     set out [file join $scratch out]
     file delete -force $out
-    set status [catch {exec env PATH=$path [info nameofexecutable] [file join $root otkeep access.tcl] \
+    set status [catch {exec env PATH=$path [info nameofexecutable] [file join $root checks access.tcl] \
         $out {*}$lefs < /dev/null 2> [file join $scratch stderr]} output options]
     set code 0
     if {$status} {

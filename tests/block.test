@@ -4,8 +4,8 @@ namespace import tcltest::*
 # the routed block's timing session and handshake testbench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root otkeep timing.tcl]
-source [file join $root otkeep testbench.tcl]
+source [file join $root block timing.tcl]
+source [file join $root block testbench.tcl]
 
 set cases [file join $root tests cases block]
 set routed [file join $root build block flow results sky130hd ncl_pipe base]

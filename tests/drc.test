@@ -35,7 +35,7 @@ proc met1_pair {gap name} {
 proc drc {gds} {
     global root scratch
     set report [file join $scratch [file rootname [file tail $gds]].txt]
-    lassign [magic_run [file join $root otkeep drc.tcl] drc: [list OTKEEP_GDS $gds OTKEEP_OUT $report]] status lines
+    lassign [magic_run [file join $root checks drc.tcl] drc: [list OTKEEP_GDS $gds OTKEEP_OUT $report]] status lines
     set text [expr {[file exists $report] ? [string trim [otkeep::read_file $report report]] : "no report"}]
     return [list $status $lines [lindex [split $text \n] end]]
 }
@@ -60,7 +60,7 @@ test drc-1.4 {a layout that holds no cell of its file's name fails} -constraints
 
 test drc-2.1 {the extraction of a missing layout fails and writes no netlist} -constraints magic -body {
     set out [file join $scratch nokit.spice]
-    lassign [magic_run [file join $root otkeep extract.tcl] extract: \
+    lassign [magic_run [file join $root checks extract.tcl] extract: \
         [list OTKEEP_GDS [file join $scratch nokit.gds] OTKEEP_OUT $out]] status lines
     list $status $lines [file exists $out]
 } -match glob -result {1 {{extract: no layout *nokit.gds}} 0}
@@ -68,10 +68,10 @@ test drc-2.1 {the extraction of a missing layout fails and writes no netlist} -c
 test drc-2.2 {two met1 squares with no pin extract to a netlist with no subcircuit, which the invariant reader refuses} -constraints magic -body {
     set gds [met1_pair 0.14 gap_extract]
     set out [file join $scratch gap_extract.spice]
-    lassign [magic_run [file join $root otkeep extract.tcl] extract: [list OTKEEP_GDS $gds OTKEEP_OUT $out]] status lines
+    lassign [magic_run [file join $root checks extract.tcl] extract: [list OTKEEP_GDS $gds OTKEEP_OUT $out]] status lines
     set text [otkeep::read_file $out netlist]
     list $status $lines [regexp -line {^\.subckt} $text] [regexp -line {^X} $text] \
-        [catch {exec tclsh << "source [file join $root otkeep invariants.tcl]; otkeep::read_netlist {$text} n"} message] \
+        [catch {exec tclsh << "source [file join $root checks invariants.tcl]; otkeep::read_netlist {$text} n"} message] \
         [lindex [split $message \n] 0]
 } -result {0 {} 0 0 1 {n: can't read line '.end'}}
 

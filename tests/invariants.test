@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root otkeep invariants.tcl]
+source [file join $root checks invariants.tcl]
 set cases [file join $root tests cases invariants]
 set relaxed [otkeep::load_template [file join $root templates relaxed333.tcl]]
 set hd272 [otkeep::load_template [file join $root templates hd272.tcl]]
@@ -148,7 +148,7 @@ test invariants-1.2 {every check of every cell of the library passes on both emi
 } -result {}
 
 test invariants-1.3 {the runner exits 0 on the library and prints one line per check} -body {
-    set output [exec tclsh [file join $root otkeep invariants.tcl] --only w,pair th22_1]
+    set output [exec tclsh [file join $root checks invariants.tcl] --only w,pair th22_1]
     split $output \n
 } -result {{th22_1 relaxed333 w: ok} {th22_1 hd272 w: ok} {th22_1 pair: ok} {invariants: 0 failed on 1 cells}}
 
@@ -180,7 +180,7 @@ test invariants-3.1 {a missing netlist fails every check of its emission and the
 } -match glob -result {8 {{th22_1 relaxed333 topology: can't run: netlist */relaxed333/th22_1.spice: no such file} * {th22_1 pair: can't run: 1 of the two netlists could not be read}}}
 
 test invariants-3.2 {the runner exits 1 where a check fails} -body {
-    list [catch {exec tclsh [file join $root otkeep invariants.tcl] --only w nokit_cell} output] \
+    list [catch {exec tclsh [file join $root checks invariants.tcl] --only w nokit_cell} output] \
         [lsearch -inline -glob [split $output \n] {nokit_cell: *}] [lsearch -inline -glob [split $output \n] {invariants: *}]
 } -result {1 {nokit_cell: can't run: * no such file} {invariants: 1 failed on 1 cells}} -match glob
 

@@ -1,5 +1,5 @@
 # Magic script: a cell of two 0.5 um met1 squares a set gap apart, written
-# to GDS for the tests of otkeep/drc.tcl; met1 spacing in sky130 is 0.14 um
+# to GDS for the tests of checks/drc.tcl; met1 spacing in sky130 is 0.14 um
 #
 #   OTKEEP_GAP=0.14 OTKEEP_NAME=met1_gap OTKEEP_OUT=DIR magic ... met1_pair.tcl
 if {[catch {

@@ -1,4 +1,4 @@
-# Timing session of the routed block, run by otkeep/timing.tcl in OpenROAD
+# Timing session of the routed block, run by block/timing.tcl in OpenROAD
 #
 # OpenSTA levelises the graph before it reads constraints, so it breaks each
 # handshake loop at an edge of its own choice whatever the SDC disables.

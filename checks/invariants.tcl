@@ -2,10 +2,10 @@
 # extracts it, against the cell dict, then the two emissions against each
 # other (library manual, Row layout, Invariants)
 #
-#   tclsh otkeep/invariants.tcl [--only CHECK,...] [CELL ...]
+#   tclsh checks/invariants.tcl [--only CHECK,...] [CELL ...]
 #
 # Without cells, the cells are those that the library of signoff/otkeep.toml
-# lists. Each cell reads cells/CELL.tcl, the netlists that otkeep/extract.tcl
+# lists. Each cell reads cells/CELL.tcl, the netlists that checks/extract.tcl
 # writes in build/invariants/TEMPLATE/ for the source and the target template,
 # and the committed Liberty of each corner in lib/. One line is printed for
 # each cell, template and check: "ok", or what differs. The run exits 1 where
@@ -28,7 +28,7 @@ namespace eval otkeep {
     }
 }
 foreach part {common fold logic liberty} {
-    source [file join $otkeep::home $part.tcl]
+    source [file join [file dirname $otkeep::home] otkeep $part.tcl]
 }
 foreach part {arcs liberty} {
     source [file join [file dirname $otkeep::home] char $part.tcl]

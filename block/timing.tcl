@@ -1,6 +1,6 @@
 # timing of the routed block, in an OpenSTA session that cuts the SDC's breaks
 #
-#   tclsh otkeep/timing.tcl OUTDIR RESULTS SDC NETLIST LIB ...
+#   tclsh block/timing.tcl OUTDIR RESULTS SDC NETLIST LIB ...
 #
 # RESULTS is the flow's results folder, with 6_final.odb and 6_final.spef.
 # The figures go to OUTDIR/timing.txt, one "name = value" a line, beside the
@@ -269,7 +269,7 @@ proc otkeep::timing_main {out results sdc netlist libs} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 5} {
-        puts stderr "usage: tclsh otkeep/timing.tcl OUTDIR RESULTS SDC NETLIST LIB ..."
+        puts stderr "usage: tclsh block/timing.tcl OUTDIR RESULTS SDC NETLIST LIB ..."
         exit 2
     }
     if {[catch {otkeep::timing_main {*}[lrange $argv 0 3] [lrange $argv 4 end]} message]} {

@@ -1,6 +1,6 @@
 # handshake testbench of the routed block in Icarus Verilog
 #
-#   tclsh otkeep/testbench.tcl OUTDIR NETLIST SDF
+#   tclsh block/testbench.tcl OUTDIR NETLIST SDF
 #
 # The testbench runs twice on the cells' Verilog models: with the models'
 # own delays, and with -gspecify and the SDF of the timing session. The
@@ -163,7 +163,7 @@ proc otkeep::testbench_main {out netlist sdf} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh otkeep/testbench.tcl OUTDIR NETLIST SDF"
+        puts stderr "usage: tclsh block/testbench.tcl OUTDIR NETLIST SDF"
         exit 2
     }
     if {[catch {otkeep::testbench_main {*}$argv} message]} {

@@ -1,6 +1,6 @@
 # pin access of each cell between kit cells, in the N and FS rows
 #
-#   tclsh otkeep/access.tcl build/access build/lef/th22_1.lef ...
+#   tclsh checks/access.tcl build/access build/lef/th22_1.lef ...
 #
 # The cell is the LEF's file name without .lef. Every signal pin needs at
 # least two access points in both orientations.
@@ -273,7 +273,7 @@ proc otkeep::access_main {out lefs} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh otkeep/access.tcl OUTDIR LEF ..."
+        puts stderr "usage: tclsh checks/access.tcl OUTDIR LEF ..."
         exit 2
     }
     if {[catch {otkeep::access_main [lindex $argv 0] [lrange $argv 1 end]} message]} {

@@ -1,8 +1,8 @@
 # Magic side of the invariant tests: one emitted cell's GDS to a netlist of
-# its devices, with no parasitics, for otkeep/invariants.tcl
+# its devices, with no parasitics, for checks/invariants.tcl
 #
 #   OTKEEP_GDS=build/gds/th22_1.gds OTKEEP_OUT=build/invariants/hd272/th22_1.spice \
-#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc otkeep/extract.tcl
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/extract.tcl
 #
 # The extraction files are written beside the netlist. Magic returns 0 after
 # a Tcl error in a script, so the body runs in catch and exits 1 on any error.

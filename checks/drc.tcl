@@ -4,7 +4,7 @@
 # or the check can't run.
 #
 #   OTKEEP_GDS=build/relaxed333/gds/th22_1.gds OTKEEP_OUT=build/relaxed333/drc/th22_1.txt \
-#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc otkeep/drc.tcl
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/drc.tcl
 
 set otkeep_here [file dirname [file normalize [info script]]]
 

@@ -1,4 +1,4 @@
-# pin access of one cell in one row orientation, run by otkeep/access.tcl;
+# pin access of one cell in one row orientation, run by checks/access.tcl;
 # the lines for the driver start with otkeep-access
 
 proc access_stop {message} {

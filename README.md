@@ -42,10 +42,11 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 |---|---|
 | `cells/` | one dict per cell |
 | `templates/` | one dict per row template (`relaxed333`, `hd272`) |
-| `otkeep/` | retargeter procedures for Magic, CDL and Verilog writers, Liberty reader, invariant tests with their Magic extraction, the source cells' DRC, pin access check, timing session and testbench runner of the routed block |
+| `otkeep/` | retargeter procedures for Magic, the CDL and Verilog writers, and what they share: the cell and template readers, the function printer and the Liberty reader |
+| `checks/` | the project's own checks: invariant tests with their Magic extraction, the source cells' DRC, the pin access check |
 | `char/` | characteriser and Liberty writer, the datasheet writer, the kit cells that the datasheets set beside the library's (`pairs.tcl`, and their functions in `kit/`) |
 | `benches/` | specification benches (`overpower.sp`, and `hysteresis.sp`, `hold.sp` and `glitch.sp`, which `margins.tcl` writes from the cell dicts) the comparisons with the kit's maj3_1 and dlrtp_1 (`maj3_1.sp`, `dlrtp_1.sp`, `compare.tcl`), and the cycle of a cell beside its kit cell for the datasheets (`cycle.tcl`) |
-| `block/` | the routed block: netlist, SDC, flow configuration and the picture script, which also draws each cell for its datasheet |
+| `block/` | the routed block: netlist, SDC, flow configuration, the timing step and the testbench runner, and the picture script, which also draws each cell for its datasheet |
 | `signoff/` | sign-off configurations, locked limits and specification, pending list |
 | `cdl/` | committed CDL netlists |
 | `lef/` | committed LEF views |
