@@ -23,8 +23,7 @@ proc otkeep::characterised_cell {name} {
     variable kit_prefix
     if {[string first $kit_prefix $name] == 0} {
         set cell [load_kit_cell char/kit/$name.tcl]
-        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-        return [list $cell $lef]
+        return [list $cell [kit_lef]]
     }
     return [list [load_cell cells/$name.tcl] build/lef/$name.lef]
 }

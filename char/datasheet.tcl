@@ -213,15 +213,6 @@ proc otkeep::sheet_cycle {path} {
     return $values
 }
 
-# width and height of a macro's SIZE in a LEF
-proc otkeep::sheet_size {path name} {
-    set text [read_file $path "LEF"]
-    if {![regexp "MACRO $name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        fail "LEF $path: no SIZE of macro $name"
-    }
-    return [list [sheet_number $width "LEF $path width"] [sheet_number $height "LEF $path height"]]
-}
-
 # three significant digits, as a table reads them
 proc otkeep::sheet_format {value} {
     if {$value == 0} {
@@ -502,12 +493,11 @@ proc otkeep::sheet_main {name out} {
         fail "report: no figure $name.area_um2"
     }
     set area [sheet_number [dict get $report figures $name.area_um2] "report figure $name.area_um2"]
-    lassign [sheet_size lef/$name.lef $name] width height
+    lassign [lef_size lef/$name.lef $name] width height
     if {abs($width * $height - $area) > 0.01} {
         fail "lef/$name.lef gives [expr {$width * $height}] um2 where the report gives $area"
     }
-    set kit_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-    lassign [sheet_size $kit_lef $kit] kit_width kit_height
+    lassign [lef_size [kit_lef] $kit] kit_width kit_height
     dict set figures size cell [list $width $height [expr {round($width / $site_um)}] $area]
     dict set figures size kit [list $kit_width $kit_height [expr {round($kit_width / $site_um)}] \
         [expr {$kit_width * $kit_height}]]

@@ -20,11 +20,7 @@ proc otkeep::lib_list {values} {
 
 # cell area from the SIZE line of its LEF
 proc otkeep::lef_area {path name} {
-    set text [read_file $path "LEF"]
-    if {![regexp "MACRO $name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        fail "LEF $path: no SIZE of macro $name"
-    }
-    need_numbers [list $width $height] "LEF $path SIZE"
+    lassign [lef_size $path $name] width height
     return [expr {$width * $height}]
 }
 

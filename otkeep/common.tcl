@@ -283,6 +283,28 @@ proc otkeep::load_kit_cell {path} {
     return $cell
 }
 
+# width and height of a macro from the SIZE line of its LEF
+proc otkeep::lef_size {path name} {
+    set text [read_file $path "LEF"]
+    if {![regexp "MACRO $name\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
+        fail "LEF $path: no SIZE of macro $name"
+    }
+    foreach value [list $width $height] {
+        if {![string is double -strict $value]} {
+            fail "LEF $path SIZE: '$value' is not a number"
+        }
+    }
+    return [list $width $height]
+}
+
+# the kit's LEF, which holds the cells that the datasheets set beside ours
+proc otkeep::kit_lef {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+}
+
 proc otkeep::pins_of_use {cell use} {
     set found {}
     dict for {pin info} [dict get $cell pins] {

@@ -238,5 +238,28 @@ test common-6.7 {stub height that is no number} -body {
     otkeep::load_template [dict_file $template]
 } -returnCodes error -result {template hd272 track m1_153 via_y: 'low' is not a positive number}
 
+# LEF sizes
+set lef_text "MACRO cell_a\n  CLASS CORE ;\n  SIZE 5.060 BY 2.720 ;\nEND cell_a\nMACRO cell_b\n  SIZE 2.3x BY 2.720 ;\nEND cell_b\n"
+set lef_path [file join $scratch sizes.lef]
+set channel [open $lef_path w]
+puts -nonewline $channel $lef_text
+close $channel
+
+test common-9.1 {the size of a macro is read from its LEF} -body {
+    otkeep::lef_size $lef_path cell_a
+} -result {5.060 2.720}
+
+test common-9.2 {a macro the LEF does not hold is refused} -body {
+    otkeep::lef_size $lef_path cell_c
+} -returnCodes error -match glob -result {LEF */sizes.lef: no SIZE of macro cell_c}
+
+test common-9.3 {a garbled size is refused} -body {
+    otkeep::lef_size $lef_path cell_b
+} -returnCodes error -match glob -result {LEF */sizes.lef SIZE: '2.3x' is not a number}
+
+test common-9.4 {the kit's LEF holds and2_1 at 5 sites} -body {
+    otkeep::lef_size [otkeep::kit_lef] sky130_fd_sc_hd__and2_1
+} -result {2.300 2.720}
+
 file delete -force $scratch
 cleanupTests
