@@ -1,4 +1,4 @@
-CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2
+CELLS := th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2 th24_1
 TARGET := hd272
 # the template of the source emission, which the invariant tests compare
 # with the target

@@ -25,6 +25,12 @@ namespace eval otkeep {
     variable tau_fall_ps 50.0
     variable glitch_window_ns 5.0
     variable load_ff 10.0
+
+    # A cell with more data inputs than this walks each weak order of a
+    # rise once and each of a fall once, paired, rather than every pair of
+    # them: th24_1's four inputs have 75 weak orders, and their 5,625 pairs
+    # alone would make the deck 77 us long against 1.8 us.
+    variable crossed_inputs 3
 }
 
 foreach part {otkeep/common.tcl otkeep/logic.tcl char/arcs.tcl} {
@@ -159,12 +165,35 @@ proc otkeep::with_pins {vector pins value} {
     return $vector
 }
 
+# The rise and fall orders of one set of inputs that the walk takes, as
+# {rise fall} pairs: every pair of weak orders, or where the cell has more
+# than crossed_inputs data inputs, each rise order with the fall order as
+# far from the end of the list as it is from the start, so that each order
+# is walked once on each edge.
+proc otkeep::cycle_orders {chosen count} {
+    variable crossed_inputs
+    set orders [weak_orders $chosen]
+    set pairs {}
+    if {$count <= $crossed_inputs} {
+        foreach rise $orders {
+            foreach fall $orders {
+                lappend pairs [list $rise $fall]
+            }
+        }
+    } else {
+        foreach rise $orders fall [lreverse $orders] {
+            lappend pairs [list $rise $fall]
+        }
+    }
+    return $pairs
+}
+
 # The hysteresis walk of one cell: a list of steps {vector outputs}, the
 # first the start vector. It runs every DATA-NULL cycle of the data
-# inputs, over each set of inputs that can be DATA together and each weak
-# order of its rise and of its fall, with the reset inputs idle. It then
-# brings the cell into each state with the reset inputs idle and asserts and
-# releases each reset input there.
+# inputs, over each set of inputs that can be DATA together and the weak
+# orders of its rise and of its fall that cycle_orders gives, with the
+# reset inputs idle. It then brings the cell into each state with the reset
+# inputs idle and asserts and releases each reset input there.
 proc otkeep::hysteresis_walk {cell} {
     set name [dict get $cell name]
     set legal [legal_vectors $cell]
@@ -198,18 +227,17 @@ proc otkeep::hysteresis_walk {cell} {
         if {[with_pins $null $chosen 1] ni $legal} {
             continue
         }
-        foreach rise [weak_orders $chosen] {
-            foreach fall [weak_orders $chosen] {
-                foreach block $rise {
-                    set vector [with_pins $vector $block 1]
-                    set outputs [settle $cell $vector $outputs]
-                    lappend steps [list $vector $outputs]
-                }
-                foreach block $fall {
-                    set vector [with_pins $vector $block 0]
-                    set outputs [settle $cell $vector $outputs]
-                    lappend steps [list $vector $outputs]
-                }
+        foreach pair [cycle_orders $chosen [llength $data]] {
+            lassign $pair rise fall
+            foreach block $rise {
+                set vector [with_pins $vector $block 1]
+                set outputs [settle $cell $vector $outputs]
+                lappend steps [list $vector $outputs]
+            }
+            foreach block $fall {
+                set vector [with_pins $vector $block 0]
+                set outputs [settle $cell $vector $outputs]
+                lappend steps [list $vector $outputs]
             }
         }
     }

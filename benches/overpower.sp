@@ -294,6 +294,92 @@ Vth33_1_reset_c_last th33_1_reset_c_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} 
 Xth33_1_reset_c th33_1_reset_c_early th33_1_reset_c_early th33_1_reset_c_last 0 0 vpwr vpwr th33_1_reset_c_z th33_1
 Cth33_1_reset_c th33_1_reset_c_z 0 10f
 
+* th24_1: an input shown as low is held low; in a reset the early inputs fall
+* together and settle before the last
+
+* th24_1 set, A and B together, C and D low
+Vth24_1_set_ab_last th24_1_set_ab_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_ab th24_1_set_ab_last th24_1_set_ab_last 0 0 0 0 vpwr vpwr th24_1_set_ab_z th24_1
+Cth24_1_set_ab th24_1_set_ab_z 0 10f
+
+* th24_1 set, A and C together, B and D low
+Vth24_1_set_ac_last th24_1_set_ac_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_ac th24_1_set_ac_last 0 th24_1_set_ac_last 0 0 0 vpwr vpwr th24_1_set_ac_z th24_1
+Cth24_1_set_ac th24_1_set_ac_z 0 10f
+
+* th24_1 set, A and D together, B and C low
+Vth24_1_set_ad_last th24_1_set_ad_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_ad th24_1_set_ad_last 0 0 th24_1_set_ad_last 0 0 vpwr vpwr th24_1_set_ad_z th24_1
+Cth24_1_set_ad th24_1_set_ad_z 0 10f
+
+* th24_1 set, B and C together, A and D low
+Vth24_1_set_bc_last th24_1_set_bc_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_bc 0 th24_1_set_bc_last th24_1_set_bc_last 0 0 0 vpwr vpwr th24_1_set_bc_z th24_1
+Cth24_1_set_bc th24_1_set_bc_z 0 10f
+
+* th24_1 set, B and D together, A and C low
+Vth24_1_set_bd_last th24_1_set_bd_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_bd 0 th24_1_set_bd_last 0 th24_1_set_bd_last 0 0 vpwr vpwr th24_1_set_bd_z th24_1
+Cth24_1_set_bd th24_1_set_bd_z 0 10f
+
+* th24_1 set, C and D together, A and B low
+Vth24_1_set_cd_last th24_1_set_cd_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_cd 0 0 th24_1_set_cd_last th24_1_set_cd_last 0 0 vpwr vpwr th24_1_set_cd_z th24_1
+Cth24_1_set_cd th24_1_set_cd_z 0 10f
+
+* th24_1 set, A last after B, C and D low
+Vth24_1_set_a_early th24_1_set_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth24_1_set_a_last th24_1_set_a_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_a th24_1_set_a_last th24_1_set_a_early 0 0 0 0 vpwr vpwr th24_1_set_a_z th24_1
+Cth24_1_set_a th24_1_set_a_z 0 10f
+
+* th24_1 set, B last after C, A and D low
+Vth24_1_set_b_early th24_1_set_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth24_1_set_b_last th24_1_set_b_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_b 0 th24_1_set_b_last th24_1_set_b_early 0 0 0 vpwr vpwr th24_1_set_b_z th24_1
+Cth24_1_set_b th24_1_set_b_z 0 10f
+
+* th24_1 set, C last after D, A and B low
+Vth24_1_set_c_early th24_1_set_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth24_1_set_c_last th24_1_set_c_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_c 0 0 th24_1_set_c_last th24_1_set_c_early 0 0 vpwr vpwr th24_1_set_c_z th24_1
+Cth24_1_set_c th24_1_set_c_z 0 10f
+
+* th24_1 set, D last after A, B and C low
+Vth24_1_set_d_early th24_1_set_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd})
+Vth24_1_set_d_last th24_1_set_d_last 0 PWL(0 0 {second} 0 {second+ramp} {vdd})
+Xth24_1_set_d th24_1_set_d_early 0 0 th24_1_set_d_last 0 0 vpwr vpwr th24_1_set_d_z th24_1
+Cth24_1_set_d th24_1_set_d_z 0 10f
+
+* th24_1 reset, A, B, C and D together
+Vth24_1_reset_abcd_last th24_1_reset_abcd_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth24_1_reset_abcd th24_1_reset_abcd_last th24_1_reset_abcd_last th24_1_reset_abcd_last th24_1_reset_abcd_last 0 0 vpwr vpwr th24_1_reset_abcd_z th24_1
+Cth24_1_reset_abcd th24_1_reset_abcd_z 0 10f
+
+* th24_1 reset, A last
+Vth24_1_reset_a_early th24_1_reset_a_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth24_1_reset_a_last th24_1_reset_a_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth24_1_reset_a th24_1_reset_a_last th24_1_reset_a_early th24_1_reset_a_early th24_1_reset_a_early 0 0 vpwr vpwr th24_1_reset_a_z th24_1
+Cth24_1_reset_a th24_1_reset_a_z 0 10f
+
+* th24_1 reset, B last
+Vth24_1_reset_b_early th24_1_reset_b_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth24_1_reset_b_last th24_1_reset_b_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth24_1_reset_b th24_1_reset_b_early th24_1_reset_b_last th24_1_reset_b_early th24_1_reset_b_early 0 0 vpwr vpwr th24_1_reset_b_z th24_1
+Cth24_1_reset_b th24_1_reset_b_z 0 10f
+
+* th24_1 reset, C last
+Vth24_1_reset_c_early th24_1_reset_c_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth24_1_reset_c_last th24_1_reset_c_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth24_1_reset_c th24_1_reset_c_early th24_1_reset_c_early th24_1_reset_c_last th24_1_reset_c_early 0 0 vpwr vpwr th24_1_reset_c_z th24_1
+Cth24_1_reset_c th24_1_reset_c_z 0 10f
+
+* th24_1 reset, D last
+Vth24_1_reset_d_early th24_1_reset_d_early 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {second} {vdd} {second+ramp} 0)
+Vth24_1_reset_d_last th24_1_reset_d_last 0 PWL(0 0 {first} 0 {first+ramp} {vdd} {third} {vdd} {third+ramp} 0)
+Xth24_1_reset_d th24_1_reset_d_early th24_1_reset_d_early th24_1_reset_d_early th24_1_reset_d_last 0 0 vpwr vpwr th24_1_reset_d_z th24_1
+Cth24_1_reset_d th24_1_reset_d_z 0 10f
+
 * drlatr_1: each rail, with the other rail's data input held low. Port order
 * RESET_B VGND VNB VPB VPWR f_d f_q ki ko t_d t_q; only the measured rail's
 * output is loaded. RESET_B is held high but in the reset pin and release cases.
@@ -574,6 +660,55 @@ echo th33_1_delay_ns = $&th33_1_reset_abc_ns
 echo th33_1_delay_ns = $&th33_1_reset_a_ns
 echo th33_1_delay_ns = $&th33_1_reset_b_ns
 echo th33_1_delay_ns = $&th33_1_reset_c_ns
+
+* th24_1 set and reset
+meas tran th24_1_set_ab trig v(th24_1_set_ab_last) val=$&half td=$&second rise=1 targ v(th24_1_set_ab_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_ac trig v(th24_1_set_ac_last) val=$&half td=$&second rise=1 targ v(th24_1_set_ac_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_ad trig v(th24_1_set_ad_last) val=$&half td=$&second rise=1 targ v(th24_1_set_ad_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_bc trig v(th24_1_set_bc_last) val=$&half td=$&second rise=1 targ v(th24_1_set_bc_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_bd trig v(th24_1_set_bd_last) val=$&half td=$&second rise=1 targ v(th24_1_set_bd_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_cd trig v(th24_1_set_cd_last) val=$&half td=$&second rise=1 targ v(th24_1_set_cd_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_a trig v(th24_1_set_a_last) val=$&half td=$&second rise=1 targ v(th24_1_set_a_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_b trig v(th24_1_set_b_last) val=$&half td=$&second rise=1 targ v(th24_1_set_b_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_c trig v(th24_1_set_c_last) val=$&half td=$&second rise=1 targ v(th24_1_set_c_z) val=$&half td=$&second rise=1
+meas tran th24_1_set_d trig v(th24_1_set_d_last) val=$&half td=$&second rise=1 targ v(th24_1_set_d_z) val=$&half td=$&second rise=1
+meas tran th24_1_reset_abcd trig v(th24_1_reset_abcd_last) val=$&half td=$&third fall=1 targ v(th24_1_reset_abcd_z) val=$&half td=$&third fall=1
+meas tran th24_1_reset_a trig v(th24_1_reset_a_last) val=$&half td=$&third fall=1 targ v(th24_1_reset_a_z) val=$&half td=$&third fall=1
+meas tran th24_1_reset_b trig v(th24_1_reset_b_last) val=$&half td=$&third fall=1 targ v(th24_1_reset_b_z) val=$&half td=$&third fall=1
+meas tran th24_1_reset_c trig v(th24_1_reset_c_last) val=$&half td=$&third fall=1 targ v(th24_1_reset_c_z) val=$&half td=$&third fall=1
+meas tran th24_1_reset_d trig v(th24_1_reset_d_last) val=$&half td=$&third fall=1 targ v(th24_1_reset_d_z) val=$&half td=$&third fall=1
+
+* th24_1 figures in ns
+let th24_1_set_ab_ns = th24_1_set_ab*1e9
+let th24_1_set_ac_ns = th24_1_set_ac*1e9
+let th24_1_set_ad_ns = th24_1_set_ad*1e9
+let th24_1_set_bc_ns = th24_1_set_bc*1e9
+let th24_1_set_bd_ns = th24_1_set_bd*1e9
+let th24_1_set_cd_ns = th24_1_set_cd*1e9
+let th24_1_set_a_ns = th24_1_set_a*1e9
+let th24_1_set_b_ns = th24_1_set_b*1e9
+let th24_1_set_c_ns = th24_1_set_c*1e9
+let th24_1_set_d_ns = th24_1_set_d*1e9
+let th24_1_reset_abcd_ns = th24_1_reset_abcd*1e9
+let th24_1_reset_a_ns = th24_1_reset_a*1e9
+let th24_1_reset_b_ns = th24_1_reset_b*1e9
+let th24_1_reset_c_ns = th24_1_reset_c*1e9
+let th24_1_reset_d_ns = th24_1_reset_d*1e9
+echo th24_1_delay_ns = $&th24_1_set_ab_ns
+echo th24_1_delay_ns = $&th24_1_set_ac_ns
+echo th24_1_delay_ns = $&th24_1_set_ad_ns
+echo th24_1_delay_ns = $&th24_1_set_bc_ns
+echo th24_1_delay_ns = $&th24_1_set_bd_ns
+echo th24_1_delay_ns = $&th24_1_set_cd_ns
+echo th24_1_delay_ns = $&th24_1_set_a_ns
+echo th24_1_delay_ns = $&th24_1_set_b_ns
+echo th24_1_delay_ns = $&th24_1_set_c_ns
+echo th24_1_delay_ns = $&th24_1_set_d_ns
+echo th24_1_delay_ns = $&th24_1_reset_abcd_ns
+echo th24_1_delay_ns = $&th24_1_reset_a_ns
+echo th24_1_delay_ns = $&th24_1_reset_b_ns
+echo th24_1_delay_ns = $&th24_1_reset_c_ns
+echo th24_1_delay_ns = $&th24_1_reset_d_ns
 
 * drlatr_1 set, reset, reset pin and release of each rail
 meas tran drlatr_1_t_set_dk trig v(drlatr_1_t_set_dk_last) val=$&half td=$&second rise=1 targ v(drlatr_1_t_set_dk_q) val=$&half td=$&second rise=1

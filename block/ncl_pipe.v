@@ -14,6 +14,10 @@
 // with its rails swapped, so the block gives z0 = a0 & a1 and
 // z1 = !(a0 | a1).
 //
+// done, a 2-of-4 gate of the four output rails, is 1 once both output bits
+// hold DATA and 0 again only when all four rails are NULL: the completion
+// that a receiver of the outputs waits for.
+//
 // RESET_B clears every register to NULL, the NULL-going rail of the OR to 0
 // and the last completion to 1, which asks the second register for DATA.
 
@@ -28,6 +32,7 @@ module ncl_pipe (
     output wire z0_f,
     output wire z1_t,
     output wire z1_f,
+    output wire done,
     input  wire ki
 );
 
@@ -61,5 +66,8 @@ module ncl_pipe (
     drlatr_1 r3_0 (.t_d(b0_t), .f_d(b0_f), .ki(ki), .RESET_B(RESET_B), .t_q(z0_t), .f_q(z0_f), .ko(r3_ko0));
     drlatr_1 r3_1 (.t_d(b1_f), .f_d(b1_t), .ki(ki), .RESET_B(RESET_B), .t_q(z1_t), .f_q(z1_f), .ko(r3_ko1));
     th22r1_1 c3 (.A(r3_ko0), .B(r3_ko1), .SET_B(RESET_B), .Z(k3));
+
+    // completion of the outputs for the receiver
+    th24_1 d3 (.A(z0_t), .B(z0_f), .C(z1_t), .D(z1_f), .Z(done));
 
 endmodule

@@ -12,7 +12,7 @@ source [file join $root otkeep common.tcl]
 namespace eval otkeep {
     variable testbench [file join $repository tests cases block ncl_pipe_tb.v]
     variable testbench_words 8
-    variable testbench_keys {latency_ns words_out largest_period_ns errors}
+    variable testbench_keys {latency_ns words_out done_words largest_period_ns errors}
 }
 
 # the kit's models of the kit cells in the block, read as libraries
@@ -125,6 +125,9 @@ proc otkeep::testbench_judge {figures} {
     }
     if {[dict get $figures words_out] != $testbench_words} {
         lappend messages "[format %g [dict get $figures words_out]] of $testbench_words words out"
+    }
+    if {[dict get $figures done_words] != $testbench_words} {
+        lappend messages "done rose [format %g [dict get $figures done_words]] times for $testbench_words words"
     }
     set periods [dict get $figures periods]
     if {[llength $periods] != $testbench_words - 1} {

@@ -17,6 +17,9 @@ namespace eval otkeep {
     # The sender's ring runs from the data inputs to ko, which waits for the
     # second stage's acknowledge as well, and closes through the sender.
     variable sender_ring {from {a0_t a0_f a1_t a1_f} to ko}
+    # The receiver's ring runs from the ki pins of the last register to
+    # done, which the receiver waits for, and closes through the receiver.
+    variable receiver_ring {to done}
 }
 
 # {instance pin} of each set_disable_timing -from PIN [get_cells NAME]
@@ -181,6 +184,7 @@ proc otkeep::timing_run {out results sdc libs} {
     variable timing_script
     variable first_word
     variable sender_ring
+    variable receiver_ring
     if {[auto_execok openroad] eq ""} {
         fail "openroad is not on PATH"
     }
@@ -197,7 +201,8 @@ proc otkeep::timing_run {out results sdc libs} {
         OTKEEP_LIBS [lmap lib $libs {file normalize $lib}] \
         OTKEEP_BREAKS [lmap pair $breaks {join $pair /}] \
         OTKEEP_FIRST_FROM [dict get $first_word from] OTKEEP_FIRST_TO [dict get $first_word to] \
-        OTKEEP_SENDER_FROM [dict get $sender_ring from] OTKEEP_SENDER_TO [dict get $sender_ring to]]
+        OTKEEP_SENDER_FROM [dict get $sender_ring from] OTKEEP_SENDER_TO [dict get $sender_ring to] \
+        OTKEEP_RECEIVER_TO [dict get $receiver_ring to]]
     set log [file join $out openroad.log]
     set status [catch {exec env {*}[lmap {name value} $settings {string cat $name = $value}] \
         openroad -exit -no_init -threads 1 $timing_script < /dev/null > $log 2>@1} message options]

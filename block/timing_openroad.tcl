@@ -124,8 +124,10 @@ write_sdf -divider / -include_typ -digits 4 -no_timestamp [file join $out ncl_pi
 # completion's output. The other inputs of the ring's first instances are
 # cut too, so that its paths start at the break alone.
 set rings {}
+set received {}
 foreach {name net driver} $breaks {
     if {$driver eq ""} {
+        lappend received $name
         continue
     }
     dict lappend rings $driver $name
@@ -157,6 +159,36 @@ dict for {driver starts} $rings {
     foreach {pin net} $cut {
         connect_pin $net $pin
     }
+}
+
+# The receiver's ring starts at the pins that the ki port drives and ends at
+# the receiver's completion port, and the receiver closes it outside the
+# block: ki rising asks for DATA, which the completion answers rising.
+if {![llength $received]} {
+    error "no break is driven by a port, so the receiver's ring has no start"
+}
+set cut {}
+foreach start $received {
+    foreach pin [get_pins -of_objects [get_cells [file dirname $start]] -filter "direction == input"] {
+        set net [timing_net $pin]
+        if {$net ne ""} {
+            lappend cut $pin $net
+            disconnect_pin $net $pin
+        }
+    }
+}
+set_input_delay 0 [get_pins $received]
+set to [get_ports $env(OTKEEP_RECEIVER_TO)]
+puts "otkeep-timing ring $env(OTKEEP_RECEIVER_TO) $env(OTKEEP_RECEIVER_TO) [join $received ,]"
+timing_report [file join $out ring_$env(OTKEEP_RECEIVER_TO)_data.rpt] {
+    report_checks -unconstrained -rise_from [get_pins $received] -rise_to $to -format full -digits 4
+}
+timing_report [file join $out ring_$env(OTKEEP_RECEIVER_TO)_null.rpt] {
+    report_checks -unconstrained -fall_from [get_pins $received] -fall_to $to -format full -digits 4
+}
+unset_input_delay [get_pins $received]
+foreach {pin net} $cut {
+    connect_pin $net $pin
 }
 
 # The sender's ring starts at the data inputs and ends at ko, and the

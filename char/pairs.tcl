@@ -55,6 +55,14 @@ return {
         data {A B}
         idle {}
     }
+    th24_1 {
+        title "Two-of-four threshold gate with a cross-coupled keeper"
+        shares "set (A | B) & (C | D)"
+        kit sky130_fd_sc_hd__o22a_1
+        pins {A A1 B A2 C B1 D B2 Z X}
+        data {A B C D}
+        idle {}
+    }
     drlatr_1 {
         title "Dual-rail half-latch with ki and ko, reset to NULL"
         shares "one rail of storage with reset"

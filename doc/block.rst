@@ -32,6 +32,11 @@ other rails. Each therefore fires only when both input bits hold DATA, and
 holds until all three of its inputs are NULL. The OR gates are the kit's
 sky130_fd_sc_hd__or2_1.
 
+``d3``, a th24_1 of the four output rails, drives the port ``done``: it rises
+once both output bits hold DATA, since any two of the rails high means one of
+each bit, and falls only when all four rails are NULL. It is the completion
+that a receiver of the outputs waits for.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 20 60
@@ -65,6 +70,9 @@ sky130_fd_sc_hd__or2_1.
    * - ``any_t``, ``any_f``
      - sky130_fd_sc_hd__or2_1
      - OR of the true rails and of the false rails of the first register
+   * - ``d3``
+     - th24_1
+     - completion of the four output rails, the block's ``done``
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +90,10 @@ sky130_fd_sc_hd__or2_1.
    * - ``z0_t``, ``z0_f``, ``z1_t``, ``z1_f``
      - output
      - dual-rail data out
+   * - ``done``
+     - output
+     - 1 once both output bits hold DATA, 0 again once all four output rails
+       are NULL
    * - ``ki``
      - input
      - acknowledge from the receiver, 1 when it asks for DATA
@@ -151,6 +163,10 @@ of 0 on those pins. The DATA phase runs from ``ki`` rising to the completion
 falling, and the NULL phase the other way. The sender's ring is timed from
 the data inputs rising to ``ko`` falling, and the other way, since ``ko``
 waits for the second stage and the sender closes the ring outside the block.
+The receiver's ring is timed from the ``ki`` pins of the third register, which
+the port ``ki`` drives, to ``done``: the DATA phase from ``ki`` rising to
+``done`` rising, the NULL phase both falling, since the receiver answers
+``done`` outside the block.
 The slowest ring is the one whose two phases add up to the longest time.
 
 Testbench
@@ -161,13 +177,15 @@ sender and receiver that answer at once. The sender sends each of the four
 words twice, first in the order 00, 01, 10, 11 and then in the reverse order,
 and in the second pass raises and lowers bit 1 50 ps before bit 0. The
 receiver checks each word against the function above and that no bit has both
-rails high, lowers ``ki`` and raises it again once the outputs are NULL. An
-output rail that falls while ``ki`` asks for DATA is an error.
+rails high, waits for ``done`` to rise and lowers ``ki``, and raises it again
+once the outputs are NULL and ``done`` has fallen. An output rail that falls
+while ``ki`` asks for DATA is an error, as is ``done`` rising while a bit is
+NULL or falling while a rail is high; ``done`` must rise once for each word.
 
 ``block/testbench.tcl`` runs it twice with Icarus on the cells' Verilog
 models and the kit's model of or2_1: with the models' own delays, and with
 ``-gspecify``, ``-ginterconnect`` and the SDF of the timing step. A run passes
-with eight words out, each right, and no error. Icarus refuses the empty
+with eight words out, each right, ``done`` risen eight times, and no error. Icarus refuses the empty
 typical values of the SDF header's ``VOLTAGE`` and ``TEMPERATURE``, and any
 other complaint of its SDF reader fails the run.
 
@@ -176,7 +194,7 @@ Figures
 
 The figures are from ``build/block/timing/timing.txt`` and
 ``build/block/testbench/testbench.txt`` of ``make block`` in the work tree of
-the change that added th22_2, on 2026-12-20.
+the change that added th24_1, on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -187,37 +205,43 @@ the change that added th22_2, on 2026-12-20.
    * - core
      - 29.44 um by 29.92 um, 880.84 um2
    * - area of the instances and the 13 tap cells
-     - 397.88 um2, 45.2 % of the core
+     - 432.92 um2, 49.1 % of the core
    * - instances in the netlist and in the routed database
      - 6 drlatr_1, 1 th22_1, 1 th22_2, 1 th22r0_1, 1 th22r1_1, 2 th23_1,
-       1 th33_1 and 2 sky130_fd_sc_hd__or2_1 in both
+       1 th24_1, 1 th33_1 and 2 sky130_fd_sc_hd__or2_1 in both
    * - latency of the first word, OpenSTA (``a1_f`` to ``z0_f``)
-     - 1.447 ns
+     - 1.508 ns
    * - latency of the first word, testbench with the SDF
-     - 1.419 ns
+     - 1.484 ns
    * - slowest ring, the sender's (data inputs to ``ko``), DATA and NULL
        phase, OpenSTA
-     - 1.644 ns and 1.765 ns, 3.409 ns in all
+     - 1.648 ns and 1.741 ns, 3.389 ns in all
    * - ring ``r1`` to ``c2``, DATA and NULL phase, OpenSTA
-     - 1.439 ns and 1.463 ns
+     - 1.426 ns and 1.434 ns
    * - ring ``r2`` to ``c3``, DATA and NULL phase, OpenSTA
-     - 0.992 ns and 0.995 ns
+     - 0.991 ns and 0.986 ns
+   * - the receiver's ring, ``ki`` of ``r3`` to ``done``, DATA and NULL
+       phase, OpenSTA
+     - 0.766 ns and 0.641 ns
    * - largest DATA-to-DATA period, testbench with the SDF
-     - 3.525 ns (between the sixth and seventh words)
+     - 3.498 ns (between the sixth and seventh words)
    * - DATA-to-DATA periods, testbench with the SDF
-     - 3.144, 3.430, 3.330, 3.065, 3.243, 3.525 and 3.411 ns
+     - 3.117, 3.403, 3.275, 3.022, 3.184, 3.498 and 3.409 ns
    * - largest DATA-to-DATA period, testbench with the models' own delays
      - 0.112 ns
 
-The two latency figures differ by 28 ps, 1.9 %. With the first keeper they
+The two latency figures differ by 24 ps, 1.6 %. With the first keeper they
 differed by 2 ps, which the rounding of each SDF value to the testbench's
 1 ps resolution accounted for (1.482 against 1.480 ns); the larger gap at the
 sizes of the keeper study was not analysed. The testbench's period is that
 of the sender's ring, because the sender and the receiver answer at once and
-the register rings are faster. Before th33_1 joined ``c1`` the sender's
-cycle ended at the first register, and the period was that of the ring from
-``r1`` to ``c2``, 2.922 ns in the testbench against 2.925 ns in OpenSTA.
-The testbench's period now lies 3.4 % above OpenSTA's sum. With th22_1 as
+the register rings and the receiver's ring are faster. Before th33_1 joined
+``c1`` the sender's cycle ended at the first register, and the period was
+that of the ring from ``r1`` to ``c2``, 2.922 ns in the testbench against
+2.925 ns in OpenSTA. With th22_2 as ``c2`` and before ``d3`` loaded the
+output rails, the sender's ring took 3.409 ns in OpenSTA and the period
+3.525 ns.
+The testbench's period now lies 3.2 % above OpenSTA's sum. With th22_1 as
 ``c2`` the sender's ring took 3.576 ns in OpenSTA and 3.679 ns in the
 testbench; th22_2's stronger output took 0.15 to 0.17 ns off each. Both figures leave
 out the wire from each completion to the ``ki`` pins it drives and the load

@@ -29,7 +29,10 @@ Keys
    * - ``devices``
      - Each device with its kit ``type``, its nets ``d``, ``g``, ``s`` and
        ``b``, its total width ``w``, its length ``l``, its finger count ``nf``
-       in the source template, and its ``role``.
+       in the source template, and its ``role``. A device of a series stack
+       may add ``fold odd``, so that the retargeter folds it into the fewest
+       odd count of fingers that fits, whose ends lie on its two nets and let
+       the stack's diffusion run on (th24_1's pfets).
    * - ``columns``
      - The left-to-right order of the devices in the ``p`` row and in the
        ``n`` row. Each device is listed once, in the row of its type.
@@ -37,6 +40,19 @@ Keys
      - Optional. The net at the left end of a device, for each device named
        (``MPI st``). Other devices are turned by the retargeter so that
        neighbours share diffusion where they can.
+   * - ``align``
+     - Optional. For each device named, the finger of the other row whose
+       column its first finger shares, as ``DEVICE.INDEX`` (``MNA2 MPA.4``),
+       on a device of the same gate. The sweep places the fingers between
+       alone until the two meet. Where a template folds the device into fewer
+       fingers than the index names, its last finger is meant. Other fingers
+       take the first finger of their gate that the other row reaches.
+   * - ``channel``
+     - Optional. Nets that run in li1 on the template's li1 track in the
+       channel, between their diffusion regions, each of which rises to it
+       from its contact (``sx`` of th24_1). Such a net has no gate, no pin
+       and no crossing, and every gate pad keeps the li1 space from its wire
+       and risers.
 
 Device types are ``sky130_fd_pr__nfet_01v8`` and
 ``sky130_fd_pr__pfet_01v8_hvt``, the pair that sky130_fd_sc_hd uses. The bulk
@@ -160,7 +176,7 @@ Cells
 -----
 
 Cells enter the library in the order below. th22_1, th22r0_1, th22r1_1,
-th23_1, drlatr_1, th33_1 and th22_2 are drawn now.
+th23_1, drlatr_1, th33_1, th24_1 and th22_2 are drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +213,7 @@ th23_1, drlatr_1, th33_1 and th22_2 are drawn now.
    * - th24_1
      - further
      - 2-of-4 threshold gate
-     - planned
+     - drawn
    * - th22_2
      - further
      - C-element with twice the output drive of th22_1
@@ -908,13 +924,20 @@ the first register and the third input of ``c1``.
 th24_1
 ------
 
-th24_1, the 2-of-4 threshold gate, is sized but not drawn. Its set network is
-``(A|B)&(C|D) | A&B | C&D``, eight 0.64 um nfets at most two high, and its
-NULL-going stack four hvt pfets in series. The sizes were run on the CDL
-schematic at ss, 1.60 V, -40 C, as for th33_1, with fifteen cases: set with
-each pair of inputs together and the others low, set with each input last
-after one other, and reset with all four together and with each input last.
-The keeper pfet is 0.42/0.3 um in every row.
+th24_1 is the 2-of-4 threshold gate. Its set network is ``(A|B)&(C|D) | A&B |
+C&D``: the parallel pair of A and B joins ``zn`` to ``sx``, the pair of C and
+D joins ``sx`` to VGND, and the series branches of A and B and of C and D have
+B and D at ``zn``. The NULL-going stack is four hvt pfets in series, A at
+``zn`` and D at VPWR.
+
+First sizing
+~~~~~~~~~~~~
+
+The sizes were first run on the CDL schematic at ss, 1.60 V, -40 C, as for
+th33_1, with the stack's series branches then at A and C, and fifteen cases:
+set with each pair of inputs together and the others low, set with each input
+last after one other, and reset with all four together and with each input
+last. The keeper pfet is 0.42/0.3 um in every row.
 
 .. list-table::
    :header-rows: 1
@@ -958,23 +981,99 @@ The keeper pfet is 0.42/0.3 um in every row.
 
 With 5.0 um pfets the reset is no longer the slowest case: the set through
 the two-high A and B branch then charges the drains of five pfet fingers on
-``zn`` against the keeper pfet. In the hd272 row a stack of pfets of an odd
-finger count shares its diffusion from ``zn`` to VPWR, while one of four
-fingers per pfet ends each pfet on the same net at both sides and breaks the
-diffusion between every second pair of pfets, whose nodes must then be wired.
+``zn`` against the keeper pfet.
 
-The retargeter finds no plan for the cell in hd272. The set network has four
-nets of its own, ``zn``, ``sx`` (between the two parallel pairs), ``sab`` and
-``scd`` (inside the two series branches), and with each input's two nfets
-under its pfet each of these joins n regions under two or more of the four
-pfets, while the n side has one met1 track (``m1_051``) that may pass an
-input's landing. No two-input arrangement lets every pair of nfets of one
-input share a diffusion, so some of these nets always span groups. The
-planner refused every one of 6,144 column orders with 5-finger pfets and the
-pairs under their pfets (topology variants, orders and mirror images), also
-with a track added at y 0.85, and every one of 9,216 orders with 4-finger
-pfets; orders with the eight nfets in one diffusion run leave each input's two
-nfets apart, so every input needs a wire across the others' landings. A
-layout needs the track step to route short n nets in the channel between
-input pads, with the pads placed clear of those spans.
+Charge of the stack
+~~~~~~~~~~~~~~~~~~~
+
+The first layout had 5.0 um pfets in five 1.0 um fingers, the 0.42/1.4 um
+keeper nfet and th22_1's output inverter, and passed drc, lvs and the
+overpower row (0.647 ns at ss after extraction), but its hysteresis walk
+failed one step at tt and the logic check two: after A high, then D high,
+then A low, Z fell. With A high and the others low the three inner nodes of
+the stack charge to VPWR through B, C and D; D then cuts them off, and when A
+falls the pfet at ``zn`` shares their charge with ``zn``, which only the
+keeper nfet holds low. A bench of every ordered pair of inputs (one high,
+then the other, then the first low, 83 ps edges as in the logic check, 1 fF
+on Z) ran on the extracted netlist of that layout with device sizes edited in
+the netlist, diffusion areas scaled with the finger width. The figure is the
+lowest Z after the first input falls, of 12 pairs; the overpower figure is
+the slowest of the fifteen cases at ss. These runs are scratch runs of the
+session that drew the cell, on 2026-12-21, and are not repeated by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - pfets, keeper nfet, output pfet
+     - Z at sf, 125 C (V)
+     - Z at ff, 125 C (V)
+     - overpower at ss (ns)
+     - hysteresis errors, eight corners
+   * - 5 x 1.0 um, 0.42/1.4, 1 x 1.0 (first layout)
+     - 0.000
+     - 0.000
+     - 0.647
+     - 1 at tt, ff and fs at 125 C, 3 at sf at 125 C
+   * - 5 x 1.0 um, 0.42/1.4, 3 x 1.0, output nfet 0.65
+     - 0.001
+     - 1.40
+     - 0.717
+     - not run
+   * - 5 x 1.0 um, 0.42/1.2, 3 x 1.0, output nfet 0.65
+     - 1.15
+     - 1.48
+     - 0.774
+     - 1 at sf at 125 C
+   * - 5 x 0.9 um, 0.42/2.0, 3 x 1.0
+     - 1.41
+     - 1.61
+     - 0.720
+     - 1 at sf at 125 C
+   * - 5 x 0.8 um, 0.42/2.0, 2 x 1.0
+     - 1.52
+     - 1.56
+     - 0.764
+     - none
+   * - 5 x 0.8 um, 0.42/2.4, 2 x 1.0
+     - 1.50
+     - 1.56
+     - 0.742
+     - none
+
+A stronger keeper nfet holds ``zn`` through the charge (0.84/1.4 um kept Z
+above 1.75 V at every corner) but then the stack does not reset at ss at all.
+Narrower pfets leave less charge on the inner nodes, and a wider output pfet
+raises the inverter's threshold and adds gate to ``zn``. The cell is drawn
+with the fifth row: 4.0 um pfets in five 0.8 um fingers (``fold odd``, since
+the retargeter would otherwise fold 4.0 um into four 1.0 um fingers, whose
+ends lie on one net and break the stack's diffusion), the 0.42/2.0 um keeper
+nfet of the plan's alternative, and an output pfet of two 1.0 um fingers.
+Redrawn and extracted, it takes 0.782 ns at ss in the overpower bench, with
+reset and D last the slowest of the fifteen cases, and its hysteresis walk
+has no wrong step at any of the eight corners (runs of the walk that
+``benches/margins.tcl`` writes, on the netlist that ``signoff extract``
+wrote, by ``benches/compare.tcl``'s deck builder).
+
+Layout
+~~~~~~
+
+Each input's nfets lie under its own pfets, so that one poly bar joins them
+to its pad. The retargeter found no plan for such an arrangement with one n
+track until two things were added (library manual, Cell descriptions, Keys):
+``align``, which puts a finger under the finger of the other row that the
+cell names, and ``channel``, which runs a net in li1 on the channel's track
+between its diffusion regions. A search of the set network's topologies and
+finger columns, on a model of the hd272 geometry, found layouts only with the
+parallel pairs of A and B and of C and D, B and D at ``zn`` in the series
+branches, ``zn`` on the n track ``m1_051`` and ``sx`` in the channel; in every
+other arrangement ``zn`` and ``sx`` both needed the n track over the same
+span, because ``zn`` meets devices of three inputs and ``sx`` of all four.
+``sx`` runs in two wires, from A to B and from C to D, and between B and C its
+own diffusion carries it under the pads.
+
+The cell is 28 sites, 12.88 by 2.72 um (35.03 um2), against
+sky130_fd_sc_hd__o22a_1's 7 sites (8.76 um2), 4.0 times; the twenty pfet
+fingers of the stack and the 2.0 um keeper nfet set the width. In the routed
+block it is ``d3``, the completion of the four output rails.
 

@@ -461,10 +461,16 @@ vectors. The walk starts at NULL with the reset inputs idle. It then runs one
 DATA-NULL cycle for each set of data inputs that can be DATA together (a
 legal vector) and for each pair of a rise order and a fall order. An order is
 any sequence of groups of inputs, where the inputs of a group move together,
-so two inputs move in three orders and three inputs in thirteen. A cell with a
-reset input is then brought through single input edges into each state that
-the function can reach with the reset inputs idle, and each reset input is
-asserted and released there.
+so two inputs move in three orders and three inputs in thirteen. A cell of
+more than three data inputs walks each rise order once and each fall order
+once instead, the first rise order with the last fall order of the same list
+and so on: th24_1's four inputs move in 75 orders, and every pair of them
+would make 5,625 cycles for the four inputs alone and the deck 76.7 us long
+against 1.8 us (``benches/margins.tcl`` at the change that added th24_1). The
+pairs of a rise order and a fall order that the walk leaves out are not run
+anywhere. A cell with a reset input is then brought through single input edges
+into each state that the function can reach with the reset inputs idle, and
+each reset input is asserted and released there.
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +488,9 @@ asserted and released there.
    * - drlatr_1
      - 66
      - 141
+   * - th24_1
+     - 782
+     - 783
 
 Edges are 150 ps ramps from rail to rail, 2 ns apart, and every output is
 sampled 1.9 ns after each edge. A sample is right when it lies within 10 % of

@@ -59,8 +59,9 @@ proc otkeep::orient_row {cell folds row} {
 }
 
 # left edges of every gate, both rows swept together; rails are the power
-# and ground nets
-proc otkeep::sweep {sequences extra frame {rails {}}} {
+# and ground nets. align maps a finger to the finger of the other row whose
+# column it shares: each waits until the other is next, then the two pair.
+proc otkeep::sweep {sequences extra frame {rails {}} {align {}}} {
     set gx {}
     set pairs {}
     set index {p 0 n 0}
@@ -98,6 +99,24 @@ proc otkeep::sweep {sequences extra frame {rails {}}} {
         if {[dict size $next] == 2} {
             lassign [dict get $next p] fp xp
             lassign [dict get $next n] fn xn
+            set held [aligned_row $align $fp $fn]
+            if {$held eq "pair"} {
+                set right [expr {max($xp + [dict get $fp l], $xn + [dict get $fn l])}]
+                dict set gx [dict get $fp id] [expr {$right - [dict get $fp l]}]
+                dict set gx [dict get $fn id] [expr {$right - [dict get $fn l]}]
+                lappend pairs [list [dict get $fp id] [dict get $fn id]]
+                dict incr index p
+                dict incr index n
+                continue
+            }
+            if {$held ne ""} {
+                # the other row goes on alone until the aligned finger is next
+                set row [expr {$held eq "p" ? "n" : "p"}]
+                lassign [dict get $next $row] finger x
+                dict set gx [dict get $finger id] $x
+                dict incr index $row
+                continue
+            }
             set early [early_pair $sequences $index $fp $fn $rails]
             if {$early ne ""} {
                 # the other row's next finger of this device ends on the
@@ -137,6 +156,11 @@ proc otkeep::sweep {sequences extra frame {rails {}}} {
         dict set gx [dict get $finger id] $x
         dict incr index $row
     }
+    dict for {id other} $align {
+        if {[list $id $other] ni $pairs && [list $other $id] ni $pairs} {
+            fail "finger $id shares no column with $other: the fingers before them do not line up"
+        }
+    }
     return [list $gx $pairs]
 }
 
@@ -166,6 +190,22 @@ proc otkeep::early_pair {sequences index fp fn rails} {
         if {$later ne "" && [dict get $later device] eq [dict get $other device]
                 && [dict get $later right] eq $net} {
             return $other_row
+        }
+    }
+    return ""
+}
+
+# For the next finger of each row: "pair" where one is aligned to the other,
+# the row whose next finger waits for a later finger of the other row, or "".
+proc otkeep::aligned_row {align fp fn} {
+    set p [dict get $fp id]
+    set n [dict get $fn id]
+    foreach {row id other} [list p $p $n n $n $p] {
+        if {[dict exists $align $id]} {
+            if {[dict get $align $id] eq $other} {
+                return pair
+            }
+            return $row
         }
     }
     return ""

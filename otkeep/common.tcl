@@ -138,6 +138,9 @@ proc otkeep::load_cell {path} {
         if {[dict get $info role] ni $roles} {
             fail "$where: role '[dict get $info role]' is not one of $roles"
         }
+        if {[dict exists $info fold] && [dict get $info fold] ne "odd"} {
+            fail "$where: fold '[dict get $info fold]' is not odd, the only fold that a device may ask for"
+        }
         set bulk [dict get $info b]
         set wanted [expr {$row eq "n" ? "pwell" : "nwell"}]
         if {$bulk ne [lindex [pins_of_use $cell $wanted] 0]} {
@@ -196,6 +199,52 @@ proc otkeep::load_cell {path} {
             }
             if {$net ni [list [dict get $devices $device d] [dict get $devices $device s]]} {
                 fail "cell $name left: '$net' is neither drain nor source of $device"
+            }
+        }
+    }
+
+    # columns shared with a finger of the other row, as DEVICE.INDEX
+    if {[dict exists $cell align]} {
+        set align [dict get $cell align]
+        if {[catch {dict size $align}]} {
+            fail "cell $name align: not a dict of devices and fingers"
+        }
+        dict for {device target} $align {
+            if {![dict exists $devices $device]} {
+                fail "cell $name align: no device '$device'"
+            }
+            if {![regexp {^([^.]+)\.(\d+)$} $target -> other index]} {
+                fail "cell $name align $device: '$target' is not DEVICE.INDEX"
+            }
+            if {![dict exists $devices $other]} {
+                fail "cell $name align $device: no device '$other'"
+            }
+            if {[device_row [dict get $devices $device type]] eq [device_row [dict get $devices $other type]]} {
+                fail "cell $name align $device: $other is in the same row"
+            }
+            if {[dict get $devices $device g] ne [dict get $devices $other g]} {
+                fail "cell $name align $device: its gate [dict get $devices $device g] is not the gate [dict get $devices $other g] of $other"
+            }
+        }
+    }
+
+    # nets that run in the channel's li1 between their diffusions
+    if {[dict exists $cell channel]} {
+        foreach net [dict get $cell channel] {
+            set found 0
+            dict for {device info} $devices {
+                if {[dict get $info g] eq $net} {
+                    fail "cell $name channel: '$net' is the gate of $device, whose pad the channel wire would cross"
+                }
+                if {$net in [list [dict get $info d] [dict get $info s]]} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                fail "cell $name channel: '$net' is on no drain or source"
+            }
+            if {[dict exists $pins $net]} {
+                fail "cell $name channel: '$net' is a pin"
             }
         }
     }

@@ -36,10 +36,16 @@ proc otkeep::fold {cell device template} {
         return [dict create nf $count w [expr {$finger / 1000.0}] model $type]
     }
 
-    # fewest equal fingers on the 5 nm grid, wide ones first
+    # fewest equal fingers on the 5 nm grid, wide ones first; a device of a
+    # series stack may ask for an odd count, whose two ends lie on its two
+    # nets, so that the stack's diffusion runs on from one device to the next
+    set odd [expr {[dict exists $info fold] && [dict get $info fold] eq "odd"}]
     set tried {}
     set narrow {}
     for {set count 1} {$count <= 64} {incr count} {
+        if {$odd && $count % 2 == 0} {
+            continue
+        }
         if {$total % (5 * $count) != 0} {
             lappend tried "$count x [format %.4g [expr {$total / 1000.0 / $count}]] (off grid)"
             continue

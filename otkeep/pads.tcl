@@ -4,7 +4,7 @@
 
 # Places one pad per gate group in the channel. Returns {ok PADS} or, where
 # a pad has no room, {push FINGER NM}: the sweep then moves that finger right.
-proc otkeep::place_pads {groups crossings pins frame} {
+proc otkeep::place_pads {groups crossings pins frame {channel {}}} {
     set pads {}
     set ng [llength $groups]
     for {set i 0} {$i < $ng} {incr i} {
@@ -24,6 +24,12 @@ proc otkeep::place_pads {groups crossings pins frame} {
         set landing [input_landing $net $pins]
         set crossing_clear [crossing_clear $landing]
         set forbidden [pad_forbidden $group $groups $crossings $pads $crossing_clear]
+        foreach wire $channel {
+            # the li1 of a net that runs in the channel, and its risers
+            set clear [expr {[r li_space] + [r licon_half]}]
+            lappend forbidden [list [expr {[dict get $wire x0] - $clear}] \
+                [expr {[dict get $wire x1] + $clear}] [dict get $wire x0]]
+        }
 
         set best [pad_in_column $lo $hi $preferred $forbidden]
         set bar ""

@@ -49,7 +49,27 @@ proc otkeep::plan_start {cell template} {
         rails [concat [pins_of_use $cell power] [pins_of_use $cell ground]] \
         power [lindex [pins_of_use $cell power] 0] \
         ground [lindex [pins_of_use $cell ground] 0] \
-        sequences $sequences shapes {}]
+        sequences $sequences align [align_fingers $cell $folds] shapes {}]
+}
+
+# The cell's align entries as finger ids, both ways: a device's first finger
+# and the finger of the other row that it shares a column with. A template
+# that folds the target into fewer fingers than the index names gives its
+# last finger.
+proc otkeep::align_fingers {cell folds} {
+    set align {}
+    if {![dict exists $cell align]} {
+        return $align
+    }
+    dict for {device target} [dict get $cell align] {
+        lassign [split $target .] other index
+        set last [expr {[dict get $folds $other nf] - 1}]
+        set first $device.0
+        set paired $other.[expr {min($index, $last)}]
+        dict set align $first $paired
+        dict set align $paired $first
+    }
+    return $align
 }
 
 # Sweeps the gates into columns and places one pad per gate group. Where a
@@ -60,14 +80,15 @@ proc otkeep::plan_placement {plan} {
     set sequences [dict get $plan sequences]
     set extra {}
     for {set attempt 0} {$attempt < 200} {incr attempt} {
-        lassign [sweep $sequences $extra $frame [dict get $plan rails]] gx pairs
+        lassign [sweep $sequences $extra $frame [dict get $plan rails] [dict get $plan align]] gx pairs
         set regions {}
         foreach row {p n} {
             dict set regions $row [regions [dict get $sequences $row] $gx $frame]
         }
         set groups [gate_groups $sequences $pairs $gx]
         set crossings [crossings $regions [dict get $plan rails]]
-        lassign [place_pads $groups $crossings [dict get $plan cell pins] $frame] verdict a b
+        set channel [channel_wires [dict get $plan cell] $regions $crossings]
+        lassign [place_pads $groups $crossings [dict get $plan cell pins] $frame $channel] verdict a b
         if {$verdict eq "ok"} {
             break
         }
@@ -91,7 +112,44 @@ proc otkeep::plan_placement {plan} {
     set width [expr {(($right + [dict get $frame edge]) + $site - 1) / $site * $site}]
 
     return [dict replace $plan gx $gx groups $groups regions $regions crossings $crossings \
-        pads $a width $width heights [chain_heights $sequences $frame]]
+        channel $channel pads $a width $width heights [chain_heights $sequences $frame]]
+}
+
+# The cell's channel nets run in li1 on the template's li1 track between
+# their diffusion regions, which rise to it from a contact at each end: one
+# wire between each two neighbouring regions, from the last contact of the
+# one to the first of the next. Each wire is {net x0 x1 risers}, with the
+# risers as {region contact}; pads keep clear of it (place_pads).
+proc otkeep::channel_wires {cell regions crossings} {
+    set name [dict get $cell name]
+    set wires {}
+    if {![dict exists $cell channel]} {
+        return $wires
+    }
+    foreach net [dict get $cell channel] {
+        if {[dict exists $crossings $net]} {
+            fail "cell $name: channel net $net has n and p diffusions that meet in a crossing"
+        }
+        set own {}
+        foreach row {p n} {
+            foreach region [dict get $regions $row] {
+                if {[dict get $region net] eq $net} {
+                    lappend own $region
+                }
+            }
+        }
+        if {[llength $own] < 2} {
+            fail "cell $name: channel net $net has [llength $own] diffusion region, and a channel wire joins two or more"
+        }
+        set own [lsort -command {apply {{a b} {expr {[dict get $a c0] - [dict get $b c0]}}}} $own]
+        foreach left [lrange $own 0 end-1] right [lrange $own 1 end] {
+            set from [lindex [dict get $left strips] end]
+            set to [lindex [dict get $right strips] 0]
+            lappend wires [dict create net $net x0 [lindex $from 0] x1 [lindex $to 1] \
+                risers [list [list $left $from] [list $right $to]]]
+        }
+    }
+    return $wires
 }
 
 # fingers for gencell, and their poly into the channel
@@ -244,6 +302,9 @@ proc otkeep::plan_tracks {plan} {
         dict for {net crossing} $crossings {
             lappend taken [list [dict get $crossing x0] [dict get $crossing x1] $net]
         }
+        foreach wire [dict get $plan channel] {
+            lappend taken [list [dict get $wire x0] [dict get $wire x1] [dict get $wire net]]
+        }
         dict set blocked [dict get $track name] $taken
     }
     dict for {track taken} [pin_landings $template $pads [dict get $plan cell pins] $frame] {
@@ -253,7 +314,7 @@ proc otkeep::plan_tracks {plan} {
 
     set pad0 [dict get $frame pad0]
     set pad1 [dict get $frame pad1]
-    set shapes [dict get $plan shapes]
+    set shapes [concat [dict get $plan shapes] [channel_shapes $plan]]
     set vias {}
     set wires {}
     foreach segment $segments {
@@ -439,9 +500,13 @@ proc otkeep::net_segments {plan} {
     set name [dict get $plan name]
     set nets [net_parts $plan]
     set tracks [dict get $plan template tracks]
+    set channel {}
+    if {[dict exists $plan channel]} {
+        set channel [lmap wire [dict get $plan channel] {dict get $wire net}]
+    }
     set segments {}
     dict for {net parts} $nets {
-        if {[llength $parts] < 2} {
+        if {[llength $parts] < 2 || $net in $channel} {
             continue
         }
         set reach [lmap part $parts {dict get $part reach}]
@@ -491,6 +556,52 @@ proc otkeep::net_segments {plan} {
         }
     }
     return $segments
+}
+
+# li1 of the channel wires: the wire on the template's li1 track and a
+# riser from each contact that it joins, which keep the li1 space from the
+# crossings of other nets
+proc otkeep::channel_shapes {plan} {
+    set name [dict get $plan name]
+    set wires [dict get $plan channel]
+    if {[llength $wires] == 0} {
+        return {}
+    }
+    set tracks {}
+    foreach track [dict get $plan template tracks] {
+        if {[dict get $track layer] eq "li1"} {
+            lappend tracks $track
+        }
+    }
+    if {[llength $tracks] != 1} {
+        fail "cell $name: template [dict get $plan template name] has [llength $tracks] li1 tracks, and a channel net needs one"
+    }
+    set y [nm [dict get [lindex $tracks 0] y]]
+    set y0 [expr {$y - [r licon_half]}]
+    set y1 [expr {$y + [r licon_half]}]
+    set shapes {}
+    foreach wire $wires {
+        set net [dict get $wire net]
+        dict for {cnet crossing} [dict get $plan crossings] {
+            if {[dict get $crossing x0] < [dict get $wire x1] + [r li_space]
+                    && [dict get $wire x0] < [dict get $crossing x1] + [r li_space]} {
+                fail "cell $name: the channel wire of $net comes within the li1 space of the crossing of $cnet"
+            }
+        }
+        lappend shapes [rect locali [dict get $wire x0] $y0 [dict get $wire x1] $y1]
+        foreach riser [dict get $wire risers] {
+            lassign $riser placed strip
+            lassign $strip a b
+            foreach region [dict get $plan regions [dict get $placed row]] {
+                if {[dict get $region c0] == [dict get $placed c0]} {
+                    break
+                }
+            }
+            lappend shapes [rect locali $a [expr {min($y0, [dict get $region ly0])}] \
+                $b [expr {max($y1, [dict get $region ly1])}]]
+        }
+    }
+    return $shapes
 }
 
 # Parts of each net other than the rails, as a dict from net to parts: its

@@ -158,7 +158,7 @@ test block-4.2 {no ring is refused} -body {
 
 test block-5.1 {the netlist's instances by master} -body {
     lsort -stride 2 [otkeep::netlist_counts [otkeep::read_file $netlist netlist]]
-} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1}
+} -result {drlatr_1 6 sky130_fd_sc_hd__or2_1 2 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th24_1 1 th33_1 1}
 
 test block-5.2 {an instance lost or added is named, whichever table holds it} -body {
     list [otkeep::count_differences {th22_1 3 th23_1 2} {th22_1 2 th23_1 2}] \
@@ -200,7 +200,7 @@ test block-7.1 {the routed block is timed with no loop, and its figures are writ
     list [regexp -line {^latency_path = a\d_f z\d_[tf]$} $figures] \
         [lsort [regexp -all -inline -line {^ring_\w+_(?:data|null)_ns} $figures]] \
         [regexp -line {^slowest_ring = ko$} $figures] [file exists [file join $out ncl_pipe.sdf]]
-} -result {1 {ring_c2_Z_data_ns ring_c2_Z_null_ns ring_c3_Z_data_ns ring_c3_Z_null_ns ring_ko_data_ns ring_ko_null_ns} 1 1}
+} -result {1 {ring_c2_Z_data_ns ring_c2_Z_null_ns ring_c3_Z_data_ns ring_c3_Z_null_ns ring_done_data_ns ring_done_null_ns ring_ko_data_ns ring_ko_null_ns} 1 1}
 
 test block-7.2 {an SDC break left out leaves a loop, and the session fails} -body {
     set text [otkeep::read_file $sdc SDC]
@@ -246,7 +246,7 @@ test block-7.6 {core and placed area agree with the row count and the cells' LEF
     # the functional instances and the 13 tap cells that the floorplan step inserts
     set expected_placed [expr {13 * [lef_area $kit sky130_fd_sc_hd__tapvpwrvgnd_1]
         + 2 * [lef_area $kit sky130_fd_sc_hd__or2_1]}]
-    foreach {cell count} {drlatr_1 6 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th33_1 1} {
+    foreach {cell count} {drlatr_1 6 th22_1 1 th22_2 1 th22r0_1 1 th22r1_1 1 th23_1 2 th24_1 1 th33_1 1} {
         set expected_placed [expr {$expected_placed + $count * [lef_area [file join $root lef $cell.lef] $cell]}]
     }
     list [expr {abs($core - $expected_core) < 0.01}] [expr {abs($placed - $expected_placed) < 0.01}]
@@ -309,13 +309,13 @@ test block-8.8 {an SDF complaint on a line other than the header's fails} -body 
 } -returnCodes error -result {testbench line 1: SDF ERROR: x.sdf:3: Chosen value not defined.}
 
 test block-8.9 {the header's VOLTAGE is let through} -body {
-    dict get [otkeep::testbench_parse "SDF ERROR: x.sdf:2: Chosen value not defined.\nlatency_ns = 1.0\nwords_out = 8\nlargest_period_ns = 2.0\nerrors = 0\n\$finish called at 1\n" \
+    dict get [otkeep::testbench_parse "SDF ERROR: x.sdf:2: Chosen value not defined.\nlatency_ns = 1.0\nwords_out = 8\ndone_words = 8\nlargest_period_ns = 2.0\nerrors = 0\n\$finish called at 1\n" \
         "(DELAYFILE\n (VOLTAGE 1.800::1.800)\n"] latency_ns
 } -result 1.0
 
 test block-8.10 {a run that stops before its end, or leaves out a figure, fails} -body {
     list [catch {otkeep::testbench_parse "latency_ns = 1.0\n"} message] $message \
-        [catch {otkeep::testbench_parse "latency_ns = 1.0\nwords_out = 8\nerrors = 0\n\$finish called at 1\n"} message] $message
+        [catch {otkeep::testbench_parse "latency_ns = 1.0\nwords_out = 8\ndone_words = 8\nerrors = 0\n\$finish called at 1\n"} message] $message
 } -result {1 {the testbench did not reach its end} 1 {the testbench printed no largest_period_ns}}
 
 test block-8.11 {a figure that is no number, or given twice, fails} -body {
@@ -325,7 +325,7 @@ test block-8.11 {a figure that is no number, or given twice, fails} -body {
 
 # figures of a clean run of three words, for the judge
 proc three_words {periods largest} {
-    dict create periods $periods messages {} latency_ns 1.0 words_out 3 errors 0 largest_period_ns $largest
+    dict create periods $periods messages {} latency_ns 1.0 words_out 3 done_words 3 errors 0 largest_period_ns $largest
 }
 
 test block-8.12 {the largest period must be the largest of the periods, in either order} -setup {
@@ -339,9 +339,34 @@ test block-8.12 {the largest period must be the largest of the periods, in eithe
 } -result {{} {} {{the largest period is given as 2.0 ns, and the periods' largest is 3.0 ns}} {{the largest period is given as 2.0 ns, and the periods' largest is 3.0 ns}}}
 
 test block-8.13 {an error that the testbench counts but does not print fails} -body {
-    set figures [dict create periods {1 1 1 1 1 1 1} messages {} latency_ns 1.0 words_out 8 errors 1 largest_period_ns 1]
+    set figures [dict create periods {1 1 1 1 1 1 1} messages {} latency_ns 1.0 words_out 8 done_words 8 errors 1 largest_period_ns 1]
     otkeep::testbench_judge $figures
 } -result {{the testbench counted 1 errors and printed 0}}
+
+test block-8.14 {done rising once short of the words, or once past them, fails} -body {
+    lmap count {7 9 8} {
+        otkeep::testbench_judge [dict create periods {1 1 1 1 1 1 1} messages {} latency_ns 1.0 words_out 8 \
+            done_words $count errors 0 largest_period_ns 1]
+    }
+} -result {{{done rose 7 times for 8 words}} {{done rose 9 times for 8 words}} {}}
+
+# the receiver answers once done has followed the rails
+test block-8.15 {a done that never rises stops the words after the first} -body {
+    set text [otkeep::read_file $netlist netlist]
+    set dead [string map {".A(z0_t), .B(z0_f), .C(z1_t), .D(z1_f), .Z(done)" ".A(z0_t), .B(1'b0), .C(1'b0), .D(1'b0), .Z(done)"} $text]
+    if {$dead eq $text} {
+        error "the netlist has no th24_1 d3 on the four output rails"
+    }
+    set figures [otkeep::testbench_parse [otkeep::testbench_run [file join $scratch dead] [write_case dead.v $dead] $models ""]]
+    otkeep::testbench_judge $figures
+} -result {{1 of 8 words out within 200.0 ns} {the testbench counted 0 errors and printed 1} {1 of 8 words out} {done rose 0 times for 8 words} {0 periods where 7 were expected}}
+
+test block-8.16 {a done of the true rails alone misses the first word, whose bit 0 is false, and stops the words} -body {
+    set text [otkeep::read_file $netlist netlist]
+    set late [string map {"th24_1 d3 (.A(z0_t), .B(z0_f), .C(z1_t), .D(z1_f), .Z(done))" "th22_1 d3 (.A(z0_t), .B(z1_t), .Z(done))"} $text]
+    set figures [otkeep::testbench_parse [otkeep::testbench_run [file join $scratch late] [write_case late.v $late] $models ""]]
+    list [dict get $figures words_out] [dict get $figures done_words]
+} -result {1.0 0.0}
 
 # a check that cannot run fails
 test block-9.1 {iverilog missing from PATH fails} -body {

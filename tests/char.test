@@ -574,7 +574,7 @@ set parts [split_lib $committed]
 
 test char-10.1 {the parts of the committed tt Liberty merge back into the same bytes} -body {
     list [dict keys $parts] [expr {[otkeep::lib_merge $parts] eq $committed}]
-} -result {{th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2} 1}
+} -result {{th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2 th24_1} 1}
 
 test char-10.2 {cells come in the order given, and the same order gives the same bytes} -body {
     set reversed {}
@@ -583,7 +583,7 @@ test char-10.2 {cells come in the order given, and the same order gives the same
     }
     set text [otkeep::lib_merge $reversed]
     list [cells_of $text] [expr {$text eq [otkeep::lib_merge $reversed]}] [expr {$text eq $committed}]
-} -result {{th22_2 th33_1 drlatr_1 th23_1 th22r1_1 th22r0_1 th22_1} 1 0}
+} -result {{th24_1 th22_2 th33_1 drlatr_1 th23_1 th22r1_1 th22r0_1 th22_1} 1 0}
 
 test char-10.3 {a part whose header differs from the first is refused, in either order} -body {
     set other [string map {"nom_temperature : 27;" "nom_temperature : 28;"} [dict get $parts th22r0_1]]

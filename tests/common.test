@@ -178,6 +178,45 @@ test common-4.7 {left ends that are no dict} -body {
     otkeep::load_cell [dict_file $cell]
 } -returnCodes error -result {cell th22_1 left: not a dict of devices and nets}
 
+test common-4.8 {an align entry of no device, or on no finger, fails} -body {
+    set found {}
+    foreach entry {{MNX MPA.0} {MNA MPX.0} {MNA MPA} {MNA MPA.x}} {
+        set cell $base
+        dict set cell align $entry
+        catch {otkeep::load_cell [dict_file $cell]} message
+        lappend found $message
+    }
+    set found
+} -result {{cell th22_1 align: no device 'MNX'} {cell th22_1 align MNA: no device 'MPX'} {cell th22_1 align MNA: 'MPA' is not DEVICE.INDEX} {cell th22_1 align MNA: 'MPA.x' is not DEVICE.INDEX}}
+
+test common-4.9 {an align entry in its own row or on another gate fails, one on its own gate loads} -body {
+    set found {}
+    foreach entry {{MNA MNB.0} {MNA MPB.0} {MNA MPA.1}} {
+        set cell $base
+        dict set cell align $entry
+        if {[catch {otkeep::load_cell [dict_file $cell]} message]} {
+            lappend found $message
+        } else {
+            lappend found loads
+        }
+    }
+    set found
+} -result {{cell th22_1 align MNA: MNB is in the same row} {cell th22_1 align MNA: its gate A is not the gate B of MPB} loads}
+
+test common-4.10 {a channel net that is a gate, a pin or on no diffusion fails} -body {
+    set found {}
+    foreach net {zn Z nothing sn} {
+        set cell $base
+        dict set cell channel [list $net]
+        if {[catch {otkeep::load_cell [dict_file $cell]} message]} {
+            lappend found $message
+        } else {
+            lappend found loads
+        }
+    }
+    set found
+} -result {{cell th22_1 channel: 'zn' is the gate of MNO, whose pad the channel wire would cross} {cell th22_1 channel: 'Z' is the gate of MNK, whose pad the channel wire would cross} {cell th22_1 channel: 'nothing' is on no drain or source} loads}
+
 test common-5.1 {function of no pin} -body {
     set cell $base
     dict set cell function Q {set {A & B} hold1 {A | B}}

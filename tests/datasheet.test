@@ -45,10 +45,10 @@ proc kit_with {key value} {
 
 # pairs and kit cells
 test datasheet-1.1 {every cell of the library has a pair whose kit cell loads} -body {
-    lmap name {th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2} {
+    lmap name {th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2 th24_1} {
         dict get [otkeep::load_pair $pairs_path [otkeep::load_cell [file join $root cells $name.tcl]]] kit
     }
-} -result {sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__a21bo_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlrtp_1 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__and2_2}
+} -result {sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__a21bo_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlrtp_1 sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__o22a_1}
 
 test datasheet-1.2 {a kit cell with a key of a drawn cell is refused} -body {
     otkeep::load_kit_cell [kit_with devices {}]

@@ -112,6 +112,25 @@ test fold-4.5 {keeper fingers under 0.42 um refused} -body {
     folded MPK w 0.82 nf 2
 } -returnCodes error -match glob -result {cell th22_1 device MPK *keeper fingers narrower than 0.42 um}
 
+# a device of a series stack may ask for an odd finger count
+test fold-4.6 {4.0 um folds into four fingers, and with fold odd into five of 0.8 um} -body {
+    list [folded MPA w 4.00] [folded MPA w 4.00 fold odd]
+} -result {{4 1.000 sky130_fd_pr__pfet_01v8_hvt} {5 0.800 sky130_fd_pr__pfet_01v8_hvt}}
+
+test fold-4.7 {3.0 um with fold odd stays three fingers; 2.0 um has no odd fold and says why} -body {
+    list [folded MPA w 3.00 fold odd] [catch {folded MPA w 2.00 fold odd} message] $message
+} -match glob -result {{3 1.000 sky130_fd_pr__pfet_01v8_hvt} 1 {cell th22_1 device MPA (2.00 um): no fold fits the hd272 row; tried 1 x 2.0 (over 1.00), 3 x 0.6667 (off grid), 5 x 0.4 (under 0.42)}}
+
+test fold-4.8 {a fold other than odd is refused by load_cell} -body {
+    set cell $base
+    dict set cell devices MPA fold even
+    set path [file join $scratch th22_1.tcl]
+    set channel [open $path w]
+    puts $channel [list return $cell]
+    close $channel
+    otkeep::load_cell $path
+} -returnCodes error -match glob -result {cell th22_1 device MPA: fold 'even' is not odd, the only fold that a device may ask for}
+
 # off-grid widths never reach the folder
 test fold-5.1 {off-grid width refused by load_cell} -body {
     set cell $base

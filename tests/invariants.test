@@ -121,7 +121,7 @@ proc case_expected {path} {
 # every cell that the library lists, in both emissions and as a pair
 test invariants-1.1 {the library's cells are read from the sign-off configuration} -body {
     otkeep::library_cells [file join $root signoff otkeep.toml]
-} -result {th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2}
+} -result {th22_1 th22r0_1 th22r1_1 th23_1 drlatr_1 th33_1 th22_2 th24_1}
 
 # The Makefile builds the cells that the two configurations judge, and a
 # cell left out of one of them goes unjudged there.

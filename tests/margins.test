@@ -159,6 +159,20 @@ test margins-1.6 {a state node that drives no output pin, or drives a pin that h
     list [catch {otkeep::state_nodes $lost} one] $one [catch {otkeep::state_nodes $combinational} two] $two
 } -result {1 {cell th22_1: state node sn drives 0 output pins through output devices, not one} 1 {cell drlatr_1: state node t_zn drives t_q, which holds nothing}}
 
+test margins-1.7 {up to three data inputs every rise order meets every fall order; with four each is walked once on each edge} -body {
+    set three [otkeep::cycle_orders {A B C} 3]
+    set four [otkeep::cycle_orders {A B C D} 4]
+    set rises [lsort -unique [lmap pair $four {lindex $pair 0}]]
+    set falls [lsort -unique [lmap pair $four {lindex $pair 1}]]
+    list [llength $three] [llength [lsort -unique $three]] [llength $four] [llength $rises] [llength $falls] \
+        [otkeep::cycle_orders {A B} 4]
+} -result {169 169 75 75 75 {{{A B} {{A B}}} {{B A} {B A}} {{{A B}} {A B}}}}
+
+test margins-1.8 {a cell's count of data inputs, not the size of the set, chooses: three crossed, four paired} -body {
+    list [llength [otkeep::cycle_orders {A B} 3]] [llength [otkeep::cycle_orders {A B} 4]] \
+        [llength [otkeep::hysteresis_walk [cell th24_1]]]
+} -result {9 3 783}
+
 # generator: the hysteresis walk
 test margins-2.1 {th22_1 walks 34 steps after NULL, and th23_1 902} -body {
     list [llength [otkeep::hysteresis_walk [cell th22_1]]] [llength [otkeep::hysteresis_walk [cell th23_1]]]

@@ -141,6 +141,35 @@ test plan-4.5 {gates of one net and unequal lengths share a column with right ed
     set found
 } -result {2425 2425 {{p0 n0}} 2425 2425 {{p0 n0}}}
 
+# align: a finger shares its column with the finger of the other row that
+# the cell names, and each waits for the other
+test plan-4.6 {an aligned n finger passes the first finger of its gate and pairs with the one named} -body {
+    set sequences [dict create p [list [gate_finger p0 p g] [gate_finger p1 p g] [gate_finger p2 p g]] \
+        n [list [gate_finger n0 n g]]]
+    lassign [otkeep::sweep $sequences {} $frame {} {n0 p2 p2 n0}] gx pairs
+    list [expr {[dict get $gx n0] == [dict get $gx p2]}] $pairs
+} -result {1 {{p2 n0}}}
+
+test plan-4.7 {a p finger named by an align waits for its n finger, past an n finger of its gate} -body {
+    set sequences [dict create p [list [gate_finger p0 p g]] \
+        n [list [gate_finger n0 n g] [gate_finger n1 n g]]]
+    lassign [otkeep::sweep $sequences {} $frame {} {n1 p0 p0 n1}] gx pairs
+    list [expr {[dict get $gx n1] == [dict get $gx p0]}] [expr {[dict get $gx n0] < [dict get $gx n1]}] $pairs
+} -result {1 1 {{p0 n1}}}
+
+test plan-4.8 {an align whose finger the other row has passed fails with both names} -body {
+    set sequences [dict create p [list [gate_finger p0 p g] [gate_finger p1 p h]] \
+        n [list [gate_finger n0 n h] [gate_finger n1 n g]]]
+    otkeep::sweep $sequences {} $frame {} {n1 p0 p0 n1 n0 p1 p1 n0}
+} -returnCodes error -result {finger n0 shares no column with p1: the fingers before them do not line up}
+
+test plan-4.9 {an align index past a device's last finger in a template names its last finger} -body {
+    set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
+    set folds {MPA {nf 4} MPC {nf 5} MPD {nf 5}}
+    set align [otkeep::align_fingers $cell $folds]
+    list [dict get $align MNA2.0] [dict get $align MNA1.0] [dict get $align MPA.3] [dict get $align MND1.0]
+} -result {MPA.3 MPA.1 MNA2.0 MPD.3}
+
 # pads: a pad with no room at its gate sits left of it on a poly bar
 proc pad_group {id net x0 x1} {
     return [dict create id $id net $net fingers [list $id] x0 $x0 x1 $x1 columns [list $x0] wide {} wide_n {} first $id]
@@ -464,7 +493,7 @@ test plan-9.4 {every cell's first diffusion in relaxed333 clears the tap column}
         lappend found [expr {$first - 290 >= 815}]
     }
     set found
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test plan-9.5 {in relaxed333 each signal pin is labelled on met1, the supplies on the rails, and the wells not at all} -body {
     set found {}
@@ -523,5 +552,77 @@ test plan-9.9 {no cell has an nfet finger under 0.42 um in relaxed333, which has
     }
     set narrow
 } -result {}
+
+# channel nets: li1 on the channel's track between their diffusion regions
+proc channel_region {row net c0 args} {
+    set strips [list [list $c0 [expr {$c0 + 170}]]]
+    foreach x $args {
+        lappend strips [list $x [expr {$x + 170}]]
+    }
+    return [dict create row $row net $net c0 $c0 strips $strips]
+}
+
+test plan-11.1 {a wire joins each two neighbouring regions from the last contact of one to the first of the next, in any order} -body {
+    set cell {name c channel {sx}}
+    set found {}
+    foreach n [list [list [channel_region n sx 3000] [channel_region n q 2000] [channel_region n sx 1000 1500]] \
+            [list [channel_region n sx 1000 1500] [channel_region n sx 3000]]] {
+        set wires [otkeep::channel_wires $cell [dict create p {} n $n] {}]
+        lappend found [lmap wire $wires {list [dict get $wire x0] [dict get $wire x1]}]
+    }
+    set found
+} -result {{{1500 3170}} {{1500 3170}}}
+
+test plan-11.2 {three regions take two wires, and a cell without channel nets none} -body {
+    set n [list [channel_region n sx 1000] [channel_region n sx 2000] [channel_region n sx 4000]]
+    list [lmap wire [otkeep::channel_wires {name c channel {sx}} [dict create p {} n $n] {}] {list [dict get $wire x0] [dict get $wire x1]}] \
+        [otkeep::channel_wires {name c} [dict create p {} n $n] {}]
+} -result {{{1000 2170} {2000 4170}} {}}
+
+test plan-11.3 {a channel net with one region, or with a crossing, fails} -body {
+    set found {}
+    catch {otkeep::channel_wires {name c channel {sx}} [dict create p {} n [list [channel_region n sx 1000]]] {}} message
+    lappend found $message
+    catch {otkeep::channel_wires {name c channel {sx}} [dict create p [list [channel_region p sx 1000]] n [list [channel_region n sx 1000]]] \
+        [dict create sx [cross sx 1000]]} message
+    lappend found $message
+} -result {{cell c: channel net sx has 1 diffusion region, and a channel wire joins two or more} {cell c: channel net sx has n and p diffusions that meet in a crossing}}
+
+test plan-11.4 {a pad keeps the li1 space from a channel wire: 255 nm from its end it sits at its gate, 5 nm nearer it moves} -body {
+    set found {}
+    foreach x1 {820 825} {
+        set wire [dict create net sx x0 200 x1 $x1]
+        lassign [otkeep::place_pads [list [pad_group g0 g 1000 1150]] {} {} $frame [list $wire]] verdict pads
+        lappend found [dict get [lindex $pads 0] cx]
+    }
+    set found
+} -result {1075 1080}
+
+test plan-11.5 {th24_1 takes 28 sites, its sx runs in the channel's li1 and takes no met1, and each pad keeps clear of it} -body {
+    set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
+    set plan [otkeep::plan_stages $cell $hd272 tracks]
+    set nets [lsort -unique [lmap segment [dict get $plan segments] {dict get $segment net}]]
+    set clear 1
+    foreach wire [dict get $plan channel] {
+        foreach pad [dict get $plan pads] {
+            set cx [dict get $pad cx]
+            if {$cx + 85 + 170 > [dict get $wire x0] && $cx - 85 - 170 < [dict get $wire x1]} {
+                set clear 0
+            }
+        }
+    }
+    list [expr {[dict get $plan width] / 460}] [llength [dict get $plan channel]] [expr {"sx" in $nets}] $clear
+} -result {28 2 0 1}
+
+test plan-11.6 {a channel wire within the li1 space of another net's crossing stops the plan} -body {
+    set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
+    set plan [otkeep::plan_stages $cell $hd272 crossings]
+    set wire [lindex [dict get $plan channel] 0]
+    set crossing [lindex [dict values [dict get $plan crossings]] 0]
+    dict set wire x1 [expr {[dict get $crossing x0] - 165}]
+    dict set wire x0 [expr {[dict get $wire x1] - 500}]
+    dict set plan channel [list $wire]
+    otkeep::channel_shapes $plan
+} -returnCodes error -match glob -result {cell th24_1: the channel wire of sx comes within the li1 space of the crossing of *}
 
 cleanupTests

@@ -1,10 +1,12 @@
 // Handshake testbench of the routed block: a 4-phase sender and receiver
 // around ncl_pipe, which must give z0 = a0 & a1 and z1 = !(a0 | a1) for
-// each DATA word.
+// each DATA word, and done = 1 once both output bits hold DATA and 0 again
+// only when all four output rails are NULL.
 //
 // The sender sends each of the four words twice, first in rising order and
 // then in falling order, and in the second pass raises bit 1 a step before
-// bit 0. Both ends answer after ENV_DELAY. With SDF defined, the SDF of the
+// bit 0. Both ends answer after ENV_DELAY; the receiver checks each word when
+// both bits hold DATA, and answers once done has followed. With SDF defined, the SDF of the
 // timing step is annotated. Each line of the form "name = value" is read
 // by tests/block.test.
 `timescale 1ns / 1ps
@@ -16,11 +18,11 @@ module ncl_pipe_tb;
 
     reg RESET_B, ki;
     reg a0_t, a0_f, a1_t, a1_f;
-    wire ko, z0_t, z0_f, z1_t, z1_f;
+    wire ko, z0_t, z0_f, z1_t, z1_f, done;
 
     ncl_pipe dut (
         .RESET_B(RESET_B), .a0_t(a0_t), .a0_f(a0_f), .a1_t(a1_t), .a1_f(a1_f),
-        .ko(ko), .z0_t(z0_t), .z0_f(z0_f), .z1_t(z1_t), .z1_f(z1_f), .ki(ki)
+        .ko(ko), .z0_t(z0_t), .z0_f(z0_f), .z1_t(z1_t), .z1_f(z1_f), .done(done), .ki(ki)
     );
 
 `ifdef SDF
@@ -29,7 +31,7 @@ module ncl_pipe_tb;
 
     localparam WORDS = 8;
     reg [1:0] words [0:WORDS-1];
-    integer sent, received, errors;
+    integer sent, received, errors, done_words;
     real start, first_word, last_word, period, largest;
 
     // output bits are DATA when one rail is high; both rails high is illegal
@@ -42,14 +44,15 @@ module ncl_pipe_tb;
         sent = 0;
         received = 0;
         errors = 0;
+        done_words = 0;
         largest = 0.0;
         {a0_t, a0_f, a1_t, a1_f} = 4'b0000;
         ki = 1'b1;
         RESET_B = 1'b0;
         #5 RESET_B = 1'b1;
         #5;
-        if (ko !== 1'b1 || !out_null) begin
-            $display("error: after reset ko = %b, outputs %b%b %b%b", ko, z0_t, z0_f, z1_t, z1_f);
+        if (ko !== 1'b1 || !out_null || done !== 1'b0) begin
+            $display("error: after reset ko = %b, outputs %b%b %b%b, done = %b", ko, z0_t, z0_f, z1_t, z1_f, done);
             errors = errors + 1;
         end
     end
@@ -111,9 +114,30 @@ module ncl_pipe_tb;
         end
         last_word = $realtime;
         received = received + 1;
+        wait (done === 1'b1);
         #(ENV_DELAY) ki = 1'b0;
         wait (out_null);
+        wait (done === 1'b0);
         #(ENV_DELAY) ki = 1'b1;
+    end
+
+    // done rises only while both bits hold DATA, and falls only when all
+    // four rails are NULL
+    always @(posedge done) begin
+        if (RESET_B === 1'b1) begin
+            done_words = done_words + 1;
+            if (!out_data) begin
+                $display("error: done rose with outputs %b%b %b%b", z0_t, z0_f, z1_t, z1_f);
+                errors = errors + 1;
+            end
+        end
+    end
+
+    always @(negedge done) begin
+        if (RESET_B === 1'b1 && !out_null) begin
+            $display("error: done fell with outputs %b%b %b%b", z0_t, z0_f, z1_t, z1_f);
+            errors = errors + 1;
+        end
     end
 
     // an output rail that falls while its word is held, or a word that is
@@ -128,6 +152,7 @@ module ncl_pipe_tb;
     initial begin
         #(LIMIT);
         $display("words_out = %0d", received);
+        $display("done_words = %0d", done_words);
         $display("largest_period_ns = %0.4f", largest);
         $display("errors = %0d", errors);
         if (received != WORDS)

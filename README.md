@@ -90,11 +90,13 @@ Figures are given with the run that made them. Each cell's datasheet in `doc/dat
 | drlatr_1 | 32 sites, 14.72 um by 2.72 um | 40.04 um2 | `drlatr_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 | th33_1 | 16 sites, 7.36 um by 2.72 um | 20.02 um2 | `th33_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 | th22_2 | 12 sites, 5.52 um by 2.72 um | 15.01 um2 | `th22_2.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
+| th24_1 | 28 sites, 12.88 um by 2.72 um | 35.03 um2 | `th24_1.area_um2` of `signoff run signoff/otkeep.toml`, 2026-12-21 |
 | sky130_fd_sc_hd__and2_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 | sky130_fd_sc_hd__maj3_1 | 8 sites, 3.68 um by 2.72 um | 10.01 um2 | the kit's LEF |
 | sky130_fd_sc_hd__dlrtp_1 | 13 sites, 5.98 um by 2.72 um | 16.27 um2 | the kit's LEF |
 | sky130_fd_sc_hd__and3_1 | 5 sites, 2.30 um by 2.72 um | 6.26 um2 | the kit's LEF |
 | sky130_fd_sc_hd__and2_2 | 6 sites, 2.76 um by 2.72 um | 7.51 um2 | the kit's LEF |
+| sky130_fd_sc_hd__o22a_1 | 7 sites, 3.22 um by 2.72 um | 8.76 um2 | the kit's LEF |
 
 The keeper study (library manual, Cell descriptions, Keeper study) shortened th22_1's keeper to a 0.42/1.4 um nfet and a 0.42/0.3 um pfet, with 2.0 um NULL-going pfets, and took the cell from 13 to 11 sites; no size of 8 to 10 sites met every row at the eight corners, so th22_1's area stands against maj3_1's on `signoff/pending`. The reset cells took the 0.42/0.3 um keeper pfet and a 0.42/1.8 um keeper nfet, one site narrower each. th22r0_1 needs one site more than th22_1 for MPR and MNR. th22r1_1 needs an inverter for SET_B and a NULL-going stack three pfets high of three fingers each, and its inverter is turned so that no wire runs over the SET_B pad (library manual, Cell descriptions, Reset cells). th22_1 is 2.2 times the area of and2_1. Most of the difference is the keeper nfet, whose 1.4 um gate takes about 1.7 um of each row, and the break in the p diffusion before the keeper.
 
@@ -137,3 +139,10 @@ drlatr_1 is two rails of th22r0_1 and a NOR for `ko` in one cell, 2.5 times dlrt
 | overpower, worst of eight cases, tt / ss | 0.324 / 0.524 ns | | `th33_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-20 |
 
 th33_1 is 3.2 times and3_1's area, because its NULL-going stack is three pfets of 3.0 um in nine fingers, and 1.26 and 1.32 times its rising and falling delay at ss (library manual, Cell descriptions, th33_1). In the routed block it joins the first register's acknowledges with the second stage's (library manual, Routed block).
+
+| th24_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
+|---|---|---|---|
+| overpower, worst of fifteen cases, extracted | 0.384 ns | 0.782 ns | `th24_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-21 |
+| overpower, worst of fifteen cases, CDL schematic | | 0.568 ns | `signoff sim signoff/otkeep.toml overpower --schematic --corner ss`, 2026-12-21 |
+
+th24_1 is 4.0 times o22a_1's area: four 4.0 um NULL-going pfets in twenty 0.8 um fingers, the 0.42/2.0 um keeper nfet and an output pfet of two fingers, sized so that the charge of the stack's inner nodes cannot flip the held output (library manual, Cell descriptions, th24_1). In the routed block it gives the port `done` from the four output rails (library manual, Routed block).
