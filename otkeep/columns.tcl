@@ -99,35 +99,23 @@ proc otkeep::sweep {sequences extra frame {rails {}} {align {}}} {
         if {[dict size $next] == 2} {
             lassign [dict get $next p] fp xp
             lassign [dict get $next n] fn xn
+            # the other row goes on alone until an aligned finger is next,
+            # or where the other row's next finger of this device ends on the
+            # signal net that this one's diffusion ends on, so that they pair
             set held [aligned_row $align $fp $fn]
-            if {$held eq "pair"} {
-                set right [expr {max($xp + [dict get $fp l], $xn + [dict get $fn l])}]
-                dict set gx [dict get $fp id] [expr {$right - [dict get $fp l]}]
-                dict set gx [dict get $fn id] [expr {$right - [dict get $fn l]}]
-                lappend pairs [list [dict get $fp id] [dict get $fn id]]
-                dict incr index p
-                dict incr index n
-                continue
+            set alone ""
+            if {$held in {p n}} {
+                set alone [expr {$held eq "p" ? "n" : "p"}]
+            } elseif {$held eq ""} {
+                set alone [early_pair $sequences $index $fp $fn $rails]
             }
-            if {$held ne ""} {
-                # the other row goes on alone until the aligned finger is next
-                set row [expr {$held eq "p" ? "n" : "p"}]
-                lassign [dict get $next $row] finger x
+            if {$alone ne ""} {
+                lassign [dict get $next $alone] finger x
                 dict set gx [dict get $finger id] $x
-                dict incr index $row
+                dict incr index $alone
                 continue
             }
-            set early [early_pair $sequences $index $fp $fn $rails]
-            if {$early ne ""} {
-                # the other row's next finger of this device ends on the
-                # signal net that this one's diffusion ends on; they pair
-                set row $early
-                lassign [dict get $next $row] finger x
-                dict set gx [dict get $finger id] $x
-                dict incr index $row
-                continue
-            }
-            if {[dict get $fp gate] eq [dict get $fn gate]} {
+            if {$held eq "pair" || [dict get $fp gate] eq [dict get $fn gate]} {
                 # gates of one net share a column, right edges aligned, so
                 # that the shorter one's left diffusion is the one stretched
                 set right [expr {max($xp + [dict get $fp l], $xn + [dict get $fn l])}]
