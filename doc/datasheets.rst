@@ -37,6 +37,9 @@ command, commit and date of the run that made each figure.
    * - `th22_2 <datasheets/th22_2.rst>`_
      - sky130_fd_sc_hd__and2_2
      - set ``A & B``, drive 2
+   * - `th24_1 <datasheets/th24_1.rst>`_
+     - sky130_fd_sc_hd__o22a_1
+     - set ``(A | B) & (C | D)``
 
 Making a datasheet
 ------------------
@@ -110,7 +113,7 @@ the table) and beside the kit cell's own cycle.
 Figures
 -------
 
-The datasheets of ``make datasheets`` on 2026-12-20, with the ratios of each
+The datasheets of ``make datasheets`` at 2f4c9f7 on 2026-12-21, with the ratios of each
 cell to its kit cell at ss (1.60 V, -40 C). Delay and energy are at the middle
 point of the table, and the cycle is set beside the kit cell's two output
 edges.
@@ -175,10 +178,18 @@ edges.
      - 1.64
      - 304
      - 2.75
+   * - th24_1
+     - 4.00
+     - 1.37
+     - 1.62
+     - 2.38
+     - 14.6
+     - 3.61
 
-The threshold gates take 2.0 to 2.4 times the area of the kit gate, and
-th33_1 with its nine pfet fingers 3.2 times, and 1.1 to 1.4 times its delay at
-ss, and a cycle takes about three times the energy of
+The threshold gates take 2.0 to 2.4 times the area of the kit gate,
+th33_1 with its nine pfet fingers 3.2 times and th24_1 with its twenty 4.0
+times, and 1.1 to 1.4 times its delay at ss (th24_1 1.4 and 1.6 times
+o22a_1's), and a cycle takes about three times the energy of
 the kit gate's two output edges (2.75 times for th22_2 beside and2_2): the set stack fights the keeper pfet on every
 rising output, and the wide NULL-going pfets load each input. th23_1 falls
 faster than maj3_1, whose falling output is driven through a two-high stack of

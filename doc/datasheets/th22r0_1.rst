@@ -295,33 +295,33 @@ Runs
      - Date
    * - th22r0_1, tt table figures
      - make lib, then make views (lib/otkeep_tt.lib)
-     - 50af70e
-     - 2026-12-20
+     - c637afe
+     - 2026-12-21
    * - and3_1, tt table figures
      - make datasheets (build/char/tt/sky130_fd_sc_hd__and3_1.lib)
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21
    * - cycle energy at tt
      - make datasheets (build/datasheets/th22r0_1_tt.txt)
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21
    * - th22r0_1, ss table figures
      - make lib, then make views (lib/otkeep_ss.lib)
-     - 50af70e
-     - 2026-12-20
+     - c637afe
+     - 2026-12-21
    * - and3_1, ss table figures
      - make datasheets (build/char/ss/sky130_fd_sc_hd__and3_1.lib)
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21
    * - cycle energy at ss
      - make datasheets (build/datasheets/th22r0_1_ss.txt)
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21
    * - area and margins
      - signoff run signoff/otkeep.toml
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21
    * - picture
      - make datasheets (block/picture.py on build/gds/th22r0_1.gds)
-     - 610c9b0
-     - 2026-12-20
+     - 2f4c9f7
+     - 2026-12-21

@@ -142,6 +142,9 @@ th33_1 is 3.2 times and3_1's area, because its NULL-going stack is three pfets o
 
 | th24_1 figure | tt, 1.80 V, 27 C | ss, 1.60 V, -40 C | from |
 |---|---|---|---|
+| rise / fall delay at the middle table point, th24_1 | 0.357 / 0.410 ns | 0.530 / 0.913 ns | `doc/datasheets/th24_1.rst`, `make datasheets` at 2f4c9f7, 2026-12-21 |
+| the same, sky130_fd_sc_hd__o22a_1 | 0.204 / 0.278 ns | 0.388 / 0.562 ns | the same page |
+| energy of a cycle against two output edges of o22a_1 | 117 / 35.1 fJ | 93.5 / 25.9 fJ | the same page |
 | overpower, worst of fifteen cases, extracted | 0.384 ns | 0.782 ns | `th24_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-21 |
 | overpower, worst of fifteen cases, CDL schematic | | 0.568 ns | `signoff sim signoff/otkeep.toml overpower --schematic --corner ss`, 2026-12-21 |
 
