@@ -645,6 +645,21 @@ th22_2's worst figures over the eight corners are 0 hysteresis steps, a hold
 of 0.0016 % at ff, a glitch of 0.71 % at ss and an overpower case of 0.564 ns
 at ss at its 20 fF load.
 
+With th24_1 added, ``make corners`` on the work tree of 9526ddc (2026-12-21)
+took 41 min on three cores, with a second ``make`` of the fs corners on three
+more beside it, characterising every cell at the six further corners, since
+the retargeter's sources had changed; th24_1's sessions took 143 to 216 s in
+ngspice at those corners. The run ended SIGNOFF FAIL: 1481 of 1482 arcs lay
+within the check's tolerance, and the one outside is th24_1's D to Z fall at sf
+and 125 C, 363.9 ps in the Liberty against 345.6 ps in the sign-off's run, 5.3
+% where 5 % is allowed. The sign-off reaches that state by B falling 2.1 ns
+before D, and the stack's inner node ``p2`` still holds 0.80 V then, because
+the pfets between it and ``zn`` pass no level below their threshold; the
+characteriser starts the run at the state's operating point. The arc stands on
+``signoff/pending``. th24_1's worst figures over the eight corners are 0
+hysteresis steps, a hold of 0.0047 % at ff and -40 C, a glitch of 0.49 % at ss
+and an overpower case of 0.782 ns at ss.
+
 The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
 VGND. With the first keeper, the faults check of ``signoff run
 signoff/otkeep.toml`` read the hold row of th22_1 as 100.0 % of vdd at tt and
