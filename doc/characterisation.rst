@@ -657,7 +657,7 @@ before D, and the stack's inner node ``p2`` still holds 0.80 V then, because
 the pfets between it and ``zn`` pass no level below their threshold; the
 characteriser starts the run at the state's operating point. The arc stands on
 ``signoff/pending``. th24_1's worst figures over the eight corners are 0
-hysteresis steps, a hold of 0.0047 % at ff and -40 C, a glitch of 0.49 % at ss
+hysteresis steps, a hold of 0.0047 % at ff, 1.95 V, and 125 C, a glitch of 0.49 % at ss
 and an overpower case of 0.782 ns at ss.
 
 The planted fault ``keeper_gate`` ties the gate of th22_1's keeper nfet to
