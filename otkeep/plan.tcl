@@ -582,6 +582,12 @@ proc otkeep::channel_shapes {plan} {
     set shapes {}
     foreach wire $wires {
         set net [dict get $wire net]
+        foreach other $wires {
+            if {[dict get $other net] ne $net && [dict get $other x0] < [dict get $wire x1] + [r li_space]
+                    && [dict get $wire x0] < [dict get $other x1] + [r li_space]} {
+                fail "cell $name: the channel wires of $net and [dict get $other net] come within the li1 space of each other"
+            }
+        }
         dict for {cnet crossing} [dict get $plan crossings] {
             if {[dict get $crossing x0] < [dict get $wire x1] + [r li_space]
                     && [dict get $wire x0] < [dict get $crossing x1] + [r li_space]} {

@@ -614,6 +614,22 @@ test plan-11.5 {th24_1 takes 28 sites, its sx runs in the channel's li1 and take
     list [expr {[dict get $plan width] / 460}] [llength [dict get $plan channel]] [expr {"sx" in $nets}] $clear
 } -result {28 2 0 1}
 
+test plan-11.7 {channel wires of two nets 170 nm apart pass, 5 nm nearer they stop the plan, in either order} -body {
+    set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
+    set plan [otkeep::plan_stages $cell $hd272 crossings]
+    dict set plan crossings {}
+    set found {}
+    foreach gap {170 165} {
+        set first [dict create net sx x0 1000 x1 2000 risers {}]
+        set second [dict create net sy x0 [expr {2000 + $gap}] x1 3000 risers {}]
+        foreach wires [list [list $first $second] [list $second $first]] {
+            dict set plan channel $wires
+            lappend found [catch {otkeep::channel_shapes $plan} message]
+        }
+    }
+    list $found $message
+} -result {{0 0 1 1} {cell th24_1: the channel wires of sy and sx come within the li1 space of each other}}
+
 test plan-11.6 {a channel wire within the li1 space of another net's crossing stops the plan} -body {
     set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
     set plan [otkeep::plan_stages $cell $hd272 crossings]
