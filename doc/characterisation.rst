@@ -645,7 +645,7 @@ th22_2's worst figures over the eight corners are 0 hysteresis steps, a hold
 of 0.0016 % at ff, a glitch of 0.71 % at ss and an overpower case of 0.564 ns
 at ss at its 20 fF load.
 
-With th24_1 added, ``make corners`` on the work tree of 9526ddc (2026-12-21)
+With th24_1 added, ``make corners`` on the work tree of c637afe (2026-12-21)
 took 41 min on three cores, with a second ``make`` of the fs corners on three
 more beside it, characterising every cell at the six further corners, since
 the retargeter's sources had changed; th24_1's sessions took 143 to 216 s in
