@@ -1042,7 +1042,8 @@ session that drew the cell, on 2026-12-21, and are not repeated by CI.
      - none
 
 A stronger keeper nfet holds ``zn`` through the charge (0.84/1.4 um kept Z
-above 1.75 V at every corner) but then the stack does not reset at ss at all.
+above 1.75 V at tt and at sf, ff and fs at 125 C, with 150 ps edges and 10
+fF), but then the stack does not reset at ss at all.
 Narrower pfets leave less charge on the inner nodes, and a wider output pfet
 raises the inverter's threshold and adds gate to ``zn``. The cell is drawn
 with the fifth row: 4.0 um pfets in five 0.8 um fingers (``fold odd``, since

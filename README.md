@@ -148,4 +148,4 @@ th33_1 is 3.2 times and3_1's area, because its NULL-going stack is three pfets o
 | overpower, worst of fifteen cases, extracted | 0.384 ns | 0.782 ns | `th24_1_overpower` of `signoff run signoff/otkeep.toml`, 2026-12-21 |
 | overpower, worst of fifteen cases, CDL schematic | | 0.568 ns | `signoff sim signoff/otkeep.toml overpower --schematic --corner ss`, 2026-12-21 |
 
-th24_1 is 4.0 times o22a_1's area: four 4.0 um NULL-going pfets in twenty 0.8 um fingers, the 0.42/2.0 um keeper nfet and an output pfet of two fingers, sized so that the charge of the stack's inner nodes cannot flip the held output (library manual, Cell descriptions, th24_1). In the routed block it gives the port `done` from the four output rails (library manual, Routed block).
+th24_1 is 4.0 times o22a_1's area: four 4.0 um NULL-going pfets in twenty 0.8 um fingers, the 0.42/2.0 um keeper nfet and an output pfet of two fingers, sized after the charge of the stack's inner nodes flipped the held output of the first layout; the hysteresis walk of the cell as drawn has no wrong step at any of the eight corners (library manual, Cell descriptions, th24_1). In the routed block it gives the port `done` from the four output rails (library manual, Routed block).
