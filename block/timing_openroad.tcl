@@ -120,9 +120,43 @@ timing_report [file join $out latency.rpt] {
 }
 write_sdf -divider / -include_typ -digits 4 -no_timestamp [file join $out ncl_pipe.sdf]
 
-# Each ring starts at the pins that a completion drives and ends at that
-# completion's output. The other inputs of the ring's first instances are
-# cut too, so that its paths start at the break alone.
+# Times one ring from the pins that start it to its end, with the other
+# inputs of the starts' instances cut too, so that its paths start at the
+# breaks alone: the DATA phase from the starts rising to the end's edge
+# data_edge, the NULL phase the other way.
+proc time_ring {out name label starts end data_edge} {
+    set cut {}
+    foreach start $starts {
+        foreach pin [get_pins -of_objects [get_cells [file dirname $start]] -filter "direction == input"] {
+            set net [timing_net $pin]
+            if {$net ne ""} {
+                lappend cut $pin $net
+                disconnect_pin $net $pin
+            }
+        }
+    }
+    set null_edge [expr {$data_edge eq "rise" ? "fall" : "rise"}]
+    set_input_delay 0 [get_pins $starts]
+    set_output_delay 0 $end
+    puts "otkeep-timing ring $name $label [join $starts ,]"
+    timing_report [file join $out ring_${name}_data.rpt] {
+        report_checks -unconstrained -rise_from [get_pins $starts] -${data_edge}_to $end -format full -digits 4
+    }
+    timing_report [file join $out ring_${name}_null.rpt] {
+        report_checks -unconstrained -fall_from [get_pins $starts] -${null_edge}_to $end -format full -digits 4
+    }
+    unset_input_delay [get_pins $starts]
+    unset_output_delay $end
+    foreach {pin net} $cut {
+        connect_pin $net $pin
+    }
+}
+
+# Each stage ring starts at the pins that a completion drives and ends at
+# that completion's output, which falls as ki rises. The receiver's ring
+# starts at the pins that the ki port drives and ends at the receiver's
+# completion port, and the receiver closes it outside the block: ki rising
+# asks for DATA, which the completion answers rising.
 set rings {}
 set received {}
 foreach {name net driver} $breaks {
@@ -133,63 +167,12 @@ foreach {name net driver} $breaks {
     dict lappend rings $driver $name
 }
 dict for {driver starts} $rings {
-    set cut {}
-    foreach start $starts {
-        set instance [file dirname $start]
-        foreach pin [get_pins -of_objects [get_cells $instance] -filter "direction == input"] {
-            set net [timing_net $pin]
-            if {$net ne ""} {
-                lappend cut $pin $net
-                disconnect_pin $net $pin
-            }
-        }
-    }
-    set_input_delay 0 [get_pins $starts]
-    set_output_delay 0 [get_pins $driver]
-    set ring [string map {/ _} $driver]
-    puts "otkeep-timing ring $ring $driver [join $starts ,]"
-    timing_report [file join $out ring_${ring}_data.rpt] {
-        report_checks -unconstrained -rise_from [get_pins $starts] -fall_to [get_pins $driver] -format full -digits 4
-    }
-    timing_report [file join $out ring_${ring}_null.rpt] {
-        report_checks -unconstrained -fall_from [get_pins $starts] -rise_to [get_pins $driver] -format full -digits 4
-    }
-    unset_input_delay [get_pins $starts]
-    unset_output_delay [get_pins $driver]
-    foreach {pin net} $cut {
-        connect_pin $net $pin
-    }
+    time_ring $out [string map {/ _} $driver] $driver $starts [get_pins $driver] fall
 }
-
-# The receiver's ring starts at the pins that the ki port drives and ends at
-# the receiver's completion port, and the receiver closes it outside the
-# block: ki rising asks for DATA, which the completion answers rising.
 if {![llength $received]} {
     error "no break is driven by a port, so the receiver's ring has no start"
 }
-set cut {}
-foreach start $received {
-    foreach pin [get_pins -of_objects [get_cells [file dirname $start]] -filter "direction == input"] {
-        set net [timing_net $pin]
-        if {$net ne ""} {
-            lappend cut $pin $net
-            disconnect_pin $net $pin
-        }
-    }
-}
-set_input_delay 0 [get_pins $received]
-set to [get_ports $env(OTKEEP_RECEIVER_TO)]
-puts "otkeep-timing ring $env(OTKEEP_RECEIVER_TO) $env(OTKEEP_RECEIVER_TO) [join $received ,]"
-timing_report [file join $out ring_$env(OTKEEP_RECEIVER_TO)_data.rpt] {
-    report_checks -unconstrained -rise_from [get_pins $received] -rise_to $to -format full -digits 4
-}
-timing_report [file join $out ring_$env(OTKEEP_RECEIVER_TO)_null.rpt] {
-    report_checks -unconstrained -fall_from [get_pins $received] -fall_to $to -format full -digits 4
-}
-unset_input_delay [get_pins $received]
-foreach {pin net} $cut {
-    connect_pin $net $pin
-}
+time_ring $out $env(OTKEEP_RECEIVER_TO) $env(OTKEEP_RECEIVER_TO) $received [get_ports $env(OTKEEP_RECEIVER_TO)] rise
 
 # The sender's ring starts at the data inputs and ends at ko, and the
 # sender closes it outside the block.
