@@ -598,10 +598,14 @@ proc otkeep::channel_shapes {plan} {
         foreach riser [dict get $wire risers] {
             lassign $riser placed strip
             lassign $strip a b
-            foreach region [dict get $plan regions [dict get $placed row]] {
-                if {[dict get $region c0] == [dict get $placed c0]} {
-                    break
+            set region ""
+            foreach candidate [dict get $plan regions [dict get $placed row]] {
+                if {[dict get $candidate c0] == [dict get $placed c0]} {
+                    set region $candidate
                 }
+            }
+            if {$region eq ""} {
+                fail "cell $name: the channel wire of $net rises from a [dict get $placed row] region at x [um [dict get $placed c0]] um that the plan does not have"
             }
             lappend shapes [rect locali $a [expr {min($y0, [dict get $region ly0])}] \
                 $b [expr {max($y1, [dict get $region ly1])}]]
