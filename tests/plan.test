@@ -630,6 +630,17 @@ test plan-11.7 {channel wires of two nets 170 nm apart pass, 5 nm nearer they st
     list $found $message
 } -result {{0 0 1 1} {cell th24_1: the channel wires of sy and sx come within the li1 space of each other}}
 
+test plan-11.8 {a riser from a region that the plan does not have stops the plan} -body {
+    set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
+    set plan [otkeep::plan_stages $cell $hd272 crossings]
+    set wire [lindex [dict get $plan channel] 0]
+    lassign [lindex [dict get $wire risers] 0] placed strip
+    dict set placed c0 5
+    dict set wire risers [list [list $placed $strip]]
+    dict set plan channel [list $wire]
+    otkeep::channel_shapes $plan
+} -returnCodes error -result {cell th24_1: the channel wire of sx rises from a n region at x 0.005 um that the plan does not have}
+
 test plan-11.6 {a channel wire within the li1 space of another net's crossing stops the plan} -body {
     set cell [otkeep::load_cell [file join $root cells th24_1.tcl]]
     set plan [otkeep::plan_stages $cell $hd272 crossings]
