@@ -51,6 +51,15 @@ proc otkeep::settle {cell vector held} {
     fail "cell [dict get $cell name]: outputs do not settle at [vector_text $vector]"
 }
 
+# every output of a cell at x, as before any input has set it
+proc otkeep::unknown_outputs {cell} {
+    set unknown {}
+    foreach output [dict keys [dict get $cell function]] {
+        dict set unknown $output x
+    }
+    return $unknown
+}
+
 proc otkeep::definite {values} {
     foreach value [dict values $values] {
         if {$value ni {0 1}} {
@@ -88,10 +97,7 @@ proc otkeep::walk_states {cell} {
     if {![llength $vectors]} {
         fail "cell [dict get $cell name]: no legal input vector"
     }
-    set unknown {}
-    foreach output [dict keys [dict get $cell function]] {
-        dict set unknown $output x
-    }
+    set unknown [unknown_outputs $cell]
 
     # start states
     set states {}
@@ -304,10 +310,7 @@ proc otkeep::state_nodes {cell} {
 # {pin output} to {value level}.
 proc otkeep::forcing_pins {cell} {
     set vectors [legal_vectors $cell]
-    set unknown {}
-    foreach output [dict keys [dict get $cell function]] {
-        dict set unknown $output x
-    }
+    set unknown [unknown_outputs $cell]
     set found {}
     foreach pin [input_pins $cell] {
         foreach output [dict keys [dict get $cell function]] {
@@ -341,6 +344,54 @@ proc otkeep::forcing_pins {cell} {
         }
     }
     return $result
+}
+
+# Races of an asynchronous pin's release against a data input: from a
+# state that the pin forces, the release and one edge of another input end
+# in different states in the two orders, as RESET_B rising and A falling
+# with B high do in th22r0_1. Each race is a dict of
+#   pin, release   the asynchronous pin and its releasing edge
+#   related, edge  the data input and its edge
+#   vector         the inputs before either moves
+#   outputs        the outputs as the pin forces them
+#   first, second  the outputs when the release comes first, and when the
+#                  data edge does
+proc otkeep::reset_races {cell} {
+    set vectors [legal_vectors $cell]
+    set unknown [unknown_outputs $cell]
+    set forcing {}
+    dict for {key value} [forcing_pins $cell] {
+        dict set forcing [lindex $key 0] [lindex $value 0]
+    }
+    set races {}
+    dict for {pin value} $forcing {
+        foreach vector $vectors {
+            if {[dict get $vector $pin] != $value} {
+                continue
+            }
+            set outputs [settle $cell $vector $unknown]
+            set released [dict replace $vector $pin [expr {1 - $value}]]
+            if {![definite $outputs] || $released ni $vectors} {
+                continue
+            }
+            foreach related [input_pins $cell] {
+                set level [expr {1 - [dict get $vector $related]}]
+                set moved [dict replace $vector $related $level]
+                set both [dict replace $released $related $level]
+                if {$related eq $pin || $moved ni $vectors || $both ni $vectors} {
+                    continue
+                }
+                set first [settle $cell $both [settle $cell $released $outputs]]
+                set second [settle $cell $both [settle $cell $moved $outputs]]
+                if {$first ne $second} {
+                    lappend races [dict create pin $pin release [expr {$value ? "fall" : "rise"}] \
+                        related $related edge [expr {$level ? "rise" : "fall"}] \
+                        vector $vector outputs $outputs first $first second $second]
+                }
+            }
+        }
+    }
+    return $races
 }
 
 # Statetable rows over the stored outputs. A row gives each node a level,

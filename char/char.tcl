@@ -3,7 +3,8 @@
 # Characterises one cell at one corner of LIMITS (by default the limits of
 # the signed-off corners) in the run folder build/char/CORNER/CELL/,
 # in two ngspice sessions (the states deck and the tables deck, each with
-# its log), and writes a library of that cell alone.
+# its log, and the circuit of each instance in circuits/), and writes a
+# library of that cell alone.
 # char/merge.tcl joins such libraries into the corner's Liberty.
 
 namespace eval otkeep {
@@ -53,8 +54,14 @@ proc otkeep::characterise {arguments} {
     set log ""
     set seconds 0.0
     set runs 0
+    set loaded 0
     foreach part {states tables} {
         set deck [file join $folder $part.sp]
+        set circuits [deck_circuits $plan $part]
+        dict for {path text} $circuits {
+            file mkdir [file dirname [file join $folder $path]]
+            write_file [file join $folder $path] $text
+        }
         set spice [deck_text $plan $part]
         write_file $deck $spice
         set pwd [pwd]
@@ -67,8 +74,9 @@ proc otkeep::characterise {arguments} {
         }
         set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
         incr runs [regexp -all -line {^tran } $spice]
+        incr loaded [dict size $circuits]
     }
-    puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $runs transients"
+    puts "char: $corner_name $name: [format %.1f $seconds] s in ngspice, $loaded circuit loads, $runs transients"
 
     # the two logs are read as one, states first
     if {[catch {read_results $plan $log} results]} {

@@ -125,6 +125,51 @@ proc otkeep::lib_function_lines {cell output nodes} {
     return [list "      function : \"$text\";"]
 }
 
+# Recovery and removal groups of an asynchronous pin, one pair for each data
+# input and edge that races its release, each value the largest of the
+# race instances (side states) of that input and edge; rows run over the
+# data input's slew and columns over the pin's, as the template says.
+proc otkeep::lib_race_lines {plan results name pin} {
+    set info [dict get $plan cells $name]
+    set races {}
+    foreach id [instances_of $info race] {
+        set instance [dict get $info instances $id]
+        if {[dict get $instance pin] eq $pin} {
+            dict lappend races [list [dict get $instance related] [dict get $instance edge] \
+                [dict get $instance release]] $id
+        }
+    }
+    set count [llength [dict get $plan grid constraint_slews]]
+    set lines {}
+    foreach key [lsort [dict keys $races]] {
+        lassign $key related edge release
+        foreach kind {recovery removal} {
+            set rows {}
+            for {set i 0} {$i < $count} {incr i} {
+                set row {}
+                for {set j 0} {$j < $count} {incr j} {
+                    set worst ""
+                    foreach id [dict get $races $key] {
+                        set value [expr {[dict get $results $kind [list $name $id $i $j]] * 1e9}]
+                        if {$worst eq "" || $value > $worst} {
+                            set worst $value
+                        }
+                    }
+                    lappend row $worst
+                }
+                lappend rows [format {"%s"} [lib_list $row]]
+            }
+            lappend lines "      timing () \{" "        related_pin : \"$related\";" \
+                "        timing_type : ${kind}_[dict get {rise rising fall falling} $edge];" \
+                "        ${release}_constraint (constraint_3x3) \{" \
+                "          index_1 (\"[lib_list [dict get $plan grid constraint_slews]]\");" \
+                "          index_2 (\"[lib_list [dict get $plan grid constraint_slews]]\");" \
+                "          values ([join $rows ", \\\n                  "]);" "        \}" "      \}"
+        }
+    }
+    return $lines
+}
+
 # Returns {text notes}. areas maps each cell to its area in um2.
 proc otkeep::lib_text {plan results areas} {
     set corner [dict get $plan corner]
@@ -167,6 +212,10 @@ proc otkeep::lib_text {plan results areas} {
     lappend lines "  lu_table_template (delay_7x7) \{" \
         "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[lib_list $slews]\");" "    index_2 (\"[lib_list $loads]\");" "  \}"
+    set constraint [dict get $plan grid constraint_slews]
+    lappend lines "  lu_table_template (constraint_3x3) \{" \
+        "    variable_1 : related_pin_transition;" "    variable_2 : constrained_pin_transition;" \
+        "    index_1 (\"[lib_list $constraint]\");" "    index_2 (\"[lib_list $constraint]\");" "  \}"
     lappend lines "  power_lut_template (energy_7x7) \{" \
         "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[lib_list $slews]\");" "    index_2 (\"[lib_list $loads]\");" "  \}"
@@ -230,7 +279,8 @@ proc otkeep::lib_text {plan results areas} {
                 "      capacitance : [lib_number [expr {($rise + $fall) / 2.0}]];" \
                 "      rise_capacitance : [lib_number $rise];" "      fall_capacitance : [lib_number $fall];" \
                 "      max_transition : [lib_number [lindex $slews end]];" \
-                "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" "    \}"
+                "      related_power_pin : VPWR;" "      related_ground_pin : VGND;" \
+                {*}[lib_race_lines $plan $results $name $pin] "    \}"
         }
 
         # outputs: one timing group and one internal_power group per input

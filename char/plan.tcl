@@ -24,6 +24,9 @@ namespace eval otkeep {
     variable step_ns 2.0
     # the middle slew, at which pin capacitance is taken
     variable cap_slew_index 3
+    # the slews of the recovery and removal tables, of both pins: the first,
+    # middle and last of the grid, three by three as the kit's are
+    variable constraint_indices {0 3 6}
 }
 
 proc otkeep::geometric {low high count} {
@@ -37,6 +40,7 @@ proc otkeep::geometric {low high count} {
 proc otkeep::corner_grid {corner} {
     variable grid_ends
     variable grid_points
+    variable constraint_indices
     variable grid_slew_min
     variable grid_load_min
     set name [dict get $corner name]
@@ -44,9 +48,10 @@ proc otkeep::corner_grid {corner} {
         fail "corner '$name' has no table grid (known: [join [dict keys $grid_ends] {, }])"
     }
     set ends [dict get $grid_ends $name]
-    return [dict create \
-        slews [geometric $grid_slew_min [dict get $ends slew] $grid_points] \
+    set slews [geometric $grid_slew_min [dict get $ends slew] $grid_points]
+    return [dict create slews $slews \
         loads [geometric $grid_load_min [dict get $ends load] $grid_points] \
+        constraint_slews [lmap index $constraint_indices {lindex $slews $index}] \
         from [dict get $ends from]]
 }
 
@@ -65,7 +70,8 @@ proc otkeep::subckt_ports {path name} {
 }
 
 # Instances of one cell: one per arc and side state, one per reachable state
-# for leakage and one per quiet input edge for pin capacitance. Each carries
+# for leakage, one per race of an asynchronous pin's release against a data
+# edge and one per quiet input edge for pin capacitance. Each carries
 # the input vectors that bring it to its state, the pin that moves last and
 # the measurement that it is for.
 proc otkeep::cell_instances {cell} {
@@ -95,6 +101,12 @@ proc otkeep::cell_instances {cell} {
     }
 
     set number 0
+    foreach race [reset_races $cell] {
+        dict set instances r[incr number] [dict merge $race [dict create kind race \
+            path [list [dict get $race vector]] when [state_when [dict get $race vector] [dict get $race outputs]]]]
+    }
+
+    set number 0
     foreach key [lsort -dictionary [dict keys $quiet]] {
         lassign $key pin edge
         foreach side [dict get $quiet $key] {
@@ -114,11 +126,9 @@ proc otkeep::cell_instances {cell} {
 
 # the whole plan of a corner; cells is a list of {dict extracted-path}
 proc otkeep::corner_plan {corner cells} {
-    variable step_ns
     variable cap_slew_index
     set grid [corner_grid $corner]
     set plan [dict create corner $corner grid $grid cells {}]
-    set longest 1
     foreach entry $cells {
         lassign $entry cell extracted
         set name [dict get $cell name]
@@ -131,14 +141,8 @@ proc otkeep::corner_plan {corner cells} {
                 fail "extracted netlist $extracted: .subckt $name has no port $pin"
             }
         }
-        dict for {id instance} [dict get $info instances] {
-            set longest [expr {max($longest, [llength [dict get $instance path]])}]
-        }
         dict set plan cells $name $info
     }
-
-    # every measured edge starts at the same time, after the longest walk
-    dict set plan edge_ns [expr {$longest * $step_ns}]
     dict set plan cap_slew [lindex [dict get $grid slews] $cap_slew_index]
     return $plan
 }

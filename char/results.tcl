@@ -21,7 +21,7 @@ proc otkeep::need_numbers {values where} {
 proc otkeep::read_results {plan text} {
     variable settled_share
     set vdd [dict get $plan corner vdd]
-    set results [dict create leak {} cap {} delay {}]
+    set results [dict create leak {} cap {} delay {} recovery {} removal {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -39,7 +39,7 @@ proc otkeep::read_results {plan text} {
         }
         set info [dict get $plan cells $name]
         set instance [dict get $info instances $id]
-        if {[dict get $instance kind] ne $kind} {
+        if {[dict get $instance kind] ne $kind && $kind ni {recovery removal}} {
             fail "$where: instance $id of $name is a [dict get $instance kind] instance, and the line reads $kind"
         }
         set cell [dict get $info cell]
@@ -95,6 +95,25 @@ proc otkeep::read_results {plan text} {
                 set key [list $name $id $i $j]
                 set value [dict create delay $delay slew $slew energy [expr {-$charge * $vdd}]]
             }
+            recovery - removal {
+                if {[llength $words] != 9} {
+                    fail "$where: garbled $kind line: $line"
+                }
+                if {[dict get $instance kind] ne "race"} {
+                    fail "$where: instance $id of $name is a [dict get $instance kind] instance, and the line reads $kind"
+                }
+                lassign [lrange $words 4 end] i j value first second
+                set count [llength [dict get $plan grid constraint_slews]]
+                if {![string is integer -strict $i] || ![string is integer -strict $j]
+                        || $i < 0 || $j < 0 || $i >= $count || $j >= $count} {
+                    fail "$where: constraint point '$i $j' is off the grid"
+                }
+                need_numbers [list $value $first $second] $where
+                if {$first != 1 || $second != 1} {
+                    fail "$where: $name [dict get $instance pin] against [dict get $instance related] at constraint point $i $j: the run with the release first [expr {$first == 1 ? "ends as it should" : "does not end as it should"}], and the run with the data edge first [expr {$second == 1 ? "does" : "does not"}]"
+                }
+                set key [list $name $id $i $j]
+            }
             default {
                 fail "$where: unknown measurement '$kind': $line"
             }
@@ -116,6 +135,17 @@ proc otkeep::read_results {plan text} {
                     for {set j 0} {$j < [llength [dict get $plan grid loads]]} {incr j} {
                         if {![dict exists $results delay [list $name $id $i $j]]} {
                             lappend missing "$name $id $i $j"
+                        }
+                    }
+                }
+            } elseif {$kind eq "race"} {
+                set constraint [llength [dict get $plan grid constraint_slews]]
+                foreach measured {recovery removal} {
+                    for {set i 0} {$i < $constraint} {incr i} {
+                        for {set j 0} {$j < $constraint} {incr j} {
+                            if {![dict exists $results $measured [list $name $id $i $j]]} {
+                                lappend missing "$name $id $measured $i $j"
+                            }
                         }
                     }
                 }

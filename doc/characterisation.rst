@@ -15,8 +15,8 @@ cell and each corner of the locked limits file, as many at once as the
 machine has cores (``make -j`` with the count of ``nproc``). Each run works in
 ``build/char/CORNER/CELL/`` with two ngspice sessions on one thread each, the
 states deck (``states.sp``: leakage and pin capacitance) and the tables deck
-(``tables.sp``: one transient per table point), each of which loads the
-models once, and writes a library of that cell alone,
+(``tables.sp``: one transient per table point of each delay instance, and the
+recovery and removal searches), and writes a library of that cell alone,
 ``build/char/CORNER/CELL.lib``. ``char/merge.tcl`` joins these into
 ``build/lib/otkeep_CORNER.lib`` in the order of the cell list of the
 Makefile, whatever order the sessions end in. It refuses parts whose headers
@@ -49,7 +49,8 @@ and an arc to ``ko`` reads both. In a cell of one output every side state is
 read. drlatr_1 keeps 36 of its 48 delay instances.
 
 The held nodes are never set by ``.ic``. The capacitance transients reach
-their states through the real input edges of the walk, 2 ns apart. The
+their states through the real input edges of the walk, 2 ns apart, and make
+their quiet edge 2 ns after the walk's last. The
 leakage states and the table transients start at the operating point of their
 vector, with the held outputs given as nodesets; the reader checks each
 leakage output against its state and each table output against its new level
@@ -96,7 +97,9 @@ before, did not move.
        ``clear`` or ``preset`` timing group for the edge that forces the
        output, and a ``combinational`` group for its other edge where that
        moves the output (the release of ``RESET_B`` with A and B high sets Z);
-       drlatr_1's ``RESET_B`` clears both rails and presets ``ko``
+       drlatr_1's ``RESET_B`` clears both rails and presets ``ko``. The pin
+       itself gets recovery and removal against each data input whose edge
+       races its release (section Constraints of the reset pins)
    * - Leakage
      - power of every source at the operating point of each reachable state,
        with gmin at 1e-15 S; ``cell_leakage_power`` is the mean of the states
@@ -114,23 +117,30 @@ before, did not move.
 Input pins carry no internal power of their own, so the energy of an input
 edge that moves no output is not in the views.
 
-Each session instantiates the cell a few times side by side and gives the
-instances new input waves with ``alter`` for each analysis: the leakage
-operating point and the capacitance transients in the states deck, one
-transient per table point in the tables deck. The states deck has one
-instance per leakage state and the tables deck one per delay instance,
-because every idle instance is simulated in each run. An arc to an output is
-timed with that output loaded and the others unloaded, and each arc's energy
-is that of the whole cell, so that an edge that moves a rail and ``ko`` carries
-its energy in the groups of both, as the kit's flip-flops with Q and Q_N do.
+Each instance of the plan runs alone in a circuit that holds the cell once,
+with its supply, a source on each input and a load on each output
+(``build/char/CORNER/CELL/circuits/``). The instances that hold the same
+outputs share one circuit: the deck loads it with ``source``, gives each of its
+instances their input waves and loads with ``alter`` for each analysis (the
+leakage operating point, the capacitance transients, one transient per table
+point) and removes it with ``remcirc``. A circuit's title and file name give
+the held outputs, which it carries as nodesets; the capacitance instances share
+one circuit without nodesets, since their walks start at vectors that set every
+output. An arc to an output is timed with that output loaded and the others
+unloaded, and each arc's energy is that of the whole cell, so that an edge
+that moves a rail and ``ko`` carries its energy in the groups of both, as the
+kit's flip-flops with Q and Q_N do. Until this change the instances of a cell
+ran side by side in one circuit of each deck; section Characterisation cost
+gives the reason for the change and its times.
 
 Each run lasts long enough for the output to settle at its load. Its step
 follows the output edge expected at that load, from 2 ps to 20 ps. The
 capacitance runs force this step over their whole window. The table runs
 take it as their first step only and leave the rest to ngspice's truncation
-error control, with ``reltol`` 1e-5 and ``trtol`` 1 (ngspice's defaults are
-1e-3 and 7) and no step longer than a fiftieth of the run; the operating
-points keep the default tolerances. A step forced over a whole table run put
+error control, with ``reltol`` 3e-6 and ``trtol`` 1 (ngspice's
+defaults are 1e-3 and 7) and no step longer than a fiftieth of the run; the
+capacitance runs and the recovery and removal searches take ``reltol`` 1e-5,
+and the operating points keep the default tolerances. A step forced over a whole table run put
 most of its points into the walk and the settling, where nothing moves. The
 runs keep only the pins' voltages and the sources' currents, which is all
 that they measure. The settling time allowed per pF of load is 50 ns at tt,
@@ -260,6 +270,190 @@ eight cores. The time in ngspice of each cell's two sessions, as
 drlatr_1 takes three quarters of the time: its 36 delay instances of 24
 devices each are simulated in each of the 49 table runs.
 
+Characterisation cost
+---------------------
+
+Until 2026-12-21 the instances of a cell ran side by side in one circuit of
+each deck. One table transient of drlatr_1's tt tables deck (the first of 49)
+was run alone on a core with ``rusage``, with all its instances, with 24 of
+them and with one, on 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Circuit
+     - expansion (s)
+     - transient (s)
+     - time points
+   * - the 36 delay instances side by side
+     - 30.0 to 36.4
+     - 9.5
+     - 243
+   * - 24 of them
+     - 15.4
+     - 4.5
+     - 243
+   * - one instance
+     - 0.16
+     - 0.056
+     - 159
+
+Each device of the kit's combined models is a subcircuit whose model
+parameters are worked out for that device, so the circuit of 36 instances took
+0.9 GB, each device evaluation took three times as long as in the circuit of
+one (8.9 against 3.2 us per device and iteration), and every instance took the
+time steps of the others' edges. The lone instance's delay and slew lay within
+0.01 % of its figures side by side. Each instance now runs alone, in a circuit
+that it shares with the instances that hold the same outputs (section
+Characterisation), and loading a circuit takes about 0.35 s.
+
+Alone, an instance takes fewer time steps, and at the old ``reltol`` of 1e-5
+its internal energies moved by up to 1.3 fJ and its slews by up to 0.8 % from
+a run at ``reltol`` 1e-7 with a fortieth of the largest step (th22_1 and
+th22r0_1 at tt and ss, one session each). The table runs therefore take
+``reltol`` 3e-6. Against that finer run, over the same two cells and corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Largest difference
+     - side by side at 1e-5
+     - alone at 1e-5
+     - alone at 3e-6
+   * - delay
+     - 0.15 %
+     - 0.26 %
+     - 0.12 %
+   * - slew
+     - 0.51 %
+     - 0.84 %
+     - 0.64 %
+   * - internal energy
+     - 1.04 fJ
+     - 1.34 fJ
+     - 0.81 fJ
+
+Energy is given in fJ because its entries cross zero. ``reltol`` 1e-6 came
+within 0.24 fJ and 0.28 % of the finer run, and ``chgtol`` 1e-16 at ``reltol``
+1e-5 within 0.054 fJ and 0.13 %. On drlatr_1's tt sessions, each setting on
+a core of its own at the same time as the one it is set against, ``trtol``
+0.1 at ``reltol`` 1e-5, which came as near the finer run as ``reltol`` 1e-6,
+took 348 s against 268 s at ``reltol`` 3e-6, and ``chgtol`` 1e-16 took 298 s
+against 139 s without it.
+
+On 2026-12-21 the characteriser of instances side by side (commit 61e71cf)
+and this one each ran ``make lib`` on two cores at the same time, after
+``make cells`` and the extractions: the former on cores 0 and 1 (``taskset
+-c 0,1``), this one on cores 2 and 3, nothing else running on the machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Characteriser
+     - ``make lib``
+     - drlatr_1's two sessions
+   * - instances side by side
+     - 1121 s
+     - 1322.5 s
+   * - each instance alone
+     - 494 s
+     - 429.9 s
+
+The time that each session spent in ngspice, as ``char/char.tcl`` prints it
+(side by side, then alone; the latter with the recovery and removal searches
+of th22r0_1, th22r1_1 and drlatr_1, which the former did not make):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - tt, side by side (s)
+     - ss, side by side (s)
+     - tt, alone (s)
+     - ss, alone (s)
+   * - th22_1
+     - 8.0
+     - 7.6
+     - 10.7
+     - 8.3
+   * - th22r0_1
+     - 18.7
+     - 17.7
+     - 21.8
+     - 36.9
+   * - th22r1_1
+     - 31.6
+     - 33.0
+     - 46.9
+     - 52.0
+   * - th23_1
+     - 33.4
+     - 34.6
+     - 24.0
+     - 26.7
+   * - drlatr_1
+     - 611.6
+     - 710.9
+     - 210.9
+     - 219.0
+   * - th33_1
+     - 30.1
+     - 27.6
+     - 25.8
+     - 21.5
+   * - th22_2
+     - 13.1
+     - 12.2
+     - 11.5
+     - 10.4
+   * - th24_1
+     - 217.9
+     - 302.5
+     - 77.8
+     - 111.8
+
+The small cells gain little, since their circuits were small already, and
+the tighter ``reltol`` and the searches take back what they gain; drlatr_1
+and th24_1, whose circuits held 36 and 16 instances, run in a third of their
+time.
+
+Against the committed Liberty of instances side by side, the new one moved by
+at most 0.053 % in delay, 0.85 % in slew (drlatr_1's ``ko`` fall at ss),
+0.26 % in pin capacitance and 0.15 % in leakage. Internal energy moved by more
+than 1 % at 31 entries, all of falling outputs, from -73 to 15 fJ,
+6 at tt and 25 at ss. Each cell and corner with such an entry was run again at
+``reltol`` 1e-7 with a fortieth of the largest step (th22_1, th22r0_1,
+th22_2 and th24_1 at tt, th22_1, th22r0_1, th22r1_1, th23_1, th33_1, th22_2
+and th24_1 at ss). At 24 of the 31 the new figure lies nearer that run. At 7,
+all at ss (two of th22r1_1, one of th23_1, th33_1 and th24_1, two of
+th22_2), the old one does: there the new figure lies 0.008 to 0.13 fJ from the
+finer run and the old one 0.002 to 0.08 fJ. These stand on ``signoff/pending``.
+Over the eleven runs the largest difference from the finer run was, old and
+new:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - side by side at 1e-5
+     - alone at 3e-6
+   * - delay
+     - 0.15 % (th22_1, ss)
+     - 0.12 % (th22_1, ss)
+   * - slew
+     - 0.64 % (th22r1_1, ss)
+     - 0.64 % (th22r0_1, ss)
+   * - internal energy
+     - 1.24 fJ (th33_1, ss)
+     - 1.87 fJ (th24_1, ss)
+
+The Liberty files of this characteriser are committed.
+
 Verilog models
 --------------
 
@@ -288,14 +482,59 @@ Constraints of the reset pins
 -----------------------------
 
 The plan gives the reset pins recovery and removal against the data inputs.
-The sign-off's liberty check reports no missing arc or constraint for
-th22r0_1 and th22r1_1 as written (items ``th22r0_1/tt/complete`` and
-``th22r1_1/ss/complete`` and their pairs), so none is written yet. The race
-that such constraints would bound is the release of the reset pin while an
-input leaves DATA: with A and B high, RESET_B rising before A falls leaves Z at
-1, and A falling first leaves it at 0. Until a bench measures it, the release
-is to come while the inputs are NULL, as an NCL pipeline releases its reset,
-and the item stands on ``signoff/pending``.
+The characteriser finds from the function entries which data edges race the
+release of an asynchronous pin: from a state that the pin forces, the release
+and the data edge end in different states in the two orders. th22r0_1's
+``RESET_B`` rising races A and B falling with both high (``RESET_B`` first: Z
+rises and holds; A first: Z stays low), th22r1_1's ``SET_B`` rising races A and
+B rising with both low, and drlatr_1's ``RESET_B`` rising races ``ki`` falling
+with either rail's input high, and that input falling with ``ki`` high.
+
+Each race is an instance of the tables deck that starts at the operating point
+of the forced state. Its separation is the time from the release's 50 % point
+to the data edge's. A run with the data edge a window after the release (half
+of each ramp and 1 ns) gives each output's delay from the release, and must end
+as the release first leaves it; a run a window before must end as the data
+edge first leaves it; the reader refuses a race where either does not.
+
+* Recovery is the least separation at which the outputs end as the release
+  first leaves them and each output that the release moves crosses its middle
+  no more than 10 % of its delay later than in the first run, as the kit's
+  tables allow (``violation_delay_degrade_pct``).
+* Removal is the least time from the data edge to the release at which the
+  outputs end as the data edge first leaves them and no output that keeps its
+  level strays more than 10 % of vdd from it.
+
+Each is found by 10 halvings of the span between the two windows, and the
+end that holds is written. The tables are 3 by 3 over the first, middle and last slew of the
+grid, of the data input (``index_1``) and of the pin (``index_2``), as the
+kit's ``vio_3_3_1`` tables are, and take the larger value of the side states
+that race one data edge. They sit in the pin's group as
+``recovery_falling``/``removal_falling`` or ``recovery_rising``/``removal_rising``
+by the data edge, each with a ``rise_constraint`` for the release.
+
+Removal comes out negative: the release may come before the data edge by up
+to that time and the outputs still end as the data edge first leaves them,
+since the set stack needs time to turn the keeper. Recovery and removal of
+one point add up to the window in which the outcome is disturbed: for
+``RESET_B`` of th22r0_1 against A at tt, with both slews at 122.5 ps, 192.8 ps
+and -150.5 ps, a window of 42.3 ps (``lib/otkeep_tt.lib`` as ``make lib`` wrote
+it on 2026-12-21).
+
+The sign-off's arcs check runs each recovery and removal at one grid point and
+finds the cell working at the written value and disturbed 30 % short of it
+(``signoff run signoff/otkeep.toml`` in ``.ci/run`` on the change that added the
+constraints, 2026-12-21). The unit test ``figures-3.2`` sets one recovery, th22r0_1's
+``RESET_B`` against A falling at A's slowest and ``RESET_B``'s fastest slew at
+tt, against a scan of its own deck: a run with A 3 ns after the recovery for
+Z's delay, then 51 runs from half to one and a half times the recovery, in
+steps of 2 %, each judged by Z at 1.1 times that delay and at the end; the
+recovery must lie within 5 % below and 10 % above the first separation from
+which on every run holds. ``figures-3.3`` checks that the swapped point of the
+table differs by more than 1.3 times, so that swapped indices would fail
+``figures-3.2``. Judged only by where Z ends, the same scan held from half the
+recovery on: at a slow data edge the 10 % allowance of delay, not the end
+state, sets the recovery.
 
 th22_1 at one table point
 -------------------------

@@ -466,9 +466,9 @@ S2 with the characterisation session of each cell and corner.
        side state is unchanged: input edges 0.25 ns apart instead of 2 ns
        moved delays by up to 1.7 % (th22r1_1 at ss). See Timing views, Time
        and accuracy of the characteriser.
-     - ``tests/char.test`` char-9.1 to 9.4 (includes, forced and free steps,
-       tolerances, kept vectors) and char-11.1 to 11.5 (sections of the model
-       library). The time is a measurement in Timing views, Time and
+     - ``tests/char.test`` char-9.1 and char-9.5 to 9.7 (includes, forced
+       and free steps, kept vectors, tolerances) and char-11.1 to 11.5
+       (sections of the model library). The time is a measurement in Timing views, Time and
        accuracy of the characteriser, not a test.
    * - S2
      - With six more corners in ``build/lib/`` the ``rebuilt`` entry for Liberty
@@ -597,6 +597,47 @@ rows are built with the block.
        least time that the models' own delays allow round one stage ring.
      - ``tests/block.test`` block-8.1 (the run without the SDF falls below
        that floor) and block-8.2.
+
+Fourth round of the architecture review
+---------------------------------------
+
+The fourth round (Design review of the architecture, fourth round) covers the
+five further cells and their places in the block. F1 to F3 and F6 are built
+with the domino cells; F4 is built with the characteriser of one instance to
+a circuit, and F5 was built with th24_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - F4
+     - Characterisation cost grows with delay instances times devices, and the
+       further cells would take CI toward its 60 minutes.
+     - high
+     - Each instance runs alone in a circuit of the cell, shared by the
+       instances that hold the same outputs, instead of side by side in one
+       circuit: a circuit of drlatr_1's 36 delay instances took 30 s to
+       expand and each device evaluation three times as long. The table runs
+       take ``reltol`` 1e-6, which puts their energies and slews nearer a
+       finer run than the committed Liberty was. See Timing views,
+       Characterisation cost.
+     - ``tests/char.test`` char-9.1 to 9.11 (circuits, their sharing and
+       loading, steps, tolerances, waves). The time is a measurement in
+       Timing views, Characterisation cost, not a test.
+   * - F5
+     - th24_1 with 4.0 um pfets and the 0.42/1.4 um keeper nfet sits at the
+       overpower limit.
+     - high
+     - 4.0 um pfets in five fingers with the 0.42/2.0 um keeper nfet and a
+       wider output pfet (library manual, Cell descriptions, th24_1).
+     - The overpower row of th24_1 at ss in ``signoff run`` (0.782 ns
+       extracted against 0.8 ns at 61e71cf) and the CDL schematic run of the
+       same row (0.568 ns).
 
 th33_1 in the completion tree
 -----------------------------

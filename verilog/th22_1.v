@@ -48,8 +48,8 @@ module th22_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.178828, 0.199763);
-        (B => Z) = (0.181149, 0.184797);
+        (A => Z) = (0.178853, 0.199773);
+        (B => Z) = (0.181142, 0.184802);
     endspecify
 endmodule
 `endcelldefine

@@ -48,8 +48,8 @@ module th22_2 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.157692, 0.197636);
-        (B => Z) = (0.160538, 0.183105);
+        (A => Z) = (0.157712, 0.197632);
+        (B => Z) = (0.160540, 0.183102);
     endspecify
 endmodule
 `endcelldefine

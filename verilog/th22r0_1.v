@@ -50,9 +50,9 @@ module th22r0_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.234316, 0.201988);
-        (B => Z) = (0.232386, 0.189998);
-        (RESET_B => Z) = (0.234336, 0.205749);
+        (A => Z) = (0.234352, 0.201986);
+        (B => Z) = (0.232410, 0.190007);
+        (RESET_B => Z) = (0.234377, 0.205733);
     endspecify
 endmodule
 `endcelldefine

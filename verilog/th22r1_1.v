@@ -50,9 +50,9 @@ module th22r1_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.202679, 0.234669);
-        (B => Z) = (0.208703, 0.203525);
-        (SET_B => Z) = (0.286082, 0.283681);
+        (A => Z) = (0.202721, 0.234661);
+        (B => Z) = (0.208721, 0.203517);
+        (SET_B => Z) = (0.286065, 0.283674);
     endspecify
 endmodule
 `endcelldefine

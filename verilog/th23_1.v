@@ -50,9 +50,9 @@ module th23_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.246137, 0.213679);
-        (B => Z) = (0.286159, 0.241659);
-        (C => Z) = (0.259558, 0.268027);
+        (A => Z) = (0.246156, 0.213677);
+        (B => Z) = (0.286178, 0.241648);
+        (C => Z) = (0.259573, 0.268023);
     endspecify
 endmodule
 `endcelldefine

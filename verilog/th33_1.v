@@ -50,9 +50,9 @@ module th33_1 (
 
     // cell_rise and cell_fall of lib/otkeep_tt.lib at index_1[2] = 0.0531329 and index_2[2] = 0.00340849
     specify
-        (A => Z) = (0.240969, 0.236032);
-        (B => Z) = (0.234900, 0.220608);
-        (C => Z) = (0.237222, 0.188677);
+        (A => Z) = (0.240995, 0.236033);
+        (B => Z) = (0.234936, 0.220608);
+        (C => Z) = (0.237250, 0.188688);
     endspecify
 endmodule
 `endcelldefine

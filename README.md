@@ -32,7 +32,7 @@ make         # build the library and the routed block, and sign them off with si
 make test    # the same builds, unit and invariant tests in tests/, the pin access check, the source cells' DRC, then the sign-off run
 ```
 
-`make cells` writes the layouts, CDL, LEF and Verilog models under `build/`, with the hysteresis, hold and glitch decks, and runs no sign-off. It also emits each cell into the project's source template `relaxed333` (3.33 um row, taps in the cell, met1 pins) in `build/relaxed333/`, and extracts both emissions with Magic into `build/invariants/` for the invariant tests (library manual, Row layout, Invariants). It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs), as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make block` routes the block `block/ncl_pipe.v` with OpenROAD-flow-scripts, times it in an OpenSTA session of its own and runs its testbench on the SDF of that session (library manual, Routed block); `make picture` draws the routed block into `doc/figures/ncl_pipe.png` and is not part of CI. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`, which includes the model files of the corner's process as the characteriser does; it is not part of CI. `make source-drc` runs Magic's full rules (`drc(full)`) on each relaxed333 cell read back from its GDS and writes a report per cell in `build/relaxed333/drc/`; `make test` runs it. `signoff` judges the hd272 library only, so the relaxed333 cells get that DRC and the invariant tests, which compare each emission with its dict and the two emissions with each other, and no LVS, abutment, LEF, pin access, routing or simulation. `make corners` characterises the cells at the six corners of `signoff/otkeep_corners.limits.toml` that CI leaves out (ff at 1.95 V, sf and fs at 1.80 V, each at -40 C and 125 C) into `build/corners/`, and runs `signoff run signoff/otkeep_corners.toml`, which judges the benches and the Liberty at all eight corners; it is not part of CI either. `make datasheets` writes a one-page datasheet of each cell beside the nearest kit cell into `doc/datasheets/` (library manual, Datasheets): it characterises each kit cell of `char/pairs.tcl` at tt and ss with the project's characteriser on the netlist that `signoff extract` writes, runs one cycle of each cell and its kit cell with `benches/cycle.tcl`, draws the layout with KLayout and reads the figures of the last `signoff run signoff/otkeep.toml`, which must have judged the views now in the tree; it is not part of CI, and its generator's tests are.
+`make cells` writes the layouts, CDL, LEF and Verilog models under `build/`, with the hysteresis, hold and glitch decks, and runs no sign-off. It also emits each cell into the project's source template `relaxed333` (3.33 um row, taps in the cell, met1 pins) in `build/relaxed333/`, and extracts both emissions with Magic into `build/invariants/` for the invariant tests (library manual, Row layout, Invariants). It is also the build of each planted fault. `make lib` extracts each cell with `signoff extract`, characterises each cell at tt and at ss in two ngspice sessions of its own (leakage and pin capacitance, then the table runs and the reset pins' recovery and removal), each instance in a small circuit of the cell that the session loads in turn, as many cells and corners at once as the machine has cores, and joins the cells into one Liberty per corner in `build/lib/`, in the order of the Makefile's cell list. `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`, which must equal a fresh build. The Verilog models take their delays from the committed `lib/otkeep_tt.lib`. `make access` places each cell between two kit cells in an N and in an FS row, counts the access points of every signal pin with OpenROAD's `pin_access` and fails each pin with fewer than two, and `make test` runs it after the unit tests. `make block` routes the block `block/ncl_pipe.v` with OpenROAD-flow-scripts, times it in an OpenSTA session of its own and runs its testbench on the SDF of that session (library manual, Routed block); `make picture` draws the routed block into `doc/figures/ncl_pipe.png` and is not part of CI. `make compare` extracts th23_1 and drlatr_1 and the kit's sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlrtp_1 with `signoff extract`, and runs each pair in one ngspice session, th23_1 beside maj3_1 at ss (`benches/maj3_1.sp`) and drlatr_1 beside dlrtp_1 at ss and tt (`benches/dlrtp_1.sp`), each run by `benches/compare.tcl`, which includes the model files of the corner's process as the characteriser does; it is not part of CI. `make source-drc` runs Magic's full rules (`drc(full)`) on each relaxed333 cell read back from its GDS and writes a report per cell in `build/relaxed333/drc/`; `make test` runs it. `signoff` judges the hd272 library only, so the relaxed333 cells get that DRC and the invariant tests, which compare each emission with its dict and the two emissions with each other, and no LVS, abutment, LEF, pin access, routing or simulation. `make corners` characterises the cells at the six corners of `signoff/otkeep_corners.limits.toml` that CI leaves out (ff at 1.95 V, sf and fs at 1.80 V, each at -40 C and 125 C) into `build/corners/`, and runs `signoff run signoff/otkeep_corners.toml`, which judges the benches and the Liberty at all eight corners; it is not part of CI either. `make datasheets` writes a one-page datasheet of each cell beside the nearest kit cell into `doc/datasheets/` (library manual, Datasheets): it characterises each kit cell of `char/pairs.tcl` at tt and ss with the project's characteriser on the netlist that `signoff extract` writes, runs one cycle of each cell and its kit cell with `benches/cycle.tcl`, draws the layout with KLayout and reads the figures of the last `signoff run signoff/otkeep.toml`, which must have judged the views now in the tree; it is not part of CI, and its generator's tests are.
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed` from `.ci/tally`. The sign-off counts as passed there only on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`; a `SIGNOFF PARTIAL` run left checks out and fails CI.
 
