@@ -69,7 +69,10 @@ proc otkeep::testbench_run {folder netlist models sdf} {
 
 # Figures of one run's output. Icarus takes the typical value of the SDF
 # header's VOLTAGE and TEMPERATURE, which OpenSTA leaves empty, and refuses
-# those two lines; any other SDF complaint fails the run.
+# those two lines. It applies no timing check of the SDF and says so once
+# for each TIMINGCHECK group, which holds the recovery and removal of the
+# reset pins; the testbench releases the reset while the inputs are NULL,
+# where no data edge races it. Any other SDF complaint fails the run.
 proc otkeep::testbench_parse {output {sdf_text ""}} {
     variable testbench_keys
     set figures [dict create periods {} messages {}]
@@ -95,6 +98,11 @@ proc otkeep::testbench_parse {output {sdf_text ""}} {
         } elseif {[regexp {^SDF ERROR: .*:(\d+): (.*)$} $line -> sdf_number message]} {
             set text [string trim [lindex $sdf_lines [expr {$sdf_number - 1}]]]
             if {$message ne "Chosen value not defined." || ![regexp {^\((VOLTAGE|TEMPERATURE) } $text]} {
+                fail "testbench line $number: $line"
+            }
+        } elseif {[regexp {^SDF WARNING: .*:(\d+): (.*)$} $line -> sdf_number message]} {
+            set text [string trim [lindex $sdf_lines [expr {$sdf_number - 1}]]]
+            if {$message ne "TIMINGCHECK not supported." || $text ne "(TIMINGCHECK"} {
                 fail "testbench line $number: $line"
             }
         } elseif {[string match "error: *" $line]} {

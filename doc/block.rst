@@ -186,8 +186,12 @@ NULL or falling while a rail is high; ``done`` must rise once for each word.
 models and the kit's model of or2_1: with the models' own delays, and with
 ``-gspecify``, ``-ginterconnect`` and the SDF of the timing step. A run passes
 with eight words out, each right, ``done`` risen eight times, and no error. Icarus refuses the empty
-typical values of the SDF header's ``VOLTAGE`` and ``TEMPERATURE``, and any
-other complaint of its SDF reader fails the run.
+typical values of the SDF header's ``VOLTAGE`` and ``TEMPERATURE``, and it
+applies no timing check, saying so at each ``TIMINGCHECK`` group, which holds
+the recovery and removal of the reset pins (library manual, Timing views,
+Constraints of the reset pins); the testbench releases ``RESET_B`` while the
+inputs are NULL, where no data edge races it. Any other complaint of its SDF
+reader fails the run.
 
 Figures
 -------

@@ -313,6 +313,17 @@ test block-8.9 {the header's VOLTAGE is let through} -body {
         "(DELAYFILE\n (VOLTAGE 1.800::1.800)\n"] latency_ns
 } -result 1.0
 
+test block-8.12 {Icarus's note that it applies no timing check is let through on a TIMINGCHECK line} -body {
+    dict get [otkeep::testbench_parse "SDF WARNING: x.sdf:3: TIMINGCHECK not supported.\nlatency_ns = 1.0\nwords_out = 8\ndone_words = 8\nlargest_period_ns = 2.0\nerrors = 0\n\$finish called at 1\n" \
+        "(DELAYFILE\n (VOLTAGE 1.800::1.800)\n  (TIMINGCHECK\n    (RECOVERY (posedge SET_B) (posedge A) (0.3::0.3))\n"] latency_ns
+} -result 1.0
+
+test block-8.13 {the same note on another line, and another SDF warning on a TIMINGCHECK line, fail} -body {
+    set sdf "(DELAYFILE\n (VOLTAGE 1.800::1.800)\n  (TIMINGCHECK\n    (RECOVERY (posedge SET_B) (posedge A) (0.3::0.3))\n"
+    list [catch {otkeep::testbench_parse "SDF WARNING: x.sdf:4: TIMINGCHECK not supported.\n\$finish called at 1\n" $sdf} one] $one \
+        [catch {otkeep::testbench_parse "SDF WARNING: x.sdf:3: something else.\n\$finish called at 1\n" $sdf} two] $two
+} -result {1 {testbench line 1: SDF WARNING: x.sdf:4: TIMINGCHECK not supported.} 1 {testbench line 1: SDF WARNING: x.sdf:3: something else.}}
+
 test block-8.10 {a run that stops before its end, or leaves out a figure, fails} -body {
     list [catch {otkeep::testbench_parse "latency_ns = 1.0\n"} message] $message \
         [catch {otkeep::testbench_parse "latency_ns = 1.0\nwords_out = 8\ndone_words = 8\nerrors = 0\n\$finish called at 1\n"} message] $message
