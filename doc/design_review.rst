@@ -622,10 +622,12 @@ a circuit, and F5 was built with th24_1.
      - Each instance runs alone in a circuit of the cell, shared by the
        instances that hold the same outputs, instead of side by side in one
        circuit: a circuit of drlatr_1's 36 delay instances took 30 s to
-       expand and each device evaluation three times as long. The table runs
-       take ``reltol`` 1e-6, which puts their energies and slews nearer a
-       finer run than the committed Liberty was. See Timing views,
-       Characterisation cost.
+       expand and each device evaluation three times as long. Alone, an
+       instance takes fewer steps, so the table runs take ``reltol`` 3e-6
+       instead of 1e-5. ``make lib`` took 494 s against 1121 s on two cores.
+       Of 31 internal-energy entries that moved by more than 1 %, 24 lie
+       nearer a finer run and 7 do not; these stand on ``signoff/pending``.
+       See Timing views, Characterisation cost.
      - ``tests/char.test`` char-9.1 to 9.11 (circuits, their sharing and
        loading, steps, tolerances, waves). The time is a measurement in
        Timing views, Characterisation cost, not a test.
