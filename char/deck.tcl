@@ -103,14 +103,19 @@ proc otkeep::circuit_file {cell held} {
 # fiftieth of the window: forced over the whole window, most of the steps
 # fell where nothing moved.
 proc otkeep::run_window {plan slew load} {
-    variable settle_base_ns
     variable settle_ns_per_pf
-    set process [dict get $plan corner process]
-    set rate [dict get $settle_ns_per_pf $process]
+    set rate [dict get $settle_ns_per_pf [dict get $plan corner process]]
     set ramp [expr {$slew / 0.6}]
-    set stop [expr {[dict get $plan edge_ns] + $ramp + $settle_base_ns + $rate * $load}]
+    set stop [expr {[dict get $plan edge_ns] + $ramp + [settle_time $plan $load]}]
     set step [expr {min(0.02, max(0.002, (0.1 + $rate / 4.0 * $load) / 15.0))}]
     return [list $stop $step]
+}
+
+# the time after an input ramp for the outputs to settle at a load, in ns
+proc otkeep::settle_time {plan load} {
+    variable settle_base_ns
+    variable settle_ns_per_pf
+    return [expr {$settle_base_ns + [dict get $settle_ns_per_pf [dict get $plan corner process]] * $load}]
 }
 
 # a transient with its first step, its end and its largest step, in ns
@@ -437,8 +442,6 @@ proc otkeep::table_lines {plan name id} {
 # release's 50 % point in r_p50.
 proc otkeep::race_run {plan name id} {
     variable table_edge_ns
-    variable settle_base_ns
-    variable settle_ns_per_pf
     set vdd [dict get $plan corner vdd]
     set instance [dict get $plan cells $name instances $id]
     set pin [dict get $instance pin]
@@ -446,7 +449,7 @@ proc otkeep::race_run {plan name id} {
     set from [dict get $instance vector $pin]
     set level [dict get $instance vector $related]
     set load [lindex [dict get $plan grid loads] 0]
-    set settle [expr {$settle_base_ns + [dict get $settle_ns_per_pf [dict get $plan corner process]] * $load}]
+    set settle [settle_time $plan $load]
     lassign [run_window $plan 0 $load] - step
     return [list \
         "let r_p0 = [seconds $table_edge_ns] + (r_sd / 2 - r_sp / 2 - r_t) * ((r_sd / 2 - r_sp / 2 - r_t) gt 0)" \

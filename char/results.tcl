@@ -39,7 +39,8 @@ proc otkeep::read_results {plan text} {
         }
         set info [dict get $plan cells $name]
         set instance [dict get $info instances $id]
-        if {[dict get $instance kind] ne $kind && $kind ni {recovery removal}} {
+        # recovery and removal lines come from race instances
+        if {[dict get $instance kind] ne [expr {$kind in {recovery removal} ? "race" : $kind}]} {
             fail "$where: instance $id of $name is a [dict get $instance kind] instance, and the line reads $kind"
         }
         set cell [dict get $info cell]
@@ -98,9 +99,6 @@ proc otkeep::read_results {plan text} {
             recovery - removal {
                 if {[llength $words] != 9} {
                     fail "$where: garbled $kind line: $line"
-                }
-                if {[dict get $instance kind] ne "race"} {
-                    fail "$where: instance $id of $name is a [dict get $instance kind] instance, and the line reads $kind"
                 }
                 lassign [lrange $words 4 end] i j value first second
                 set count [llength [dict get $plan grid constraint_slews]]
