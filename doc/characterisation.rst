@@ -500,7 +500,9 @@ edge first leaves it; the reader refuses a race where either does not.
 * Recovery is the least separation at which the outputs end as the release
   first leaves them and each output that the release moves crosses its middle
   no more than 10 % of its delay later than in the first run, as the kit's
-  tables allow (``violation_delay_degrade_pct``).
+  tables allow (``violation_delay_degrade_pct``). Each race runs with the
+  grid's first load, 0.5 fF, on every output, and the recovery depends on
+  that load through the 10 % allowance.
 * Removal is the least time from the data edge to the release at which the
   outputs end as the data edge first leaves them and no output that keeps its
   level strays more than 10 % of vdd from it.

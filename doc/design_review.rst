@@ -434,6 +434,12 @@ Each changed a part of the plan and is kept here with its cover.
        level of which every output is known.
      - ``tests/margins.test`` margins-1.3 and 1.4, and the faults check of
        ``signoff run signoff/otkeep.toml``.
+   * - B15
+     - Re-simulated at 3.4 fF, three recoveries came out 5.6 to 5.7 % above
+       the Liberty, whose load the manual did not give.
+     - low
+     - Timing views, Constraints of the reset pins, gives the 0.5 fF load.
+     - No test.
 
 Second round of the architecture review
 ---------------------------------------
